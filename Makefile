@@ -1,0 +1,31 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+CONFIG := signoff/cccii_p.toml
+SOURCES := $(shell find crocus -name '*.py')
+
+.PHONY: all cells gds netlist test signoff clean
+
+all: cells
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
+	touch $@
+
+$(BUILD)/cells.txt: $(VENV)/installed $(SOURCES)
+	rm -rf $(BUILD)/gds $(BUILD)/netlist
+	$(PY) -m crocus.cells $(BUILD) > $@.tmp
+	mv $@.tmp $@
+
+cells gds netlist: $(BUILD)/cells.txt
+
+test: $(VENV)/installed
+	$(PY) -m pytest tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD) $(VENV) *.egg-info

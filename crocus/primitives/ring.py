@@ -1,0 +1,114 @@
+"""Closed guard ring of tap, licon, li1 and met1 around an inner box, shared by both tap types."""
+
+from crocus.primitives.mos import size_name
+from crocus.primitives.shapes import LayoutError, Shapes, contact_row, template, um_to_nm
+from crocus.tech import MET1_WIDTH, PLACE_X, PLACE_Y, check_kit, rule, snap_up
+
+TAPS = {
+    "ptap": {"implant": "psdm", "well": None},
+    "ntap": {"implant": "nsdm", "well": "nwell"},
+}
+
+# tap wide enough for a licon with li1 and met1 centred on it
+TAP_WIDTH = rule("licon_size") + 2 * (rule("li_enclose_licon"))
+INNER_MIN = 1000
+
+
+def check(tap, width, height, kit="sky130"):
+    check_kit(kit)
+    if tap not in TAPS:
+        raise LayoutError(f"unknown tap type '{tap}': rings are ptap or ntap")
+    width_nm, height_nm = um_to_nm(width, "inner width"), um_to_nm(height, "inner height")
+    if min(width_nm, height_nm) < INNER_MIN:
+        raise LayoutError(f"the inner box {width} x {height} um is under the {INNER_MIN / 1000:g} um that a ring encloses")
+    if width_nm % PLACE_X or height_nm % PLACE_Y:
+        raise LayoutError(f"the inner box {width} x {height} um is off the placement grid "
+                          f"({PLACE_X / 1000:g} x {PLACE_Y / 1000:g} um)")
+    return width_nm, height_nm
+
+
+def draw(tap, width, height, net="b", kit="sky130"):
+    """A ring whose inner tap edge is the box (0, 0, width, height); the pin is on its met1."""
+    width_nm, height_nm = check(tap, width, height, kit)
+    return draw_nm(tap, 0, 0, width_nm, height_nm, net)
+
+
+def draw_nm(tap, x0, y0, x1, y1, net="b"):
+    """The same ring around a box in nm, for cells that place a device inside."""
+    spec = TAPS[tap]
+    shapes = Shapes()
+    t = TAP_WIDTH
+    X0, Y0, X1, Y1 = x0 - t, y0 - t, x1 + t, y1 + t
+    mid = t // 2
+
+    # tap ring, horizontal sides across the corners
+    for box in ((X0, Y0, X1, Y0 + t), (X0, Y1 - t, X1, Y1), (X0, Y0 + t, X0 + t, Y1 - t), (X1 - t, Y0 + t, X1, Y1 - t)):
+        shapes.add("tap", *box)
+
+    # li1 and met1 rings on the centre line
+    for layer, half in (("li1", rule("li_width") // 2), ("met1", MET1_WIDTH // 2)):
+        for box in ((X0 + mid - half, Y0 + mid - half, X1 - mid + half, Y0 + mid + half),
+                    (X0 + mid - half, Y1 - mid - half, X1 - mid + half, Y1 - mid + half),
+                    (X0 + mid - half, Y0 + mid - half, X0 + mid + half, Y1 - mid + half),
+                    (X1 - mid - half, Y0 + mid - half, X1 - mid + half, Y1 - mid + half)):
+            shapes.add(layer, *box)
+
+    # contacts, the corner rows kept inside li1 and met1 and the side rows clear of them
+    li_half, m1_half = rule("li_width") // 2, MET1_WIDTH // 2
+    for cut, size, space, end in (
+            ("licon", rule("licon_size"), rule("licon_space"),
+             max(rule("tap_enclose_licon"), mid - li_half + rule("li_enclose_licon"))),
+            ("mcon", rule("mcon_size"), rule("mcon_space"),
+             max(mid - li_half, mid - m1_half + rule("m1_enclose_mcon_end")))):
+        half = size // 2
+        for y in (Y0 + mid, Y1 - mid):
+            for x in contact_row(X0 + end, X1 - end, size, space):
+                shapes.add(cut, x, y - half, x + size, y + half)
+        clear = mid + half + space
+        for x in (X0 + mid, X1 - mid):
+            for y in contact_row(Y0 + clear, Y1 - clear, size, space):
+                shapes.add(cut, x - half, y, x + half, y + size)
+
+    implant = rule("implant_enclose_diff")
+    outer = (X0 - implant, Y0 - implant, X1 + implant, Y1 + implant)
+    inner = (x0 + implant, y0 + implant, x1 - implant, y1 - implant)
+    for box in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])):
+        shapes.add(spec["implant"], *box)
+    if spec["well"]:
+        well = rule("nwell_enclose_ntap")
+        shapes.add(spec["well"], X0 - well, Y0 - well, X1 + well, Y1 + well)
+
+    shapes.pin(net, "met1", X0 + mid - MET1_WIDTH // 2, Y0 + mid - MET1_WIDTH // 2,
+               X1 - mid + MET1_WIDTH // 2, Y0 + mid + MET1_WIDTH // 2)
+    return shapes
+
+
+def around(device, tap, keep_out, net="b"):
+    """The ring for a device: its inner edge clears the device by keep_out, rounded out to the grid."""
+    box = device.bbox()
+    x0 = -snap_up(-(box[0] - keep_out), PLACE_X)
+    y0 = -snap_up(-(box[1] - keep_out), PLACE_Y)
+    x1 = snap_up(box[2] + keep_out, PLACE_X)
+    y1 = snap_up(box[3] + keep_out, PLACE_Y)
+    return draw_nm(tap, x0, y0, x1, y1, net)
+
+
+class Ring:
+    """A guard-ring primitive around an inner box of width x height um, with its one pin b."""
+
+    pins = ("b",)
+
+    def __init__(self, tap):
+        self.tap = tap
+        self.template = template(f"ring_{tap}", self.draw, self.cellname)
+
+    def cellname(self, params):
+        return f"ring_{self.tap}_{size_name(params['width'])}x{size_name(params['height'])}"
+
+    def draw(self, params):
+        return draw(self.tap, params["width"], params["height"], kit=params.get("kit", "sky130"))
+
+    def subcircuit(self, params, name=None):
+        check(self.tap, params["width"], params["height"], params.get("kit", "sky130"))
+        return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(self.pins)}", ".ends", ""])

@@ -1,0 +1,95 @@
+"""Rectangles, contact rows and pins of the primitives, collected for a laygo2 virtual instance."""
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from crocus.tech import GRID, LIBNAME, PLACE_X, PLACE_Y, snap_up
+from crocus.tech.rules import snap_down
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def um_to_nm(value, what):
+    """A size in um as whole nm on the manufacturing grid, or a LayoutError."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise LayoutError(f"{what} must be a number in um, not {value!r}") from None
+    nm = round(number * 1000)
+    if abs(nm - number * 1000) > 1e-6 or nm % GRID:
+        raise LayoutError(f"{what} = {value} um is off the {GRID / 1000:g} um manufacturing grid")
+    return nm
+
+
+def contact_row(low, high, size, space):
+    """Lower edges of the most contacts of pitch size + space that fit in [low, high], centred."""
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    start = low + snap_down((high - low - span) // 2)
+    return [start + index * (size + space) for index in range(count)]
+
+
+class Shapes:
+    def __init__(self):
+        self.rects = []
+        self.pins = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        if box[0] == box[2] or box[1] == box[3]:
+            raise LayoutError(f"empty {layer} shape at {box}")
+        self.rects.append((layer, box))
+        return box
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        self.pins.append((net, layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+
+    def shifted(self, dx, dy):
+        moved = Shapes()
+        moved.rects = [(layer, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for layer, b in self.rects]
+        moved.pins = [(net, layer, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for net, layer, b in self.pins]
+        return moved
+
+    def bbox(self, layers=None):
+        boxes = [b for layer, b in self.rects if layers is None or layer in layers]
+        if not boxes:
+            return None
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def boundary(self):
+        """The bounding box rounded out to the placement grid."""
+        box = self.bbox()
+        return (-snap_up(-box[0], PLACE_X), -snap_up(-box[1], PLACE_Y), snap_up(box[2], PLACE_X), snap_up(box[3], PLACE_Y))
+
+    def instance(self, cellname, name=None, transform="R0", params=None):
+        boundary = self.boundary()
+        elements = {f"r{index}": Rect(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[layer, "drawing"])
+                    for index, (layer, b) in enumerate(self.rects)}
+        elements["boundary"] = Rect(xy=[[boundary[0], boundary[1]], [boundary[2], boundary[3]]],
+                                    layer=["prBoundary", "drawing"])
+        pins = {net: Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[layer, "pin"], netname=net)
+                for net, layer, b in self.pins}
+        return VirtualInstance(name=name or cellname, libname=LIBNAME, cellname=cellname, xy=np.array([0, 0]),
+                               native_elements=elements, shape=None, pitch=None,
+                               unit_size=[boundary[2] - boundary[0], boundary[3] - boundary[1]],
+                               pins=pins, transform=transform, params=params)
+
+
+def template(name, draw, cellname):
+    """A laygo2 UserDefinedTemplate from draw(params) -> Shapes."""
+    def bbox(params):
+        box = draw(params).boundary()
+        return np.array([[box[0], box[1]], [box[2], box[3]]])
+
+    def pins(params):
+        return draw(params).instance(cellname(params)).pins
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None, netmap=None):
+        return draw(params).instance(cellname(params), name=name, transform=transform, params=params)
+
+    return UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
