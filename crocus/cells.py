@@ -9,8 +9,7 @@ from laygo2.object.physical import Pin
 
 from crocus.export import gds
 from crocus.primitives import nfet_lvt, pfet_lvt, ring, ring_ntap, ring_ptap
-from crocus.primitives.shapes import LayoutError
-from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, placement_grid
+from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_grid
 
 # clearance from a device's outline (implant, lvtn or well) to the inner edge of its ring
 RING_CLEARANCE = 300
@@ -59,10 +58,10 @@ def ring_cell(primitive, params):
     unit, load = LOADS[primitive.tap]
     design = database.Design(name=name, libname=LIBNAME)
     grid = placement_grid()
-    guard = primitive.template.generate(name="ring", params=params)
-    design.place(inst=guard, grid=grid, mn=[0, 0])
+    width, height = ring.check(primitive.tap, params["width"], params["height"], params.get("kit", "sky130"))
+    guard = ring.draw_nm(primitive.tap, 0, 0, width, height).instance(primitive.cellname(params), name="ring")
+    design.append(guard)
     box = unit.draw(load).bbox()
-    width, height = round(params["width"] * 1000), round(params["height"] * 1000)
     mn = [round((width - box[2] - box[0]) / 2 / PLACE_X), round((height - box[3] - box[1]) / 2 / PLACE_Y)]
     left, bottom = box[0] + mn[0] * PLACE_X, box[1] + mn[1] * PLACE_Y
     right, top = box[2] + mn[0] * PLACE_X, box[3] + mn[1] * PLACE_Y

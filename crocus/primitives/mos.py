@@ -6,8 +6,8 @@ gates are joined by a poly bar above the drain strap. All three straps lie on me
 tracks of the routing grid, measured from the device origin.
 """
 
-from crocus.primitives.shapes import LayoutError, Shapes, contact_row, template, um_to_nm
-from crocus.tech import MET1_PITCH, MET1_WIDTH, check_kit, rule, snap_up
+from crocus.primitives.shapes import Shapes, contact_row, template, um_to_nm
+from crocus.tech import MET1_PITCH, MET1_WIDTH, LayoutError, check_kit, rule, snap_up
 
 DEVICES = {
     "nfet_01v8_lvt": {"implant": "nsdm", "well": None, "l_min": 150, "l_max": 8000},
@@ -45,7 +45,10 @@ def check(device, w, l, nf, kit="sky130"):
 
 
 def draw(device, w, l, nf, kit="sky130"):
-    """Shapes of one unit, with pins d, g and s on met1. The body is the ring's or the well's."""
+    """Shapes of one unit, with pins d, g and s on met1, its boundary corner at the origin.
+
+    The body is the ring's or the well's.
+    """
     w_nm, l_nm, nf = check(device, w, l, nf, kit)
     spec = DEVICES[device]
     finger = w_nm // nf
@@ -132,7 +135,7 @@ def draw(device, w, l, nf, kit="sky130"):
     if spec["well"]:
         well = rule("nwell_enclose_pdiff")
         shapes.add(spec["well"], -well, bottom - well, right + well, top + well)
-    return shapes
+    return shapes.normalised()
 
 
 def _strap_ends(x0, x1):

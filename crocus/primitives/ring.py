@@ -1,8 +1,8 @@
 """Closed guard ring of tap, licon, li1 and met1 around an inner box, shared by both tap types."""
 
 from crocus.primitives.mos import size_name
-from crocus.primitives.shapes import LayoutError, Shapes, contact_row, template, um_to_nm
-from crocus.tech import MET1_WIDTH, PLACE_X, PLACE_Y, check_kit, rule, snap_up
+from crocus.primitives.shapes import Shapes, contact_row, template, um_to_nm
+from crocus.tech import MET1_WIDTH, PLACE_X, PLACE_Y, LayoutError, check_kit, rule, snap_up
 
 TAPS = {
     "ptap": {"implant": "psdm", "well": None},
@@ -28,9 +28,9 @@ def check(tap, width, height, kit="sky130"):
 
 
 def draw(tap, width, height, net="b", kit="sky130"):
-    """A ring whose inner tap edge is the box (0, 0, width, height); the pin is on its met1."""
+    """A ring around an inner box of width x height, its boundary corner at the origin; the pin is on its met1."""
     width_nm, height_nm = check(tap, width, height, kit)
-    return draw_nm(tap, 0, 0, width_nm, height_nm, net)
+    return draw_nm(tap, 0, 0, width_nm, height_nm, net).normalised()
 
 
 def draw_nm(tap, x0, y0, x1, y1, net="b"):

@@ -4,12 +4,8 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from crocus.tech import GRID, LIBNAME, PLACE_X, PLACE_Y, snap_up
+from crocus.tech import GRID, LIBNAME, PLACE_X, PLACE_Y, LayoutError, snap_up
 from crocus.tech.rules import snap_down
-
-
-class LayoutError(ValueError):
-    pass
 
 
 def um_to_nm(value, what):
@@ -66,15 +62,23 @@ class Shapes:
         box = self.bbox()
         return (-snap_up(-box[0], PLACE_X), -snap_up(-box[1], PLACE_Y), snap_up(box[2], PLACE_X), snap_up(box[3], PLACE_Y))
 
-    def instance(self, cellname, name=None, transform="R0", params=None):
+    def normalised(self):
+        """The same shapes with the lower left corner of the boundary at the origin."""
         boundary = self.boundary()
+        return self.shifted(-boundary[0], -boundary[1])
+
+    def instance(self, cellname, name=None, transform="R0", params=None):
+        """A virtual instance whose origin is the lower left corner of the boundary, placed where the shapes lie."""
+        boundary = self.boundary()
+        local = self.shifted(-boundary[0], -boundary[1])
         elements = {f"r{index}": Rect(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[layer, "drawing"])
-                    for index, (layer, b) in enumerate(self.rects)}
-        elements["boundary"] = Rect(xy=[[boundary[0], boundary[1]], [boundary[2], boundary[3]]],
+                    for index, (layer, b) in enumerate(local.rects)}
+        elements["boundary"] = Rect(xy=[[0, 0], [boundary[2] - boundary[0], boundary[3] - boundary[1]]],
                                     layer=["prBoundary", "drawing"])
         pins = {net: Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[layer, "pin"], netname=net)
-                for net, layer, b in self.pins}
-        return VirtualInstance(name=name or cellname, libname=LIBNAME, cellname=cellname, xy=np.array([0, 0]),
+                for net, layer, b in local.pins}
+        return VirtualInstance(name=name or cellname, libname=LIBNAME, cellname=cellname,
+                               xy=np.array([boundary[0], boundary[1]]),
                                native_elements=elements, shape=None, pitch=None,
                                unit_size=[boundary[2] - boundary[0], boundary[3] - boundary[1]],
                                pins=pins, transform=transform, params=params)

@@ -50,9 +50,13 @@ def pdk_root():
     return path
 
 
+class LayoutError(ValueError):
+    pass
+
+
 def check_kit(name):
     if name != KIT:
-        raise ValueError(f"unknown kit '{name}': this library is drawn for {KIT} ({PROCESS}) only")
+        raise LayoutError(f"unknown kit '{name}': this library is drawn for {KIT} ({PROCESS}) only")
 
 
 # routing pitches: the widest landing of a via on the wire, plus the spacing of that metal
@@ -158,6 +162,6 @@ def on_grid(value, step=GRID):
     return int(value) % step == 0
 
 
-__all__ = ["KIT", "PROCESS", "LIBNAME", "LAYERS", "METALS", "GRID", "PLACE_X", "PLACE_Y", "POLY_PITCH",
+__all__ = ["LayoutError", "KIT", "PROCESS", "LIBNAME", "LAYERS", "METALS", "GRID", "PLACE_X", "PLACE_Y", "POLY_PITCH",
            "LI1_PITCH", "MET1_PITCH", "MET1_WIDTH", "MET2_PITCH", "MET2_WIDTH", "MET3_PITCH", "MET3_WIDTH",
            "placement_grid", "routing_grids", "check_kit", "pdk_root", "on_grid", "snap_up", "rule"]

@@ -1,0 +1,77 @@
+import klayout.db as kdb
+import laygo2.object.database as database
+import numpy as np
+import pytest
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+
+from crocus import cells
+from crocus.export import gds
+from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, placement_grid
+
+
+def design(name="probe"):
+    return database.Design(name=name, libname=LIBNAME)
+
+
+def read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def boxes(layout, cell, number, datatype):
+    index = layout.find_layer(number, datatype)
+    return [] if index is None else [shape.box for shape in cell.shapes(index).each() if shape.is_box()]
+
+
+def texts(layout, cell, number, datatype):
+    index = layout.find_layer(number, datatype)
+    return [] if index is None else [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
+
+
+def test_empty_design_refused(tmp_path):
+    with pytest.raises(ValueError, match="empty"):
+        gds.write(design(), tmp_path / "probe.gds")
+
+
+def test_unknown_layer_refused(tmp_path):
+    cell = design()
+    cell.append(Rect(xy=[[0, 0], [400, 260]], layer=["met4", "drawing"], name="r0"))
+
+    with pytest.raises(ValueError, match="met4"):
+        gds.write(cell, tmp_path / "probe.gds")
+
+
+def test_pin_reads_back(tmp_path):
+    cell = design("pin_probe")
+    cell.append(Pin(xy=np.array([[0, 0], [400, 260]]), layer=["met1", "pin"], netname="out", name="out"))
+    gds.write(cell, tmp_path / "pin_probe.gds")
+    layout, top = read(tmp_path / "pin_probe.gds")
+
+    assert top.name == "pin_probe"
+    assert boxes(layout, top, 68, 16) == [kdb.Box(0, 0, 400, 260)]
+    assert boxes(layout, top, 68, 20) == [kdb.Box(0, 0, 400, 260)]
+    labels = texts(layout, top, 68, 5)
+    assert [label.string for label in labels] == ["out"]
+    assert labels[0].trans.disp == kdb.Point(200, 130)
+
+
+def test_instance_lands_on_placement_grid(tmp_path):
+    elements = {"r0": Rect(xy=[[0, 0], [100, 200]], layer=["met1", "drawing"])}
+    instance = VirtualInstance(name="I0", libname=LIBNAME, cellname="probe_unit", xy=np.array([0, 0]),
+                               native_elements=elements, unit_size=[PLACE_X, PLACE_Y], pins={})
+    cell = design()
+    cell.place(inst=instance, grid=placement_grid(), mn=[1, 2])
+    gds.write(cell, tmp_path / "probe.gds")
+    layout, top = read(tmp_path / "probe.gds")
+
+    assert boxes(layout, top, 68, 20) == [kdb.Box(PLACE_X, 2 * PLACE_Y, PLACE_X + 100, 2 * PLACE_Y + 200)]
+
+
+def test_main_builds_every_cell(tmp_path, capsys):
+    names = [unit.cellname(params) for unit, _, params in cells.TRANSISTORS]
+    names += [ring.cellname(params) for ring, params in cells.RINGS]
+
+    assert cells.main([str(tmp_path)]) == 0
+    assert capsys.readouterr().out.split() == names
+    assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == sorted(names)

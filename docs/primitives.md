@@ -24,8 +24,9 @@ output (implant, LVTN and NPC enclosures). `tests/test_tech.py` reads every valu
 The met1 width is set by the landing of a via1, which is wider than that of an mcon, so that a via can
 be dropped on any met1 track without reaching the next one. The routing grids are laygo2
 `RoutingGrid`s named `li1_met1`, `met2_met1` and `met2_met3`, each with its via. Every primitive
-snaps its boundary (prBoundary, 235/4) out to the placement grid, so that primitives abut without
-spacing errors.
+snaps its boundary (prBoundary, 235/4) out to the placement grid and has its origin at the lower left
+corner of that boundary, so that the bounding box that laygo2 places by is the drawn one and
+primitives abut without spacing errors.
 
 ## Shapes and the GDS writer
 
