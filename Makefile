@@ -16,6 +16,7 @@ $(VENV)/installed: pyproject.toml
 
 $(BUILD)/cells.txt: $(VENV)/installed $(SOURCES)
 	rm -rf $(BUILD)/gds $(BUILD)/netlist
+	mkdir -p $(BUILD)
 	$(PY) -m crocus.cells $(BUILD) > $@.tmp
 	mv $@.tmp $@
 
