@@ -5,7 +5,7 @@ BUILD := build
 CONFIG := signoff/cccii_p.toml
 SOURCES := $(shell find crocus -name '*.py')
 
-.PHONY: all cells gds netlist test signoff clean
+.PHONY: all cells gds netlist test ringcheck signoff clean
 
 all: cells
 
@@ -24,6 +24,9 @@ cells gds netlist: $(BUILD)/cells.txt
 
 test: $(VENV)/installed
 	$(PY) -m pytest tests
+
+ringcheck: $(BUILD)/cells.txt
+	$(PY) -m crocus.checks.rings $(BUILD)/gds
 
 signoff: cells
 	signoff run $(CONFIG)

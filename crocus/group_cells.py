@@ -1,0 +1,45 @@
+"""Top cells of the mirrors and pairs, each at two sizes, with their placement records."""
+
+import json
+from pathlib import Path
+
+import laygo2.object.database as database
+from laygo2.object.physical import Pin
+
+from crocus.export import gds
+from crocus.primitives import diff_pair, mirror_afc, mirror_cascode, mirror_simple
+from crocus.tech import LIBNAME, placement_grid
+
+GROUP_CELLS = [
+    (mirror_simple.MIRROR, {"polarity": "n", "w": 1, "l": 0.5, "units": [1, 1]}),
+    (mirror_simple.MIRROR, {"polarity": "p", "w": 2, "l": 1, "units": [1, 2]}),
+    (mirror_cascode.MIRROR, {"polarity": "n", "w": 1, "l": 0.5, "units": [1, 1]}),
+    (mirror_cascode.MIRROR, {"polarity": "p", "w": 2, "l": 1, "units": [2, 2]}),
+    (mirror_afc.MIRROR, {"polarity": "n", "w": 1, "l": 0.5, "units": [1, 1]}),
+    (mirror_afc.MIRROR, {"polarity": "p", "w": 2, "l": 1, "units": [1, 2]}),
+    (diff_pair.PAIR, {"polarity": "n", "w": 1, "l": 0.5, "units": [2, 2]}),
+    (diff_pair.PAIR, {"polarity": "p", "w": 2, "l": 1, "units": [4, 4]}),
+]
+
+
+def group_cell(primitive, params):
+    name = primitive.cellname(params)
+    design = database.Design(name=name, libname=LIBNAME)
+    instance = primitive.template.generate(name="I0", params=params)
+    design.place(inst=instance, grid=placement_grid(), mn=[0, 0])
+    for pin in instance.pins.values():
+        design.append(Pin(xy=pin.xy.copy(), layer=list(pin.layer), netname=pin.netname, name=pin.netname))
+    return design, primitive.subcircuit(params, name), primitive.record(params, name)
+
+
+def build(root):
+    root = Path(root)
+    names = []
+    for primitive, params in GROUP_CELLS:
+        design, netlist, record = group_cell(primitive, params)
+        name = design.cellname
+        gds.write(design, root / "gds" / f"{name}.gds")
+        (root / "netlist" / f"{name}.spice").write_text(f"* {name}, written by crocus.group_cells\n{netlist}")
+        (root / "gds" / f"{name}.place.json").write_text(json.dumps(record, indent=1) + "\n")
+        names.append(name)
+    return names

@@ -1,0 +1,101 @@
+"""Matched groups of rows, each inside a ring of its own, with the placement record that the ring check reads."""
+
+from crocus.primitives import ring
+from crocus.primitives.mos import size_name
+from crocus.primitives.shapes import Shapes, template
+from crocus.tech import PLACE_X, PLACE_Y, LayoutError, check_kit, snap_up
+
+POLARITIES = {"n": ("nfet_01v8_lvt", "ptap"), "p": ("pfet_01v8_lvt", "ntap")}
+RING_CLEARANCE = 300
+# an outer ring keeps its implant clear of the inner rings' implant by the implant spacing
+OUTER_CLEARANCE = 700
+
+
+def polarity(params):
+    check_kit(params.get("kit", "sky130"))
+    kind = params.get("polarity")
+    if kind not in POLARITIES:
+        raise LayoutError(f"polarity must be n or p, not {kind!r}")
+    return POLARITIES[kind]
+
+
+def units(params, names):
+    counts = params.get("units")
+    if not isinstance(counts, (list, tuple)) or len(counts) != len(names) or not all(
+            isinstance(count, int) and not isinstance(count, bool) and 1 <= count <= 16 for count in counts):
+        raise LayoutError(f"units must be {len(names)} whole numbers from 1 to 16, not {counts!r}")
+    return dict(zip(names, counts))
+
+
+class Drawing:
+    """Shapes of a group cell with its SPICE lines and ring record, in one frame."""
+
+    def __init__(self):
+        self.shapes = Shapes()
+        self.lines = []
+        self.groups = []
+        self.rings = []
+
+    def add_group(self, name, kind, tap, part, box, lines, diffusion, net="b"):
+        """Put a ring around box (the rows of the group) and record it; the ring's pin is net."""
+        guard = ring.draw_nm(tap, *_clear(box), net=net)
+        self.shapes.rects += part.rects if part is not None else []
+        self.rings.append(guard.bbox())
+        self.shapes.rects += guard.rects
+        self.lines += lines
+        self.groups.append({"name": name, "kind": kind, "tap": tap, "ring": list(guard.bbox(["tap"])),
+                            "devices": [line.split()[0] for line in lines],
+                            "diffusion": [list(box) for box in diffusion]})
+        return guard
+
+    def add_outer(self, tap, box=None):
+        """One more ring around box, or around everything drawn so far; its pin is b."""
+        guard = ring.draw_nm(tap, *_clear(box or self.shapes.bbox(), OUTER_CLEARANCE))
+        self.shapes.rects += guard.rects
+        return guard
+
+    def normalised(self):
+        boundary = self.shapes.boundary()
+        dx, dy = -boundary[0], -boundary[1]
+        self.shapes = self.shapes.shifted(dx, dy)
+        for group in self.groups:
+            group["ring"] = _moved(group["ring"], dx, dy)
+            group["diffusion"] = [_moved(box, dx, dy) for box in group["diffusion"]]
+        return self
+
+
+def _clear(box, clearance=RING_CLEARANCE):
+    """The inner box of a ring that clears box by clearance, rounded out to the placement grid."""
+    return (-snap_up(-(box[0] - clearance), PLACE_X), -snap_up(-(box[1] - clearance), PLACE_Y),
+            snap_up(box[2] + clearance, PLACE_X), snap_up(box[3] + clearance, PLACE_Y))
+
+
+def _moved(box, dx, dy):
+    return [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
+
+
+class GroupCell:
+    """A primitive made of groups: cell name, shapes, SPICE subcircuit, record and laygo2 template."""
+
+    def __init__(self, prefix, pins, build):
+        self.prefix, self.pins, self.build = prefix, pins, build
+        self.template = template(prefix, self.draw, self.cellname)
+
+    def cellname(self, params):
+        counts = "x".join(str(count) for count in params["units"])
+        return f"{self.prefix}_{params['polarity']}_w{size_name(params['w'])}_l{size_name(params['l'])}_u{counts}"
+
+    def drawing(self, params):
+        return self.build(params).normalised()
+
+    def draw(self, params):
+        return self.drawing(params).shapes
+
+    def subcircuit(self, params, name=None):
+        drawing = self.build(params)
+        return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(self.pins)}", *drawing.lines, ".ends", ""])
+
+    def record(self, params, name=None):
+        name = name or self.cellname(params)
+        return {"cell": name, "gds": f"{name}.gds", "netlist": f"../netlist/{name}.spice",
+                "groups": self.drawing(params).groups}

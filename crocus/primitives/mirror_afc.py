@@ -1,0 +1,74 @@
+"""Active-feedback cascode mirror, n or p.
+
+It is the wide-swing cascode mirror whose output cascode gate vg is driven by an amplifier
+instead of the bias vc. The amplifier compares the drain of the output mirror device (x2)
+with that of the input device (x1): a pair of the other type with its tail, loaded by a
+simple mirror of the mirror's own type. Every row sits in a ring of its own, the rows of
+the mirror's type inside one outer ring, and the pair with its tail in the other well
+type with the body pin bw.
+"""
+
+from crocus.primitives.group import POLARITIES, Drawing, GroupCell, polarity, units
+from crocus.primitives.mirror_cascode import ROW_GAP, rows as cascode_rows
+from crocus.primitives.row import Finger, Row, Segment, interleave, stack, unit_segment
+from crocus.tech import MET1_PITCH, LayoutError
+
+PINS = ("in", "out", "vc", "vb", "s", "vt", "b", "bw")
+OTHER = {"n": "p", "p": "n"}
+# room for the outer ring and the well of the other type between the load and the pair
+WELL_GAP = 12 * MET1_PITCH
+
+
+def build(params):
+    device, tap = polarity(params)
+    counts = units(params, ("MIN", "MOUT"))
+    amplifier = params.get("amplifier", {"w": params["w"], "l": params["l"], "units": 2})
+    pair_units = amplifier["units"]
+    if not isinstance(pair_units, int) or isinstance(pair_units, bool) or pair_units < 2 or pair_units % 2:
+        raise LayoutError(f"the amplifier pair needs an even number of units from 2, not {pair_units!r}")
+    other_device, other_tap = POLARITIES[OTHER[params["polarity"]]]
+
+    # mirror and cascode rows, output cascode gate on vg
+    mirror, cascode = cascode_rows(params, device, counts)
+    cascode.segments[1] = unit_segment(["MCOUT"] * counts["MOUT"], "x2", {"MCOUT": "out"}, {"MCOUT": "vg"},
+                                       dummy_gate="vc")
+    cascode.bottom_gates = ("vg",)
+
+    # amplifier load, a simple mirror of the mirror's type
+    load = Row(device, amplifier["w"], amplifier["l"], [
+        unit_segment(interleave({"MLA": 1, "MLB": 1}), "s", {"MLA": "ya", "MLB": "vg"}, {"MLA": "ya", "MLB": "ya"})],
+        bottom_gates=("s",))
+
+    # amplifier pair, ABBA with balanced end dummies, and its tail
+    columns, fingers = ["t", "t"], [Finger("x1", "dummy")]
+    for name in ["MPA", "MPB", "MPB", "MPA"] * (pair_units // 2):
+        gate, drain = ("x1", "ya") if name == "MPA" else ("x2", "vg")
+        fingers += [Finger(gate, name), Finger(gate, name)]
+        columns += [drain, "t"]
+    fingers.append(Finger("x2", "dummy"))
+    columns.append("t")
+    pair = Row(other_device, amplifier["w"], amplifier["l"], [Segment(columns, fingers)],
+               below=("t",), bottom_gates=("x2",), body="bw")
+    tail = Row(other_device, amplifier["w"], amplifier["l"], [
+        unit_segment(["MT"] * 2, "vt", {"MT": "t"}, {"MT": "vb"})], below=("vt",), bottom_gates=("vt",), body="bw")
+
+    shapes, lines, boxes = stack([mirror, cascode, load, pair, tail], gaps=[ROW_GAP, ROW_GAP, WELL_GAP, ROW_GAP, 0],
+                                 pins=("in", "out", "vc", "vb", "s", "vt"))
+    drawing = Drawing()
+    start = 0
+    for name, row, box in (("mirror", mirror, boxes[0]), ("cascode", cascode, boxes[1]), ("load", load, boxes[2])):
+        part = shapes if name == "mirror" else None
+        drawing.add_group(name, "mirror", tap, part, box, lines[start:start + len(row.lines)], row.diffusion)
+        start += len(row.lines)
+    inner = drawing.rings
+    outer = drawing.add_outer(tap, (min(b[0] for b in inner), min(b[1] for b in inner), max(b[2] for b in inner),
+                                    max(b[3] for b in inner)))
+    merged = (min(boxes[3][0], boxes[4][0]), boxes[3][1], max(boxes[3][2], boxes[4][2]), boxes[4][3])
+    well = drawing.add_group("pair", "pair", other_tap, None, merged, lines[start:], pair.diffusion + tail.diffusion,
+                             net="bw")
+    drawing.shapes.pins += shapes.pins + outer.pins + well.pins
+    return drawing
+
+
+MIRROR = GroupCell("mirror_afc", PINS, build)
+TEMPLATE = MIRROR.template

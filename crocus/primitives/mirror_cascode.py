@@ -1,0 +1,43 @@
+"""Wide-swing cascode mirror, n or p: mirror row and cascode row, each in a ring of its own, in one outer ring.
+
+The mirror gates sit on the input node, the top of the input cascode, and both cascode
+gates on the bias pin vc, so the mirror devices run at the Vds that vc sets.
+"""
+
+from crocus.primitives.group import Drawing, GroupCell, polarity, units
+from crocus.primitives.row import Row, interleave, stack, unit_segment
+from crocus.tech import MET1_PITCH
+
+PINS = ("in", "out", "vc", "s", "b")
+# two rings between rows: clearance and its rounding, tap and implant on each side, and the implant spacing
+ROW_GAP = 8 * MET1_PITCH
+
+
+def rows(params, device, counts):
+    order = interleave(counts)
+    mirror = Row(device, params["w"], params["l"], [
+        unit_segment(order, "s", {"MIN": "x1", "MOUT": "x2"}, {"MIN": "in", "MOUT": "in"})], bottom_gates=("s",))
+    length = params.get("lc", params["l"])
+    cascode = Row(device, params["w"], length, [
+        unit_segment(["MCIN"] * counts["MIN"], "x1", {"MCIN": "in"}, {"MCIN": "vc"}, dummy_gate="vc"),
+        unit_segment(["MCOUT"] * counts["MOUT"], "x2", {"MCOUT": "out"}, {"MCOUT": "vc"}, dummy_gate="vc"),
+    ], below=("x1", "x2"))
+    return mirror, cascode
+
+
+def build(params):
+    device, tap = polarity(params)
+    counts = units(params, ("MIN", "MOUT"))
+    mirror, cascode = rows(params, device, counts)
+    shapes, lines, boxes = stack([mirror, cascode], gap=ROW_GAP, pins=("in", "out", "vc", "s"))
+    split = len(mirror.lines)
+    drawing = Drawing()
+    drawing.add_group("mirror", "mirror", tap, shapes, boxes[0], lines[:split], mirror.diffusion)
+    drawing.add_group("cascode", "mirror", tap, None, boxes[1], lines[split:], cascode.diffusion)
+    outer = drawing.add_outer(tap)
+    drawing.shapes.pins += shapes.pins + outer.pins
+    return drawing
+
+
+MIRROR = GroupCell("mirror_cascode", PINS, build)
+TEMPLATE = MIRROR.template
