@@ -1,4 +1,4 @@
-"""Top cells of the library: each primitive at two sizes, every transistor inside its own ring."""
+"""Top cells of the library: each primitive at two sizes, every transistor inside its own ring or isolated p-well."""
 
 import argparse
 import sys
@@ -7,18 +7,26 @@ from pathlib import Path
 import laygo2.object.database as database
 from laygo2.object.physical import Pin
 
+from crocus import group_cells
 from crocus.export import gds
-from crocus.primitives import nfet_lvt, pfet_lvt, ring, ring_ntap, ring_ptap
+from crocus.primitives import nfet_lvt, nfet_native, pfet_lvt, ring, ring_ntap, ring_ptap
 from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_grid
 
-# clearance from a device's outline (implant, lvtn or well) to the inner edge of its ring
-RING_CLEARANCE = 300
+RING_CLEARANCE = ring.CLEARANCE
 
 TRANSISTORS = [
     (nfet_lvt.UNIT, "ptap", {"w": 0.42, "l": 0.15, "nf": 1}),
     (nfet_lvt.UNIT, "ptap", {"w": 8, "l": 0.5, "nf": 4}),
     (pfet_lvt.UNIT, "ntap", {"w": 0.42, "l": 0.35, "nf": 1}),
     (pfet_lvt.UNIT, "ntap", {"w": 8, "l": 1, "nf": 4}),
+    (nfet_native.UNIT, "ptap", {"w": 1, "l": 0.5, "nf": 1}),
+    (nfet_native.UNIT, "ptap", {"w": 1.68, "l": 0.8, "nf": 4}),
+]
+
+# units that bring their own isolated p-well and rings
+ISOLATED = [
+    (nfet_lvt.UNIT, {"w": 2, "l": 0.5, "nf": 2, "isolated": True}),
+    (nfet_lvt.UNIT, {"w": 8, "l": 0.5, "nf": 4, "isolated": True}),
 ]
 
 RINGS = [
@@ -75,6 +83,17 @@ def ring_cell(primitive, params):
     return design, unit.subcircuit(load, name)
 
 
+def isolated_cell(unit, params):
+    """A design holding the isolated unit, with its pins d, g, s, b and vdd."""
+    name = unit.cellname(params)
+    design = database.Design(name=name, libname=LIBNAME)
+    device = unit.template.generate(name="M0", params=params)
+    design.place(inst=device, grid=placement_grid(), mn=[0, 0])
+    for pin in device.pins.values():
+        _add_pin(design, pin)
+    return design, unit.subcircuit(params, name)
+
+
 def _add_pin(design, pin):
     design.append(Pin(xy=pin.xy.copy(), layer=list(pin.layer), netname=pin.netname, name=pin.netname))
 
@@ -82,6 +101,7 @@ def _add_pin(design, pin):
 def all_cells():
     cells = [transistor_cell(unit, tap, params) for unit, tap, params in TRANSISTORS]
     cells += [ring_cell(primitive, params) for primitive, params in RINGS]
+    cells += [isolated_cell(unit, params) for unit, params in ISOLATED]
     return cells
 
 
@@ -94,7 +114,7 @@ def build(root):
         gds.write(design, root / "gds" / f"{design.cellname}.gds")
         (root / "netlist" / f"{design.cellname}.spice").write_text(f"* {design.cellname}, written by crocus.cells\n{netlist}")
         names.append(design.cellname)
-    return names
+    return names + group_cells.build(root)
 
 
 def main(argv=None):

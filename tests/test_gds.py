@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 
-from crocus import cells
+from crocus import cells, group_cells
 from crocus.export import gds
 from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, placement_grid
 
@@ -71,6 +71,8 @@ def test_instance_lands_on_placement_grid(tmp_path):
 def test_main_builds_every_cell(tmp_path, capsys):
     names = [unit.cellname(params) for unit, _, params in cells.TRANSISTORS]
     names += [ring.cellname(params) for ring, params in cells.RINGS]
+    names += [unit.cellname(params) for unit, params in cells.ISOLATED]
+    names += [primitive.cellname(params) for primitive, params in group_cells.GROUP_CELLS]
 
     assert cells.main([str(tmp_path)]) == 0
     assert capsys.readouterr().out.split() == names

@@ -3,7 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from crocus import cells
+from crocus import cells, group_cells
 from crocus.primitives import nfet_lvt, pfet_lvt, ring_ntap, ring_ptap
 from crocus.primitives.ring import Ring
 from crocus.primitives.shapes import LayoutError
@@ -14,6 +14,8 @@ CELLNAMES = [unit.cellname(params) for unit, _, params in cells.TRANSISTORS]
 CELLNAMES += [ring.cellname(params) for ring, params in cells.RINGS]
 UNIT_NAMES = CELLNAMES[:len(cells.TRANSISTORS)]
 RING_NAMES = CELLNAMES[len(cells.TRANSISTORS):]
+BUILT_NAMES = CELLNAMES + [unit.cellname(params) for unit, params in cells.ISOLATED]
+BUILT_NAMES += [primitive.cellname(params) for primitive, params in group_cells.GROUP_CELLS]
 LABEL, PIN, DRAWING = 5, 16, 20
 
 
@@ -84,7 +86,7 @@ def test_straps_on_met1_tracks(unit, tap, params):
 def test_build_writes_every_cell(built):
     root, names = built
 
-    assert names == CELLNAMES
+    assert names == BUILT_NAMES
     for name in names:
         assert (root / "gds" / f"{name}.gds").is_file()
         assert (root / "netlist" / f"{name}.spice").is_file()
@@ -92,7 +94,7 @@ def test_build_writes_every_cell(built):
 
 # grids of the written cells
 
-@pytest.mark.parametrize("name", CELLNAMES)
+@pytest.mark.parametrize("name", BUILT_NAMES)
 def test_vertices_on_manufacturing_grid(built, name):
     layout, top = read(built[0] / "gds" / f"{name}.gds")
 
@@ -106,7 +108,7 @@ def test_vertices_on_manufacturing_grid(built, name):
     assert off == []
 
 
-@pytest.mark.parametrize("name", CELLNAMES)
+@pytest.mark.parametrize("name", BUILT_NAMES)
 def test_boundary_on_placement_grid(built, name):
     layout, top = read(built[0] / "gds" / f"{name}.gds")
     index = layout.find_layer(*LAYERS["prBoundary"]["drawing"])
@@ -121,7 +123,7 @@ def test_boundary_on_placement_grid(built, name):
 
 # port labels
 
-@pytest.mark.parametrize("name", CELLNAMES)
+@pytest.mark.parametrize("name", BUILT_NAMES)
 def test_ports_labelled_on_metal(built, name):
     root = built[0]
     layout, top = read(root / "gds" / f"{name}.gds")

@@ -1,4 +1,4 @@
-"""Multi-finger MOS unit shared by the nfet and pfet primitives.
+"""Multi-finger MOS unit shared by the transistor primitives.
 
 The gates run vertically. Source and drain columns alternate between the gates, the
 sources are strapped on met1 below the diffusion and the drains above it, and the
@@ -10,8 +10,9 @@ from crocus.primitives.shapes import Shapes, contact_row, template, um_to_nm
 from crocus.tech import MET1_PITCH, MET1_WIDTH, LayoutError, check_kit, rule, snap_up
 
 DEVICES = {
-    "nfet_01v8_lvt": {"implant": "nsdm", "well": None, "l_min": 150, "l_max": 8000},
-    "pfet_01v8_lvt": {"implant": "psdm", "well": "nwell", "l_min": 350, "l_max": 8000},
+    "nfet_01v8_lvt": {"implant": "nsdm", "well": None, "l_min": 150, "l_max": 8000, "native": False},
+    "pfet_01v8_lvt": {"implant": "psdm", "well": "nwell", "l_min": 350, "l_max": 8000, "native": False},
+    "nfet_03v3_nvt": {"implant": "nsdm", "well": None, "l_min": 500, "l_max": 908, "native": True},
 }
 
 MODEL_PREFIX = "sky130_fd_pr__"
@@ -28,9 +29,11 @@ def check(device, w, l, nf, kit="sky130"):
     if isinstance(nf, bool) or not isinstance(nf, int) or not 1 <= nf <= NF_MAX:
         raise LayoutError(f"fingers must be a whole number from 1 to {NF_MAX}, not {nf!r}")
     w_nm = um_to_nm(w, "W")
-    l_nm = um_to_nm(l, "L")
-    if not spec["l_min"] <= l_nm <= spec["l_max"]:
+
+    # the limits are checked ahead of the grid, so that a length past one is refused as such
+    if not spec["l_min"] <= round(_number(l, "L") * 1000, 6) <= spec["l_max"]:
         raise LayoutError(f"L = {l} um is outside {spec['l_min'] / 1000:g} to {spec['l_max'] / 1000:g} um for {device}")
+    l_nm = um_to_nm(l, "L")
     if w_nm % nf:
         raise LayoutError(f"W = {w} um does not split into {nf} equal fingers")
     finger = w_nm // nf
@@ -135,7 +138,28 @@ def draw(device, w, l, nf, kit="sky130"):
     if spec["well"]:
         well = rule("nwell_enclose_pdiff")
         shapes.add(spec["well"], -well, bottom - well, right + well, top + well)
+    if spec["native"]:
+        mark_native(shapes, (0, bottom, right, top), (gates[0][0], bottom, gates[-1][1], top))
     return shapes.normalised()
+
+
+def mark_native(shapes, diffusion, gates):
+    """Thick oxide (HVI) and its n implant (HVNTM) over the diffusion and LVID over the gates, which make a gate native."""
+    # the kit states the HVI enclosure of the diffusion (diff/tap.22) and the HVI spacing to
+    # low-voltage diffusion (diff/tap.23) only as their sum, so the HVI edge is drawn halfway
+    hvi = rule("mv_diff_space_lv_diff") // 2
+    shapes.add("hvi", diffusion[0] - hvi, diffusion[1] - hvi, diffusion[2] + hvi, diffusion[3] + hvi)
+    implant = max(rule("hvntm_enclose_diff"), (rule("hvntm_width") - (diffusion[3] - diffusion[1]) + 1) // 2)
+    shapes.add("hvntm", diffusion[0] - implant, diffusion[1] - implant, diffusion[2] + implant, diffusion[3] + implant)
+    lvid = rule("lvid_enclose_gate")
+    shapes.add("lvid", gates[0] - lvid, gates[1] - lvid, gates[2] + lvid, gates[3] + lvid)
+
+
+def _number(value, what):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise LayoutError(f"{what} must be a number in um, not {value!r}") from None
 
 
 def _strap_ends(x0, x1):
@@ -168,16 +192,28 @@ class Unit:
         self.prefix, self.device = prefix, device
         self.template = template(prefix, self.draw, self.cellname)
 
+    def isolated(self, params):
+        """Whether the unit sits in an isolated p-well; only units that draw one accept the option."""
+        if params.get("isolated", False) is not False:
+            raise LayoutError(f"{self.prefix} cannot be isolated (isolated = {params['isolated']!r})")
+        return False
+
     def cellname(self, params):
         return f"{self.prefix}_w{size_name(params['w'])}_l{size_name(params['l'])}_nf{params['nf']}"
 
+    def ports(self, params):
+        self.isolated(params)
+        return self.pins
+
     def draw(self, params):
+        self.isolated(params)
         return draw(params.get("device", self.device), params["w"], params["l"], params["nf"], params.get("kit", "sky130"))
 
     def subcircuit(self, params, name=None):
         body = netlist_lines(params.get("device", self.device), params["w"], params["l"], params["nf"],
                              kit=params.get("kit", "sky130"))
-        return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(self.pins)}", *body, ".ends", ""])
+        return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(self.ports(params))}", *body,
+                          ".ends", ""])
 
 
 def size_name(value):

@@ -1,4 +1,4 @@
-"""Closed guard ring of tap, licon, li1 and met1 around an inner box, shared by both tap types."""
+"""Closed guard rings of tap, licon, li1 and met1 for both tap types, and the isolated p-well built from them."""
 
 from crocus.primitives.mos import size_name
 from crocus.primitives.shapes import Shapes, contact_row, template, um_to_nm
@@ -12,6 +12,9 @@ TAPS = {
 # tap wide enough for a licon with li1 and met1 centred on it
 TAP_WIDTH = rule("licon_size") + 2 * (rule("li_enclose_licon"))
 INNER_MIN = 1000
+
+# clearance from a device's outline (implant, lvtn, well or hvi) to the inner edge of its ring
+CLEARANCE = 300
 
 
 def check(tap, width, height, kit="sky130"):
@@ -33,8 +36,11 @@ def draw(tap, width, height, net="b", kit="sky130"):
     return draw_nm(tap, 0, 0, width_nm, height_nm, net).normalised()
 
 
-def draw_nm(tap, x0, y0, x1, y1, net="b"):
-    """The same ring around a box in nm, for cells that place a device inside."""
+def draw_nm(tap, x0, y0, x1, y1, net="b", well=True):
+    """The same ring around a box in nm, for cells that place a device inside.
+
+    An n-tap ring brings an n-well over itself and its whole inside unless well is False.
+    """
     spec = TAPS[tap]
     shapes = Shapes()
     t = TAP_WIDTH
@@ -75,9 +81,9 @@ def draw_nm(tap, x0, y0, x1, y1, net="b"):
     for box in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
                 (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])):
         shapes.add(spec["implant"], *box)
-    if spec["well"]:
-        well = rule("nwell_enclose_ntap")
-        shapes.add(spec["well"], X0 - well, Y0 - well, X1 + well, Y1 + well)
+    if spec["well"] and well:
+        enclose = rule("nwell_enclose_ntap")
+        shapes.add(spec["well"], X0 - enclose, Y0 - enclose, X1 + enclose, Y1 + enclose)
 
     shapes.pin(net, "met1", X0 + mid - MET1_WIDTH // 2, Y0 + mid - MET1_WIDTH // 2,
                X1 - mid + MET1_WIDTH // 2, Y0 + mid + MET1_WIDTH // 2)
@@ -92,6 +98,41 @@ def around(device, tap, keep_out, net="b"):
     x1 = snap_up(box[2] + keep_out, PLACE_X)
     y1 = snap_up(box[3] + keep_out, PLACE_Y)
     return draw_nm(tap, x0, y0, x1, y1, net)
+
+
+def isolate(device, keep_out=CLEARANCE, body="b", supply="vdd"):
+    """The device in an isolated p-well: its p-tap ring on a deep n-well, walled in by an n-well ring.
+
+    The n-well ring holds an n-tap ring with the pin supply and overlaps the deep n-well edge
+    as nwell.5a and nwell.6 ask, and the p-tap ring carries the pin body.
+    """
+    shapes = Shapes()
+    shapes.rects += device.rects
+    shapes.pins += device.pins
+    inner = around(device, "ptap", keep_out, body)
+    shapes.rects += inner.rects
+    shapes.pins += inner.pins
+
+    # hole of the n-well ring around the p-tap ring, and the n-tap ring just inside the n-well
+    tap = inner.bbox(["tap"])
+    hole = _grown(tap, rule("ptap_space_nwell"))
+    ntap = _grown(hole, rule("nwell_enclose_ntap"))
+    outer = draw_nm("ntap", *ntap, net=supply, well=False)
+    shapes.rects += outer.rects
+    shapes.pins += outer.pins
+
+    # deep n-well and the n-well ring over its edge
+    deep = _grown(hole, rule("dnwell_enclose_nwell_hole"))
+    shapes.add("dnwell", *deep)
+    well = _grown(deep, rule("nwell_overlap_dnwell"))
+    for box in ((well[0], well[1], well[2], hole[1]), (well[0], hole[3], well[2], well[3]),
+                (well[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], well[2], hole[3])):
+        shapes.add("nwell", *box)
+    return shapes
+
+
+def _grown(box, amount):
+    return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
 
 
 class Ring:

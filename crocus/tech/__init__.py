@@ -29,6 +29,7 @@ LAYERS = {
     "lvtn": {"drawing": (125, 44)},
     "hvi": {"drawing": (75, 20)},
     "lvid": {"drawing": (81, 60)},
+    "hvntm": {"drawing": (125, 20)},
     "li1": {"drawing": (67, 20), "label": (67, 5), "pin": (67, 16)},
     "mcon": {"drawing": (67, 44)},
     "met1": {"drawing": (68, 20), "label": (68, 5), "pin": (68, 16)},

@@ -2,8 +2,9 @@
 
 Current-mode analog blocks on the SKY130 process (sky130A), drawn from a Python library of layout
 primitives on laygo2 templates and grids. The first block is a CCCII+ current-controlled conveyor for
-a single supply of 1.35 to 1.95 V and -40 to 125 C. This release holds the layout technology, the lvt
-unit transistors and the guard rings. The conveyor, its benches and the mirrors are still open (see
+a single supply of 1.35 to 1.95 V and -40 to 125 C. This release holds the layout technology, the unit
+transistors (lvt, native and lvt in an isolated p-well), the guard rings, the three current mirrors,
+the common-centroid pair and the guard-ring check. The conveyor and its benches are still open (see
 `signoff/pending`).
 
 ## Set-up
@@ -38,10 +39,11 @@ failing item is on the list of open items in `signoff/pending`.
 | `crocus/tech/` | laygo2 technology of sky130A: layer map, rules, placement and routing grids |
 | `crocus/primitives/` | one primitive a file, each a laygo2 template with its SPICE subcircuit |
 | `crocus/export/` | GDS writer on klayout.db |
-| `crocus/cells.py` | the top cells that the sign-off checks |
+| `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
+| `crocus/checks/` | the guard-ring check (`make ringcheck`) |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `scripts/` | device probes |
-| `docs/` | primitives and the review table |
+| `docs/` | primitives, checks and the review table |
 | `tests/` | pytest |
 
 `make cells` writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` for every top cell. GDS,

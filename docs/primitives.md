@@ -63,6 +63,59 @@ own n-well around the diffusion, which merges with the well of its ring.
 The subcircuit holds one instance a finger with the finger width as W, because Magic extracts the
 fingers as separate devices and LVS merges them in parallel.
 
+### Isolated p-well
+
+With `isolated` set to `True`, the nfet unit brings its own body. The device sits in a p-tap ring, as
+in its top cell, and a deep n-well (64/18) lies under both. An n-well ring covers the edge of the deep
+n-well, reaching 0.4 um outside it and 1.03 um inside it (nwell.5a and nwell.6), so that the p-well
+within is cut off from the substrate. The hole of the n-well ring clears the p-tap ring by 0.13 um
+(diff/tap.11). An n-tap ring in that n-well, contacted to met1, biases the n-well and the deep n-well.
+The cell name ends in `_iso`, and the subcircuit has the ports `d g s b vdd`. Every device has its
+body on `b`, and no device is connected to `vdd`.
+
+| Parameter | Meaning | Limits |
+|---|---|---|
+| `isolated` | isolated p-well with its own rings | `True` or `False`, nfet_lvt only (other units refuse `True`) |
+
+| Pin | Layer | Net |
+|---|---|---|
+| `d`, `g`, `s` | met1 | straps, as above |
+| `b` | met1 | p-well, bottom side of the p-tap ring |
+| `vdd` | met1 | n-well and deep n-well, bottom side of the n-tap ring |
+
+## nfet_native
+
+`crocus/primitives/nfet_native.py` draws the native transistor `sky130_fd_pr__nfet_03v3_nvt` with the
+generator of the nfet, so its gates, straps and pins lie as described above. Magic takes a gate for
+native where diffusion and poly lie in NSDM, LVTN, thick oxide (HVI, 75/20) and LVID (81/60), and the
+unit draws exactly these. HVI encloses the diffusion by 0.18 um. The kit states the HVI enclosure of
+thick-oxide diffusion (diff/tap.22) and the HVI spacing to thin-oxide diffusion (diff/tap.23) only as
+their sum of 0.36 um, so the HVI edge is drawn halfway, and the p-tap ring of the top cell stays thin
+oxide. LVID encloses the gates by 0.1 um, as in Magic's GDS output. The implant of thick-oxide
+n-diffusion (HVNTM, 125/20) encloses the diffusion by 0.185 um, as Magic draws it, and is at least
+0.7 um wide (hvntm.1).
+
+| Parameter | Meaning | Limits |
+|---|---|---|
+| `w` | total width in um | each finger 0.42 um or more, on the 5 nm grid, at most 100 um in all |
+| `l` | gate length in um | 0.5 to 0.908 um, on the 5 nm grid (0.905 um at most) |
+| `nf` | fingers | 1 to 64, dividing `w` into equal fingers on the grid |
+| `kit` | process kit | `sky130` only |
+
+The pins are those of the nfet, with the body on the ring of the top cell. A length outside its limits
+is refused before the grid is checked, so that the message names the limit.
+
+Note that the kit's model of this device is binned at single sizes of a finger, and ngspice stops with
+"could not find a valid modelname" at any other size, although DRC and LVS accept it.
+
+| L (um) | Finger widths with a model (um) |
+|---|---|
+| 0.5 | 0.42, 0.7, 1, 4, 10 |
+| 0.6 | 0.42, 0.7, 1 |
+| 0.8 | 0.42 |
+
+The top cells use sizes from this table.
+
 ## ring_ptap and ring_ntap
 
 `crocus/primitives/ring_ptap.py` and `crocus/primitives/ring_ntap.py` draw a closed ring of tap,
@@ -79,13 +132,105 @@ spacing.
 
 The one pin `b` is on the bottom side of the met1 ring.
 
+## Rows, mirrors and the pair
+
+The matched primitives are drawn from rows (`crocus/primitives/row.py`). A row is a line of gate
+fingers of one device type, length and finger width on shared diffusion, split into segments where
+neighbouring fingers have no column net in common. Each contact column carries one net, strapped in
+met1 on a track of its own, below the diffusion for the sources and above it for the drains. One gate
+net is joined by a poly bar above the top tracks, and a second one by a bar below the bottom tracks.
+A net that lands on more than one track, in one row or across stacked rows, is joined by a met2 jumper
+at the left of the rows. A device is built from units of two fingers around a shared drain, so the
+sources are shared between neighbouring units, and the units of the devices of a group are
+interleaved along the row.
+
+Every row sits inside a guard ring of its own that clears it by 0.3 um, and a cell of several rows of
+one type has an outer ring around those rings that clears them by 0.7 um, so that the implants of the
+rings stay 0.38 um apart. Each generator writes a placement record beside its GDS
+(`build/gds/CELL.place.json`), which names each group with its devices, its diffusion and its own
+innermost ring for the ring check (see the checks manual).
+
+The mirrors and the pair take these parameters.
+
+| Parameter | Meaning | Limits |
+|---|---|---|
+| `polarity` | `n` (nfet_01v8_lvt in p-tap rings) or `p` (pfet_01v8_lvt in n-tap rings) | |
+| `w` | finger width in um, a unit device has two fingers | as the unit transistors |
+| `l` | gate length in um | as the unit transistors |
+| `units` | units of the input and the output device (of A and B for the pair) | 1 to 16 each |
+| `kit` | process kit | `sky130` only |
+
+### mirror_simple
+
+The input device MIN is diode connected, and the output device MOUT shares its gate. The units are
+interleaved evenly along one row (for example MOUT MIN MOUT for a ratio of 1 to 2), with a dummy finger
+at each end whose gate and both sides are on `s`.
+
+| Pin | Net |
+|---|---|
+| `in` | input, drains and gates of MIN, gates of MOUT |
+| `out` | drain of MOUT |
+| `s` | sources |
+| `b` | body, on the ring |
+
+### mirror_cascode
+
+A wide-swing cascode mirror of two rows. The mirror row holds MIN and MOUT as in the simple mirror,
+with their drains on the internal nets `x1` and `x2` and their gates on `in`. The cascode row holds
+MCIN (from `x1` to `in`) and MCOUT (from `x2` to `out`) in two segments, with their gates on the bias
+`vc`, so the mirror devices run at the drain voltage that `vc` sets. The dummies of the cascode row
+have both sides on the segment's source and their gates on `vc`. The cascode length is `lc` where it
+is given, and `l` otherwise. The cascode row is drawn with the mirror's own device. A native cascode
+(nfet_03v3_nvt) in the n mirrors is not offered yet, because the rows do not draw its thick oxide.
+
+| Pin | Net |
+|---|---|
+| `in` | input, top of the input cascode and gates of the mirror devices |
+| `out` | output, drain of MCOUT |
+| `vc` | cascode bias |
+| `s` | sources |
+| `b` | body, on the outer ring |
+
+### mirror_afc
+
+The active-feedback cascode mirror is the cascode mirror whose output cascode gate is the net `vg`,
+driven by an amplifier that compares `x2` with `x1`. The amplifier is a common-centroid pair of the
+other device type (MPA on `x1`, MPB on `x2`) with its tail MT, loaded by a simple mirror (MLA, MLB) of
+the mirror's own type that returns its output on `vg`. The mirror, cascode and load rows sit in their
+own rings inside one outer ring. The pair and the tail share a ring of the other tap type with the
+body pin `bw`. `vg` is a net of its own, not a port. The amplifier sizes are `amplifier = {"w", "l",
+"units"}`, by default the mirror's `w` and `l` with two units a side.
+
+| Pin | Net |
+|---|---|
+| `in`, `out`, `vc`, `s`, `b` | as the cascode mirror |
+| `vb` | gate bias of the amplifier tail |
+| `vt` | source of the amplifier tail (the other rail) |
+| `bw` | body of the amplifier pair and tail |
+
+### diff_pair
+
+A common-centroid pair in one row and one ring. The units are ordered A B B A, repeated, so the units
+of each side must be equal and even. MA has its gate on `g1` and its drain on `d1`, MB its gate on
+`g2` and its drain on `d2`, and both share the tail `s`. The dummy at the left end has its gate on
+`g1` and the one at the right end on `g2`, each with both sides on `s`, so that the two inputs carry
+the same gate load.
+
+| Pin | Net |
+|---|---|
+| `g1`, `g2` | gates of MA and MB |
+| `d1`, `d2` | drains of MA and MB |
+| `s` | tail |
+| `b` | body, on the ring |
+
 ## Top cells
 
 `crocus/cells.py` builds each primitive at two sizes as a top cell of its own. A transistor sits
-inside the ring of its tap type, which clears the outline of the device (implant, LVTN, well, NPC and
-met1) by 0.3 um. Magic's full DRC
+inside the ring of its tap type, which clears the outline of the device (implant, LVTN, HVI, well, NPC
+and met1) by 0.3 um. An isolated nfet brings its rings and wells with it. Magic's full DRC
 flags a lone device without taps, and LVS needs a device to match, so each ring cell holds the least
 unit of its tap type in the middle of its box, with its body on the ring's pin `b`.
+`crocus/group_cells.py` builds the mirrors and the pair with their placement records.
 
 | Cell | Contents |
 |---|---|
@@ -93,15 +238,21 @@ unit of its tap type in the middle of its box, with its body on the ring's pin `
 | `nfet_lvt_w8_l0p5_nf4` | nfet 8/0.5, four fingers of 2 um, in a p-tap ring |
 | `pfet_lvt_w0p42_l0p35_nf1` | pfet 0.42/0.35, one finger, in an n-tap ring |
 | `pfet_lvt_w8_l1_nf4` | pfet 8/1, four fingers of 2 um, in an n-tap ring |
+| `nfet_native_w1_l0p5_nf1` | native nfet 1/0.5, one finger, in a p-tap ring |
+| `nfet_native_w1p68_l0p8_nf4` | native nfet 1.68/0.8, four fingers of 0.42 um, in a p-tap ring |
 | `ring_ptap_3p01x2p8` | p-tap ring around 3.01 x 2.8 um, holding nfet 0.42/0.15 |
 | `ring_ptap_6p02x3p6` | p-tap ring around 6.02 x 3.6 um, holding nfet 0.42/0.15 |
 | `ring_ntap_3p01x2p8` | n-tap ring around 3.01 x 2.8 um, holding pfet 0.42/0.35 |
 | `ring_ntap_6p02x3p6` | n-tap ring around 6.02 x 3.6 um, holding pfet 0.42/0.35 |
+| `nfet_lvt_w2_l0p5_nf2_iso` | nfet 2/0.5, two fingers of 1 um, in an isolated p-well |
+| `nfet_lvt_w8_l0p5_nf4_iso` | nfet 8/0.5, four fingers of 2 um, in an isolated p-well |
+| `mirror_simple_n_w1_l0p5_u1x1` | n mirror, 1 to 1, units of two 1/0.5 fingers |
+| `mirror_simple_p_w2_l1_u1x2` | p mirror, 1 to 2, units of two 2/1 fingers |
+| `mirror_cascode_n_w1_l0p5_u1x1` | n wide-swing cascode mirror, 1 to 1, 1/0.5 fingers |
+| `mirror_cascode_p_w2_l1_u2x2` | p wide-swing cascode mirror, 2 to 2, 2/1 fingers |
+| `mirror_afc_n_w1_l0p5_u1x1` | n active-feedback cascode mirror, 1 to 1, 1/0.5 fingers, p amplifier pair |
+| `mirror_afc_p_w2_l1_u1x2` | p active-feedback cascode mirror, 1 to 2, 2/1 fingers, n amplifier pair |
+| `diff_pair_n_w1_l0p5_u2x2` | n pair, two units a side, 1/0.5 fingers |
+| `diff_pair_p_w2_l1_u4x4` | p pair, four units a side, 2/1 fingers |
 
 Each top cell is listed in `signoff/cccii_p.toml`, where `signoff` runs DRC, LVS and extraction on it.
-
-## Not drawn yet
-
-The isolated p-well (deep n-well) option of the nfet, the native nfet_03v3_nvt cascode, the three
-mirrors and the differential pair come with the next primitives, and stand in `signoff/pending`
-until then.
