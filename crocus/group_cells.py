@@ -15,6 +15,7 @@ GROUP_CELLS = [
     (mirror_simple.MIRROR, {"polarity": "p", "w": 2, "l": 1, "units": [1, 2]}),
     (mirror_cascode.MIRROR, {"polarity": "n", "w": 1, "l": 0.5, "units": [1, 1]}),
     (mirror_cascode.MIRROR, {"polarity": "p", "w": 2, "l": 1, "units": [2, 2]}),
+    (mirror_cascode.MIRROR, {"polarity": "n", "w": 1, "l": 0.5, "lc": 0.5, "units": [1, 1], "cascode": "native"}),
     (mirror_afc.MIRROR, {"polarity": "n", "w": 1, "l": 0.5, "units": [1, 1]}),
     (mirror_afc.MIRROR, {"polarity": "p", "w": 2, "l": 1, "units": [1, 2]}),
     (diff_pair.PAIR, {"polarity": "n", "w": 1, "l": 0.5, "units": [2, 2]}),

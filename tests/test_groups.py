@@ -7,7 +7,7 @@ import pytest
 
 from crocus import group_cells
 from crocus.checks import rings
-from crocus.primitives import diff_pair, mirror_afc, mirror_simple
+from crocus.primitives import diff_pair, mirror_afc, mirror_cascode, mirror_simple
 from crocus.primitives.group import POLARITIES
 from crocus.primitives.row import Finger, Row, Segment, interleave, stack
 from crocus.tech import LAYERS, LayoutError
@@ -248,3 +248,24 @@ def test_two_gate_nets_above():
     segment = Segment(["s", "d", "s"], [Finger("a", "M"), Finger("b", "M")])
     with pytest.raises(LayoutError, match=re.escape("['a', 'b']")):
         stack([Row("nfet_01v8_lvt", 1, 0.5, [segment])])
+
+
+def test_native_cascode_rows_are_native():
+    params = {"polarity": "n", "w": 1, "l": 0.5, "lc": 0.5, "units": [1, 1], "cascode": "native"}
+    lines = mirror_cascode.MIRROR.subcircuit(params).splitlines()
+    cascodes = [line.split() for line in lines if line.startswith(("XMCIN", "XMCOUT"))]
+    mirrors = [line.split() for line in lines if line.startswith(("XMIN", "XMOUT"))]
+
+    assert cascodes and all(fields[5] == "sky130_fd_pr__nfet_03v3_nvt" for fields in cascodes)
+    assert mirrors and all(fields[5] == "sky130_fd_pr__nfet_01v8_lvt" for fields in mirrors)
+    assert mirror_cascode.MIRROR.cellname(params).endswith("_lc0p5_native")
+
+
+@pytest.mark.parametrize("params, shown", [
+    ({"polarity": "p", "w": 2, "l": 1, "units": [1, 1], "cascode": "native"}, "native"),
+    ({"polarity": "n", "w": 1, "l": 0.5, "units": [1, 1], "cascode": "nokit_device"}, "nokit_device"),
+    ({"polarity": "n", "w": 1, "l": 0.5, "lc": 0.45, "units": [1, 1], "cascode": "native"}, "0.45"),
+])
+def test_native_cascode_refused_outside_n_mirrors_and_its_lengths(params, shown):
+    with pytest.raises(LayoutError, match=re.escape(shown)):
+        mirror_cascode.MIRROR.subcircuit(params)

@@ -83,7 +83,12 @@ class GroupCell:
 
     def cellname(self, params):
         counts = "x".join(str(count) for count in params["units"])
-        return f"{self.prefix}_{params['polarity']}_w{size_name(params['w'])}_l{size_name(params['l'])}_u{counts}"
+        name = f"{self.prefix}_{params['polarity']}_w{size_name(params['w'])}_l{size_name(params['l'])}_u{counts}"
+        if "lc" in params:
+            name += f"_lc{size_name(params['lc'])}"
+        if params.get("cascode", "lvt") != "lvt":
+            name += f"_{params['cascode']}"
+        return name
 
     def drawing(self, params):
         return self.build(params).normalised()

@@ -6,9 +6,10 @@ gates on the bias pin vc, so the mirror devices run at the Vds that vc sets.
 
 from crocus.primitives.group import Drawing, GroupCell, polarity, units
 from crocus.primitives.row import Row, interleave, stack, unit_segment
-from crocus.tech import MET1_PITCH
+from crocus.tech import MET1_PITCH, LayoutError
 
 PINS = ("in", "out", "vc", "s", "b")
+NATIVE = "nfet_03v3_nvt"
 # two rings between rows: clearance and its rounding, tap and implant on each side, and the implant spacing
 ROW_GAP = 8 * MET1_PITCH
 
@@ -18,11 +19,21 @@ def rows(params, device, counts):
     mirror = Row(device, params["w"], params["l"], [
         unit_segment(order, "s", {"MIN": "x1", "MOUT": "x2"}, {"MIN": "in", "MOUT": "in"})], bottom_gates=("s",))
     length = params.get("lc", params["l"])
-    cascode = Row(device, params["w"], length, [
+    cascode = Row(cascode_device(params, device), params["w"], length, [
         unit_segment(["MCIN"] * counts["MIN"], "x1", {"MCIN": "in"}, {"MCIN": "vc"}, dummy_gate="vc"),
         unit_segment(["MCOUT"] * counts["MOUT"], "x2", {"MCOUT": "out"}, {"MCOUT": "vc"}, dummy_gate="vc"),
     ], below=("x1", "x2"))
     return mirror, cascode
+
+
+def cascode_device(params, device):
+    """The cascode device: the mirror's own, or the native nfet where cascode = "native" in an n mirror."""
+    choice = params.get("cascode", "lvt")
+    if choice == "lvt":
+        return device
+    if choice == "native" and params["polarity"] == "n":
+        return NATIVE
+    raise LayoutError(f"cascode must be lvt, or native in an n mirror, not {choice!r}")
 
 
 def build(params):

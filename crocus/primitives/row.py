@@ -9,7 +9,7 @@ or across stacked rows, are joined by met2 jumpers at the left side.
 
 from dataclasses import dataclass, field
 
-from crocus.primitives.mos import DEVICES, MODEL_PREFIX, check as check_device
+from crocus.primitives.mos import DEVICES, MODEL_PREFIX, check as check_device, mark_native
 from crocus.primitives.shapes import Shapes, contact_row
 from crocus.tech import MET1_PITCH, MET1_WIDTH, MET2_PITCH, MET2_WIDTH, LayoutError, rule, snap_up
 
@@ -223,6 +223,9 @@ def draw_row(row, body="b", origin_y=0, index=None):
     if spec["well"]:
         well = rule("nwell_enclose_pdiff")
         shapes.add(spec["well"], -well, bottom - well, row_right + well, top + well)
+    if spec["native"]:
+        mark_native(shapes, (0, bottom, row_right, top),
+                    (min(g[0] for g in all_gates), bottom, max(g[1] for g in all_gates), top))
 
     row.tracks = {}
     for key, (x0, track, x1) in straps.items():

@@ -180,8 +180,9 @@ with their drains on the internal nets `x1` and `x2` and their gates on `in`. Th
 MCIN (from `x1` to `in`) and MCOUT (from `x2` to `out`) in two segments, with their gates on the bias
 `vc`, so the mirror devices run at the drain voltage that `vc` sets. The dummies of the cascode row
 have both sides on the segment's source and their gates on `vc`. The cascode length is `lc` where it
-is given, and `l` otherwise. The cascode row is drawn with the mirror's own device. A native cascode
-(nfet_03v3_nvt) in the n mirrors is not offered yet, because the rows do not draw its thick oxide.
+is given, and `l` otherwise. The cascode row is drawn with the mirror's own device, or in an n mirror
+with the native nfet_03v3_nvt where `cascode = "native"`, with the thick oxide, HVNTM and LVID of the
+native unit. Its finger size must then be one that the kit models (see nfet_native).
 
 | Pin | Net |
 |---|---|
@@ -250,6 +251,7 @@ unit of its tap type in the middle of its box, with its body on the ring's pin `
 | `mirror_simple_p_w2_l1_u1x2` | p mirror, 1 to 2, units of two 2/1 fingers |
 | `mirror_cascode_n_w1_l0p5_u1x1` | n wide-swing cascode mirror, 1 to 1, 1/0.5 fingers |
 | `mirror_cascode_p_w2_l1_u2x2` | p wide-swing cascode mirror, 2 to 2, 2/1 fingers |
+| `mirror_cascode_n_w1_l0p5_u1x1_lc0p5_native` | n wide-swing cascode mirror, 1 to 1, 1/0.5 fingers, native 1/0.5 cascodes |
 | `mirror_afc_n_w1_l0p5_u1x1` | n active-feedback cascode mirror, 1 to 1, 1/0.5 fingers, p amplifier pair |
 | `mirror_afc_p_w2_l1_u1x2` | p active-feedback cascode mirror, 1 to 2, 2/1 fingers, n amplifier pair |
 | `diff_pair_n_w1_l0p5_u2x2` | n pair, two units a side, 1/0.5 fingers |
