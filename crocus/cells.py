@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 import laygo2.object.database as database
-from laygo2.object.physical import Pin
 
 from crocus import group_cells
 from crocus.export import gds
 from crocus.primitives import nfet_lvt, nfet_native, pfet_lvt, ring, ring_ntap, ring_ptap
+from crocus.primitives.shapes import copy_pins, template_cell
 from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_grid
 
 RING_CLEARANCE = ring.CLEARANCE
@@ -52,8 +52,7 @@ def transistor_cell(unit, tap, params):
     design.place(inst=device, grid=grid, mn=[0, 0])
     guard = ring.around(unit.draw(params), tap, RING_CLEARANCE).instance(f"ring_{tap}", name="ring")
     design.append(guard)
-    for pin in (*device.pins.values(), *guard.pins.values()):
-        _add_pin(design, pin)
+    copy_pins(design, device, guard)
     return design, unit.subcircuit(params, name)
 
 
@@ -78,24 +77,14 @@ def ring_cell(primitive, params):
                           f"{RING_CLEARANCE / 1000:g} um clearance")
     device = unit.template.generate(name="M0", params=load)
     design.place(inst=device, grid=grid, mn=mn)
-    for pin in (*device.pins.values(), *guard.pins.values()):
-        _add_pin(design, pin)
+    copy_pins(design, device, guard)
     return design, unit.subcircuit(load, name)
 
 
 def isolated_cell(unit, params):
     """A design holding the isolated unit, with its pins d, g, s, b and vdd."""
     name = unit.cellname(params)
-    design = database.Design(name=name, libname=LIBNAME)
-    device = unit.template.generate(name="M0", params=params)
-    design.place(inst=device, grid=placement_grid(), mn=[0, 0])
-    for pin in device.pins.values():
-        _add_pin(design, pin)
-    return design, unit.subcircuit(params, name)
-
-
-def _add_pin(design, pin):
-    design.append(Pin(xy=pin.xy.copy(), layer=list(pin.layer), netname=pin.netname, name=pin.netname))
+    return template_cell(name, unit.template, params), unit.subcircuit(params, name)
 
 
 def all_cells():

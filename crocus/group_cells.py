@@ -3,12 +3,9 @@
 import json
 from pathlib import Path
 
-import laygo2.object.database as database
-from laygo2.object.physical import Pin
-
 from crocus.export import gds
 from crocus.primitives import diff_pair, mirror_afc, mirror_cascode, mirror_simple
-from crocus.tech import LIBNAME, placement_grid
+from crocus.primitives.shapes import template_cell
 
 GROUP_CELLS = [
     (mirror_simple.MIRROR, {"polarity": "n", "w": 1, "l": 0.5, "units": [1, 1]}),
@@ -25,12 +22,7 @@ GROUP_CELLS = [
 
 def group_cell(primitive, params):
     name = primitive.cellname(params)
-    design = database.Design(name=name, libname=LIBNAME)
-    instance = primitive.template.generate(name="I0", params=params)
-    design.place(inst=instance, grid=placement_grid(), mn=[0, 0])
-    for pin in instance.pins.values():
-        design.append(Pin(xy=pin.xy.copy(), layer=list(pin.layer), netname=pin.netname, name=pin.netname))
-    return design, primitive.subcircuit(params, name), primitive.record(params, name)
+    return template_cell(name, primitive.template, params), primitive.subcircuit(params, name), primitive.record(params, name)
 
 
 def build(root):

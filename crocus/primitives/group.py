@@ -1,12 +1,12 @@
 """Matched groups of rows, each inside a ring of its own, with the placement record that the ring check reads."""
 
 from crocus.primitives import ring
-from crocus.primitives.mos import size_name
+from crocus.primitives.devices import size_name
 from crocus.primitives.shapes import Shapes, template
-from crocus.tech import PLACE_X, PLACE_Y, LayoutError, check_kit, snap_up
+from crocus.tech import LayoutError, check_kit
 
 POLARITIES = {"n": ("nfet_01v8_lvt", "ptap"), "p": ("pfet_01v8_lvt", "ntap")}
-RING_CLEARANCE = 300
+RING_CLEARANCE = ring.CLEARANCE
 # an outer ring keeps its implant clear of the inner rings' implant by the implant spacing
 OUTER_CLEARANCE = 700
 
@@ -38,7 +38,7 @@ class Drawing:
 
     def add_group(self, name, kind, tap, part, box, lines, diffusion, net="b"):
         """Put a ring around box (the rows of the group) and record it; the ring's pin is net."""
-        guard = ring.draw_nm(tap, *_clear(box), net=net)
+        guard = ring.draw_nm(tap, *ring.inner_box(box, RING_CLEARANCE), net=net)
         self.shapes.rects += part.rects if part is not None else []
         self.rings.append(guard.bbox())
         self.shapes.rects += guard.rects
@@ -50,7 +50,7 @@ class Drawing:
 
     def add_outer(self, tap, box=None):
         """One more ring around box, or around everything drawn so far; its pin is b."""
-        guard = ring.draw_nm(tap, *_clear(box or self.shapes.bbox(), OUTER_CLEARANCE))
+        guard = ring.draw_nm(tap, *ring.inner_box(box or self.shapes.bbox(), OUTER_CLEARANCE))
         self.shapes.rects += guard.rects
         return guard
 
@@ -62,12 +62,6 @@ class Drawing:
             group["ring"] = _moved(group["ring"], dx, dy)
             group["diffusion"] = [_moved(box, dx, dy) for box in group["diffusion"]]
         return self
-
-
-def _clear(box, clearance=RING_CLEARANCE):
-    """The inner box of a ring that clears box by clearance, rounded out to the placement grid."""
-    return (-snap_up(-(box[0] - clearance), PLACE_X), -snap_up(-(box[1] - clearance), PLACE_Y),
-            snap_up(box[2] + clearance, PLACE_X), snap_up(box[3] + clearance, PLACE_Y))
 
 
 def _moved(box, dx, dy):

@@ -1,6 +1,6 @@
 """Closed guard rings of tap, licon, li1 and met1 for both tap types, and the isolated p-well built from them."""
 
-from crocus.primitives.mos import size_name
+from crocus.primitives.devices import size_name
 from crocus.primitives.shapes import Shapes, contact_row, template, um_to_nm
 from crocus.tech import MET1_WIDTH, PLACE_X, PLACE_Y, LayoutError, check_kit, rule, snap_up
 
@@ -90,14 +90,15 @@ def draw_nm(tap, x0, y0, x1, y1, net="b", well=True):
     return shapes
 
 
+def inner_box(box, keep_out):
+    """The inner edge of a ring that clears box by keep_out, rounded out to the placement grid."""
+    return (-snap_up(-(box[0] - keep_out), PLACE_X), -snap_up(-(box[1] - keep_out), PLACE_Y),
+            snap_up(box[2] + keep_out, PLACE_X), snap_up(box[3] + keep_out, PLACE_Y))
+
+
 def around(device, tap, keep_out, net="b"):
     """The ring for a device: its inner edge clears the device by keep_out, rounded out to the grid."""
-    box = device.bbox()
-    x0 = -snap_up(-(box[0] - keep_out), PLACE_X)
-    y0 = -snap_up(-(box[1] - keep_out), PLACE_Y)
-    x1 = snap_up(box[2] + keep_out, PLACE_X)
-    y1 = snap_up(box[3] + keep_out, PLACE_Y)
-    return draw_nm(tap, x0, y0, x1, y1, net)
+    return draw_nm(tap, *inner_box(device.bbox(), keep_out), net)
 
 
 def isolate(device, keep_out=CLEARANCE, body="b", supply="vdd"):

@@ -9,7 +9,7 @@ or across stacked rows, are joined by met2 jumpers at the left side.
 
 from dataclasses import dataclass, field
 
-from crocus.primitives.mos import DEVICES, MODEL_PREFIX, check as check_device, mark_native
+from crocus.primitives.devices import DEVICES, MODEL_PREFIX, check as check_device, mark_native
 from crocus.primitives.shapes import Shapes, contact_row
 from crocus.tech import MET1_PITCH, MET1_WIDTH, MET2_PITCH, MET2_WIDTH, LayoutError, rule, snap_up
 
@@ -128,8 +128,10 @@ def draw_row(row, body="b", origin_y=0, index=None):
     for net in above:
         tracks[("column", net)] = y
         y += MET1_PITCH
-    gate_y = max(y, snap_up(top + rule("poly_endcap") + rule("poly_space") + half
-                            + rule("poly_enclose_licon_side"), MET1_PITCH))
+    clear = rule("licon_poly_space_diff") + half
+    if bottom_gates:
+        clear = max(clear, rule("poly_endcap") + rule("poly_space") + half + rule("poly_enclose_licon_side"))
+    gate_y = max(y, snap_up(top + clear, MET1_PITCH))
     if top_gates:
         tracks[("gate", top_gates[0])] = gate_y
 

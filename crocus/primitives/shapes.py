@@ -1,10 +1,11 @@
 """Rectangles, contact rows and pins of the primitives, collected for a laygo2 virtual instance."""
 
+import laygo2.object.database as database
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from crocus.tech import GRID, LIBNAME, PLACE_X, PLACE_Y, LayoutError, snap_up
+from crocus.tech import GRID, LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_grid, snap_up
 from crocus.tech.rules import snap_down
 
 
@@ -97,3 +98,19 @@ def template(name, draw, cellname):
         return draw(params).instance(cellname(params), name=name, transform=transform, params=params)
 
     return UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def copy_pins(design, *instances):
+    """The pins of the instances as pins of the design, so that the GDS writer labels them."""
+    for instance in instances:
+        for pin in instance.pins.values():
+            design.append(Pin(xy=pin.xy.copy(), layer=list(pin.layer), netname=pin.netname, name=pin.netname))
+
+
+def template_cell(name, template, params):
+    """A design holding one instance of the template at the origin, with its pins."""
+    design = database.Design(name=name, libname=LIBNAME)
+    instance = template.generate(name="I0", params=params)
+    design.place(inst=instance, grid=placement_grid(), mn=[0, 0])
+    copy_pins(design, instance)
+    return design

@@ -40,7 +40,8 @@ hold: the writer makes them from the pin names. No shape is drawn in `klayout.db
 ## nfet_lvt and pfet_lvt
 
 `crocus/primitives/nfet_lvt.py` and `crocus/primitives/pfet_lvt.py` draw one multi-finger
-transistor (`sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`). The gates run vertically
+transistor (`sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`) as a row of one segment
+(see Rows, mirrors and the pair), so that units and matched groups are drawn by the same code. The gates run vertically
 and the source and drain columns alternate between them. The sources are strapped in met1 below the
 diffusion, the drains above it, and the gates are joined by a poly bar with its contacts above the
 drain strap. The three straps lie on met1 tracks counted from the device origin. The pfet carries its
