@@ -223,6 +223,7 @@ def test_groups_inside_outer_ring(built, name):
 @pytest.mark.parametrize("primitive, change, value", [
     (mirror_simple.MIRROR, {"polarity": "x"}, "'x'"),
     (mirror_simple.MIRROR, {"units": [0, 1]}, "[0, 1]"),
+    (mirror_simple.MIRROR, {"units": [1, 17]}, "[1, 17]"),
     (mirror_simple.MIRROR, {"units": [1]}, "[1]"),
     (mirror_simple.MIRROR, {"units": [1.5, 1]}, "[1.5, 1]"),
     (diff_pair.PAIR, {"units": [2, 3]}, "[2, 3]"),
@@ -230,13 +231,20 @@ def test_groups_inside_outer_ring(built, name):
     (mirror_simple.MIRROR, {"w": 0.4}, "0.4"),
     (mirror_simple.MIRROR, {"polarity": "p", "l": 0.3}, "0.3"),
     (mirror_simple.MIRROR, {"kit": "nokit"}, "nokit"),
-], ids=["polarity", "zero-units", "one-count", "fractional-units", "unequal-pair", "odd-pair", "narrow-finger",
+], ids=["polarity", "zero-units", "seventeen-units", "one-count", "fractional-units", "unequal-pair", "odd-pair", "narrow-finger",
         "short-pfet", "kit"])
 def test_bad_parameters(primitive, change, value):
     with pytest.raises(LayoutError, match=re.escape(value)):
         primitive.subcircuit({**BASE, **change})
     with pytest.raises(LayoutError, match=re.escape(value)):
         primitive.template.generate(name="I0", params={**BASE, **change})
+
+
+def test_sixteen_units_drawn():
+    params = {**BASE, "units": [16, 1]}
+    lines = mirror_simple.MIRROR.subcircuit(params).splitlines()
+
+    assert sum(line.startswith("XMIN_") for line in lines) == 32
 
 
 def test_segment_columns():
