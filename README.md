@@ -42,7 +42,8 @@ failing item is on the list of open items in `signoff/pending`.
 | `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
-| `scripts/` | device probes |
+| `scripts/` | device probes and the gm/Id tables (`scripts/device_tables.py`) |
+| `data/device_tables/` | gm/Id tables of the three devices at the five corners and three temperatures, written by `scripts/device_tables.py` |
 | `docs/` | primitives, checks and the review table |
 | `tests/` | pytest |
 
