@@ -5,6 +5,7 @@ import pytest
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 
 from crocus import cells, group_cells
+from layout_reading import read
 from crocus.export import gds
 from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, placement_grid
 
@@ -13,10 +14,6 @@ def design(name="probe"):
     return database.Design(name=name, libname=LIBNAME)
 
 
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 def boxes(layout, cell, number, datatype):

@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from crocus import cells
+from layout_reading import devices, layer_region, ports, read
 from crocus.primitives import nfet_lvt, nfet_native, pfet_lvt
 from crocus.tech import LAYERS, LayoutError
 
@@ -20,23 +21,12 @@ def built(tmp_path_factory):
     return root
 
 
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
-def region(layout, cell, layer, purpose="drawing"):
-    index = layout.find_layer(*LAYERS[layer][purpose])
-    return kdb.Region() if index is None else kdb.Region(cell.shapes(index))
 
 
-def ports(netlist):
-    return re.search(r"^\.subckt \S+ (.*)$", netlist, re.M).group(1).split()
 
 
-def devices(netlist):
-    return [line.split() for line in netlist.splitlines() if line.startswith("X")]
 
 
 # both primitives at the sizes of the top cells
@@ -96,15 +86,15 @@ def test_native_length_drawn(length):
 @pytest.mark.parametrize("name", NATIVE_NAMES)
 def test_native_marked_thick_and_native(built, name):
     layout, top = read(built / "gds" / f"{name}.gds")
-    diffusion = region(layout, top, "diff")
-    gates = region(layout, top, "poly") & diffusion
+    diffusion = layer_region(layout, top, "diff")
+    gates = layer_region(layout, top, "poly") & diffusion
 
     assert not gates.is_empty()
-    assert (diffusion - region(layout, top, "hvi")).is_empty()
-    assert (diffusion - region(layout, top, "nsdm")).is_empty()
+    assert (diffusion - layer_region(layout, top, "hvi")).is_empty()
+    assert (diffusion - layer_region(layout, top, "nsdm")).is_empty()
     for layer in ("lvtn", "lvid"):
-        assert (gates - region(layout, top, layer)).is_empty(), f"a gate is off {layer}"
-    assert (region(layout, top, "tap") & region(layout, top, "hvi")).is_empty()
+        assert (gates - layer_region(layout, top, layer)).is_empty(), f"a gate is off {layer}"
+    assert (layer_region(layout, top, "tap") & layer_region(layout, top, "hvi")).is_empty()
 
 
 @pytest.mark.parametrize("unit, params", NATIVE, ids=NATIVE_NAMES)
@@ -124,8 +114,8 @@ def test_native_netlist_sizes(built, unit, params):
 @pytest.mark.parametrize("name", ISOLATED_NAMES)
 def test_isolated_pins_on_met1(built, name):
     layout, top = read(built / "gds" / f"{name}.gds")
-    drawing = region(layout, top, "met1")
-    pin = region(layout, top, "met1", "pin")
+    drawing = layer_region(layout, top, "met1")
+    pin = layer_region(layout, top, "met1", "pin")
 
     labels = {}
     for shape in top.shapes(layout.find_layer(*LAYERS["met1"]["label"])).each():
@@ -141,18 +131,18 @@ def test_isolated_pins_on_met1(built, name):
 @pytest.mark.parametrize("name", ISOLATED_NAMES)
 def test_dnwell_encloses_body_ring(built, name):
     layout, top = read(built / "gds" / f"{name}.gds")
-    taps = region(layout, top, "tap")
-    body = taps & region(layout, top, "psdm")
-    supply = taps & region(layout, top, "nsdm")
-    deep = region(layout, top, "dnwell")
-    well = region(layout, top, "nwell")
+    taps = layer_region(layout, top, "tap")
+    body = taps & layer_region(layout, top, "psdm")
+    supply = taps & layer_region(layout, top, "nsdm")
+    deep = layer_region(layout, top, "dnwell")
+    well = layer_region(layout, top, "nwell")
 
     assert [polygon.holes() for polygon in body.each()] == [1]
     assert deep.count() == 1
     assert (body - deep).is_empty()
     assert (body & well).is_empty()
     assert (supply - well).is_empty()
-    assert (region(layout, top, "diff") - deep).is_empty()
+    assert (layer_region(layout, top, "diff") - deep).is_empty()
 
 
 @pytest.mark.parametrize("unit, params", cells.ISOLATED, ids=ISOLATED_NAMES)

@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from crocus import cells, group_cells
+from layout_reading import devices, ports, read, region
 from crocus.primitives import nfet_lvt, pfet_lvt, ring_ntap, ring_ptap
 from crocus.primitives.ring import Ring
 from crocus.primitives.shapes import LayoutError
@@ -25,15 +26,8 @@ def built(tmp_path_factory):
     return root, cells.build(root)
 
 
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
-def region(layout, cell, number, datatype):
-    index = layout.find_layer(number, datatype)
-    return kdb.Region() if index is None else kdb.Region(cell.shapes(index))
 
 
 def vertices(shape):
@@ -44,12 +38,8 @@ def vertices(shape):
     return points
 
 
-def ports(netlist):
-    return re.search(r"^\.subckt \S+ (.*)$", netlist, re.M).group(1).split()
 
 
-def devices(netlist):
-    return [line.split() for line in netlist.splitlines() if line.startswith("X")]
 
 
 # templates at the sizes of the top cells

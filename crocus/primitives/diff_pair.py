@@ -4,8 +4,8 @@ The end dummies have both sides on the tail s. The left one has its gate on g1 a
 right one on g2, so that each input carries the same gate load.
 """
 
-from crocus.primitives.group import Drawing, GroupCell, polarity, units
-from crocus.primitives.row import Finger, Row, Segment, stack
+from crocus.primitives.group import GroupCell, polarity, single_row, units
+from crocus.primitives.row import Finger, Row, Segment
 from crocus.tech import LayoutError
 
 PINS = ("g1", "g2", "d1", "d2", "s", "b")
@@ -28,11 +28,7 @@ def build(params):
     fingers.append(Finger("g2", "dummy"))
     columns.append("s")
     row = Row(device, params["w"], params["l"], [Segment(columns, fingers)], bottom_gates=("g2",))
-    shapes, lines, boxes = stack([row], pins=("g1", "g2", "d1", "d2", "s"))
-    drawing = Drawing()
-    guard = drawing.add_group("pair", "pair", tap, shapes, boxes[0], lines, row.diffusion)
-    drawing.shapes.pins += shapes.pins + guard.pins
-    return drawing
+    return single_row(row, "pair", "pair", tap, ("g1", "g2", "d1", "d2", "s"))
 
 
 PAIR = GroupCell("diff_pair", PINS, build)

@@ -2,6 +2,7 @@
 
 from crocus.primitives import ring
 from crocus.primitives.devices import size_name
+from crocus.primitives.row import stack
 from crocus.primitives.shapes import Shapes, template
 from crocus.tech import LayoutError, check_kit
 
@@ -9,6 +10,15 @@ POLARITIES = {"n": ("nfet_01v8_lvt", "ptap"), "p": ("pfet_01v8_lvt", "ntap")}
 RING_CLEARANCE = ring.CLEARANCE
 # an outer ring keeps its implant clear of the inner rings' implant by the implant spacing
 OUTER_CLEARANCE = 700
+
+
+def single_row(row, name, kind, tap, pins):
+    """A group of one row in a ring of its own, with pins on the row's straps and b on the ring."""
+    shapes, lines, boxes = stack([row], pins=pins)
+    drawing = Drawing()
+    guard = drawing.add_group(name, kind, tap, shapes, boxes[0], lines, row.diffusion)
+    drawing.shapes.pins += shapes.pins + guard.pins
+    return drawing
 
 
 def polarity(params):

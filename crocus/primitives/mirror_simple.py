@@ -1,7 +1,7 @@
 """Simple current mirror, n or p, with its ratio in unit devices of two fingers, interdigitated."""
 
-from crocus.primitives.group import Drawing, GroupCell, polarity, units
-from crocus.primitives.row import Row, interleave, stack, unit_segment
+from crocus.primitives.group import GroupCell, polarity, single_row, units
+from crocus.primitives.row import Row, interleave, unit_segment
 
 PINS = ("in", "out", "s", "b")
 
@@ -12,11 +12,7 @@ def build(params):
     order = interleave(counts)
     segment = unit_segment(order, "s", {"MIN": "in", "MOUT": "out"}, {"MIN": "in", "MOUT": "in"})
     row = Row(device, params["w"], params["l"], [segment], bottom_gates=("s",))
-    shapes, lines, boxes = stack([row], pins=("in", "out", "s"))
-    drawing = Drawing()
-    guard = drawing.add_group("mirror", "mirror", tap, shapes, boxes[0], lines, row.diffusion)
-    drawing.shapes.pins += shapes.pins + guard.pins
-    return drawing
+    return single_row(row, "mirror", "mirror", tap, ("in", "out", "s"))
 
 
 MIRROR = GroupCell("mirror_simple", PINS, build)
