@@ -18,6 +18,8 @@ $(BUILD)/cells.txt: $(VENV)/installed $(SOURCES)
 	rm -rf $(BUILD)/gds $(BUILD)/netlist
 	mkdir -p $(BUILD)
 	$(PY) -m crocus.cells $(BUILD) > $@.tmp
+	$(PY) -m crocus.cccii.schematic $(BUILD)/netlist/cccii_p.spice
+	echo cccii_p >> $@.tmp
 	mv $@.tmp $@
 
 cells gds netlist: $(BUILD)/cells.txt

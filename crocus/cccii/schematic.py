@@ -1,0 +1,127 @@
+"""Transistor netlist of the CCCII+ conveyor cccii_p, written from the unit primitives."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from crocus.cccii import sizing
+from crocus.primitives import mos
+from crocus.tech import LayoutError
+
+NAME = "cccii_p"
+PORTS = ("vdd", "vss", "y", "x", "z", "ib")
+MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt", "native": "nfet_03v3_nvt"}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    def size(self, sizes):
+        if self.name not in sizes:
+            raise LayoutError(f"{self.name} has no size")
+        return sizes[self.name]
+
+
+def amplifier(name, kind, plus, minus, out, tail_gate):
+    """A five-transistor amplifier whose output follows plus - minus; kind is the type of its input pair."""
+    load, rail, tail_rail = ("p", "vdd", "vss") if kind == "n" else ("n", "vss", "vdd")
+    mirror, tail = f"{name}_m", f"{name}_t"
+    return [
+        Device(f"{name}A", kind, mirror, plus, tail, tail_rail),
+        Device(f"{name}B", kind, out, minus, tail, tail_rail),
+        Device(f"{name}LA", load, mirror, mirror, rail, rail),
+        Device(f"{name}LB", load, out, mirror, rail, rail),
+        Device(f"{name}T", kind, tail, tail_gate, tail_rail, tail_rail),
+    ]
+
+
+def devices():
+    """Every transistor of the conveyor with its nets; sizes come from crocus.cccii.sizing."""
+    parts = [
+        # translinear loop, bodies at y
+        Device("M101", "n", "d1", "g1", "y", "y"),
+        Device("M102", "n", "inp", "g1", "x", "y"),
+        Device("M103", "p", "d3", "g3", "y", "y"),
+        Device("M104", "p", "inn", "g3", "x", "y"),
+
+        # bias: ib reference, loop current source and sink, pfet reference
+        Device("MB0", "n", "ib", "ib", "vss", "vss"),
+        Device("MB1", "n", "d3", "ib", "vss", "vss"),
+        Device("MB2", "n", "pb", "ib", "vss", "vss"),
+        Device("MB3", "p", "pb", "pb", "vdd", "vdd"),
+        Device("MB4", "p", "d1", "pb", "vdd", "vdd"),
+
+        # drain levels vrp = vdd - vst and vrn = vst
+        Device("MRP1", "p", "rpa", "rpa", "vdd", "vdd"),
+        Device("MRP2", "n", "rpa", "ib", "vss", "vss"),
+        Device("MRP3", "p", "vss", "rpa", "vrp", "vrp"),
+        Device("MRP4", "p", "vrp", "pb", "vdd", "vdd"),
+        Device("MRN1", "n", "rna", "rna", "vss", "vss"),
+        Device("MRN2", "p", "rna", "pb", "vdd", "vdd"),
+        Device("MRN3", "n", "vdd", "rna", "vrn", "vss"),
+        Device("MRN4", "n", "vrn", "ib", "vss", "vss"),
+
+        # z mirrors: input devices held at vrp and vrn, active-feedback cascode outputs
+        Device("MZP1", "p", "inp", "vgp", "vdd", "vdd"),
+        Device("MZP2", "p", "xp", "vgp", "vdd", "vdd"),
+        Device("MZP3", "p", "z", "vcp", "xp", "vdd"),
+        Device("MZN1", "n", "inn", "vgn", "vss", "vss"),
+        Device("MZN2", "n", "xn", "vgn", "vss", "vss"),
+        Device("MZN3", "n", "z", "vcn", "xn", "vss"),
+
+    ]
+
+    # amplifiers: loop diodes, z mirror inputs and outputs
+    parts += amplifier("A1", "n", "d1", "vrp", "g1", "ib")
+    parts += amplifier("A3", "p", "d3", "vrn", "g3", "pb")
+    parts += amplifier("AP", "n", "inp", "d1", "vgp", "ib")
+    parts += amplifier("AN", "p", "inn", "d3", "vgn", "pb")
+    parts += amplifier("AQ", "n", "inp", "xp", "vcp", "ib")
+    parts += amplifier("AM", "p", "inn", "xn", "vcn", "pb")
+    return parts
+
+
+# miller capacitors across the loop devices and the z mirror inputs
+CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN", "vgn", "inn"),
+              ("CQ", "vcp", "vdd"), ("CM", "vcn", "vss")]
+
+
+def lines(sizes=None):
+    sizes = sizing.SIZES if sizes is None else sizes
+    result = []
+    for name, top, bottom in CAPACITORS:
+        w, l = sizes[name]
+        if w and l:
+            result.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g}")
+    for device in devices():
+        w, l, nf = device.size(sizes)
+        model = MODELS[device.kind]
+        for line in mos.netlist_lines(model, w, l, nf):
+            words = line.split()
+            finger = words[0].split("_")[-1]
+            nets = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.body}
+            result.append(" ".join([f"X{device.name}_{finger}", *(nets[word] for word in words[1:5]), *words[5:]]))
+    return result
+
+
+def netlist(sizes=None):
+    return "\n".join([f".subckt {NAME} {' '.join(PORTS)}", *lines(sizes), ".ends", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the cccii_p netlist")
+    parser.add_argument("output", type=Path)
+    arguments = parser.parse_args(argv)
+    arguments.output.write_text(f"* {NAME}, written by crocus.cccii.schematic\n{netlist()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
