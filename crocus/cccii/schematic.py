@@ -83,14 +83,22 @@ def devices():
     parts += amplifier("A3", "p", "d3", "vrn", "g3", "pb")
     parts += amplifier("AP", "n", "inp", "d1", "vgp", "ib")
     parts += amplifier("AN", "p", "inn", "d3", "vgn", "pb")
-    parts += amplifier("AQ", "n", "inp", "xp", "vcp", "ib")
-    parts += amplifier("AM", "p", "inn", "xn", "vcn", "pb")
+    parts += amplifier("AQ", "n", "xp", "inp", "oq", "ib")
+    parts += amplifier("AM", "p", "xn", "inn", "om", "pb")
+
+    # second stages of the output cascode amplifiers, so that the cascode gates can reach either rail
+    parts += [
+        Device("AQS", "p", "vcp", "oq", "vdd", "vdd"),
+        Device("AQI", "n", "vcp", "ib", "vss", "vss"),
+        Device("AMS", "n", "vcn", "om", "vss", "vss"),
+        Device("AMI", "p", "vcn", "pb", "vdd", "vdd"),
+    ]
     return parts
 
 
 # miller capacitors across the loop devices and the z mirror inputs
 CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN", "vgn", "inn"),
-              ("CQ", "vcp", "vdd"), ("CM", "vcn", "vss")]
+              ("CQ", "oq", "vcp"), ("CM", "om", "vcn")]
 
 
 def lines(sizes=None):
