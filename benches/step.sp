@@ -1,0 +1,37 @@
+cccii_p small-step settling
+.param io=20u
+
+vsup vdd 0 {vdd}
+iib vdd ib {io}
+ix 0 x pwl(0 0 0.1u 0 0.101u 1u)
+vy y 0 pwl(0 {vdd/2} 2.2u {vdd/2} 2.201u {vdd/2 + 10m})
+vz z 0 pwl(0 {vdd/2} 4.3u {vdd/2} 4.301u {vdd/2 + 10m})
+xdut vdd 0 y x z ib cccii_p
+
+.control
+tran 1n 6.3u 0 1n
+let iz = -i(vz)
+
+* The steps of ix, vy and vz start 2.1 us apart, and each is watched for 2 us. A response
+* smaller than its floor (0.1 mV of vx, 10 nA of iz) is taken against the floor, so that
+* solver noise on a response that is nearly zero does not read as ringing.
+foreach start 0.1u 2.2u 4.3u
+  let begin = $start
+  let tail = begin + 1.6u
+  let end = begin + 2u
+  set begin = "$&begin"
+  set tail = "$&tail"
+  set end = "$&end"
+
+  meas tran vx_whole pp v(x) from=$begin to=$end
+  meas tran vx_tail pp v(x) from=$tail to=$end
+  let ring_pct = 100*vx_tail/max(vx_whole, 0.1m)
+  print ring_pct
+
+  meas tran iz_whole pp iz from=$begin to=$end
+  meas tran iz_tail pp iz from=$tail to=$end
+  let ring_pct = 100*iz_tail/max(iz_whole, 10n)
+  print ring_pct
+end
+.endc
+.end
