@@ -14,7 +14,9 @@ let iz = -i(vz)
 
 * The steps of ix, vy and vz start 2.1 us apart, and each is watched for 2 us. A response
 * smaller than its floor (0.1 mV of vx, 10 nA of iz) is taken against the floor, so that
-* solver noise on a response that is nearly zero does not read as ringing.
+* solver noise on a response that is nearly zero does not read as ringing. Peak-to-peak is
+* taken as max - min, because a pp measure of exactly zero, as a settled tail can give, voids
+* the run.
 foreach start 0.1u 2.2u 4.3u
   let begin = $start
   let tail = begin + 1.6u
@@ -23,14 +25,18 @@ foreach start 0.1u 2.2u 4.3u
   set tail = "$&tail"
   set end = "$&end"
 
-  meas tran vx_whole pp v(x) from=$begin to=$end
-  meas tran vx_tail pp v(x) from=$tail to=$end
-  let ring_pct = 100*vx_tail/max(vx_whole, 0.1m)
+  meas tran vx_high max v(x) from=$begin to=$end
+  meas tran vx_low min v(x) from=$begin to=$end
+  meas tran vx_tail_high max v(x) from=$tail to=$end
+  meas tran vx_tail_low min v(x) from=$tail to=$end
+  let ring_pct = 100*(vx_tail_high - vx_tail_low)/max(vx_high - vx_low, 0.1m)
   print ring_pct
 
-  meas tran iz_whole pp iz from=$begin to=$end
-  meas tran iz_tail pp iz from=$tail to=$end
-  let ring_pct = 100*iz_tail/max(iz_whole, 10n)
+  meas tran iz_high max iz from=$begin to=$end
+  meas tran iz_low min iz from=$begin to=$end
+  meas tran iz_tail_high max iz from=$tail to=$end
+  meas tran iz_tail_low min iz from=$tail to=$end
+  let ring_pct = 100*(iz_tail_high - iz_tail_low)/max(iz_high - iz_low, 10n)
   print ring_pct
 end
 .endc
