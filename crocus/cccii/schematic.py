@@ -54,8 +54,8 @@ def devices():
         # bias: ib reference, loop current source and sink, pfet reference
         Device("MB0", "n", "ib", "ib", "vss", "vss"),
         Device("MB1", "n", "d3", "ib", "vss", "vss"),
-        Device("MB2", "n", "pb", "ib", "vss", "vss"),
-        Device("MB3", "p", "pb", "pb", "vdd", "vdd"),
+        Device("MB2", "n", "pbd", "ib", "vss", "vss"),
+        Device("MB3", "p", "pbd", "pb", "vdd", "vdd"),
         Device("MB4", "p", "d1", "pb", "vdd", "vdd"),
 
         # drain levels vrp = vdd - vst and vrn = vst
@@ -79,6 +79,7 @@ def devices():
     ]
 
     # amplifiers: loop diodes, z mirror inputs and outputs
+    parts += amplifier("AR", "n", "pbd", "d1", "pb", "ib")
     parts += amplifier("A1", "n", "d1", "vrp", "g1", "ib")
     parts += amplifier("A3", "p", "d3", "vrn", "g3", "pb")
     parts += amplifier("AP", "n", "inp", "d1", "vgp", "ib")
@@ -98,7 +99,8 @@ def devices():
 
 # miller capacitors across the loop devices and the z mirror inputs
 CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN", "vgn", "inn"),
-              ("CQ", "oq", "vcp"), ("CM", "om", "vcn")]
+              ("CQ", "oq", "vcp"), ("CM", "om", "vcn"),
+              ("CR", "pb", "vdd")]
 
 
 def lines(sizes=None):
