@@ -70,9 +70,10 @@ def test_native_length_refused(length):
         nfet_native.UNIT.subcircuit(params)
 
 
-@pytest.mark.parametrize("length", [0.5, 0.905])
-def test_native_length_drawn(length):
-    params = {**NATIVE_LEAST, "l": length}
+# the shortest and the longest length that the kit models
+@pytest.mark.parametrize("width, length", [(1, 0.5), (0.42, 0.8)])
+def test_native_length_drawn(width, length):
+    params = {"w": width, "l": length, "nf": 1}
     shapes = nfet_native.UNIT.draw(params)
 
     poly = kdb.Region([kdb.Box(*box) for layer, box in shapes.rects if layer == "poly"])

@@ -1,7 +1,7 @@
 """Transistors that the library draws, their limits and their marking layers."""
 
-from crocus.primitives.shapes import um_to_nm
-from crocus.tech import LayoutError, check_kit, rule
+from crocus.primitives.shapes import number, um_to_nm
+from crocus.tech import GRID, LayoutError, check_kit, rule
 
 DEVICES = {
     "nfet_01v8_lvt": {"implant": "nsdm", "well": None, "l_min": 150, "l_max": 8000, "native": False},
@@ -9,36 +9,62 @@ DEVICES = {
     "nfet_03v3_nvt": {"implant": "nsdm", "well": None, "l_min": 500, "l_max": 908, "native": True},
 }
 
+# finger widths by gate length, in nm, that the native model of libs.tech/ngspice holds
+# its bins lie 5 nm either side of these sizes and ngspice stops at any other size, although
+# the continuous model of libs.tech/combined would take it
+MODELLED = {
+    "nfet_03v3_nvt": {500: (420, 700, 1000, 4000, 10000), 600: (420, 700, 1000), 800: (420,)},
+}
+
 MODEL_PREFIX = "sky130_fd_pr__"
 W_MAX = 100000
 NF_MAX = 64
 
 
-def check(device, w, l, nf, kit="sky130"):
-    """Sizes in nm (total width, length, fingers) of a valid unit, or a LayoutError."""
+def check(device, w, l, nf, kit="sky130", names=("w", "l")):
+    """Sizes in nm (total width, length, fingers) of a valid unit, or a LayoutError.
+
+    names are the parameter keys of the width and the length, as the messages give them.
+    """
     check_kit(kit)
     if device not in DEVICES:
         raise LayoutError(f"unknown device '{device}': the library draws {', '.join(sorted(DEVICES))}")
     spec = DEVICES[device]
-    if isinstance(nf, bool) or not isinstance(nf, int) or not 1 <= nf <= NF_MAX:
-        raise LayoutError(f"fingers must be a whole number from 1 to {NF_MAX}, not {nf!r}")
-    w_nm = um_to_nm(w, "W")
+    w_name, l_name = names
+    fingers(nf)
+    w_nm = um_to_nm(w, w_name)
 
     # the limits are checked ahead of the grid, so that a length past one is refused as such
-    if not spec["l_min"] <= round(_number(l, "L") * 1000, 6) <= spec["l_max"]:
-        raise LayoutError(f"L = {l} um is outside {spec['l_min'] / 1000:g} to {spec['l_max'] / 1000:g} um for {device}")
-    l_nm = um_to_nm(l, "L")
+    if not spec["l_min"] <= round(number(l, l_name) * 1000, 6) <= spec["l_max"]:
+        raise LayoutError(f"{l_name} = {l} um is outside {spec['l_min'] / 1000:g} to {spec['l_max'] / 1000:g} um "
+                          f"for {device}")
+    l_nm = um_to_nm(l, l_name)
     if w_nm % nf:
-        raise LayoutError(f"W = {w} um does not split into {nf} equal fingers")
+        raise LayoutError(f"{w_name} = {w} um does not split into {nf} equal fingers")
     finger = w_nm // nf
+    given = f"{w_name} = {w} um" if nf == 1 else f"{w_name} = {w} um in {nf} fingers of {finger / 1000:g} um"
     if finger < rule("diff_width_min"):
-        raise LayoutError(f"finger width {finger / 1000:g} um is under the {rule('diff_width_min') / 1000:g} um "
-                          f"minimum of {device}")
-    if finger % 5:
-        raise LayoutError(f"finger width {finger / 1000:g} um is off the manufacturing grid")
+        raise LayoutError(f"{given} is under the {rule('diff_width_min') / 1000:g} um finger width minimum "
+                          f"of {device}")
+    if finger % GRID:
+        raise LayoutError(f"{given} puts each finger off the {GRID / 1000:g} um manufacturing grid")
     if w_nm > W_MAX:
-        raise LayoutError(f"W = {w} um is over the {W_MAX / 1000:g} um that the unit draws")
+        raise LayoutError(f"{w_name} = {w} um is over the {W_MAX / 1000:g} um that the unit draws")
+    modelled = MODELLED.get(device)
+    if modelled is not None:
+        if l_nm not in modelled:
+            raise LayoutError(f"{l_name} = {l} um has no model of {device} in the kit, whose lengths are "
+                              f"{_listed(modelled)} um")
+        if finger not in modelled[l_nm]:
+            raise LayoutError(f"{given} has no model of {device} in the kit, whose finger widths at "
+                              f"{l_name} = {l} um are {_listed(modelled[l_nm])} um")
     return w_nm, l_nm, nf
+
+
+def fingers(nf):
+    if isinstance(nf, bool) or not isinstance(nf, int) or not 1 <= nf <= NF_MAX:
+        raise LayoutError(f"nf (fingers) must be a whole number from 1 to {NF_MAX}, not {nf!r}")
+    return nf
 
 
 def mark_native(shapes, diffusion, gates):
@@ -53,12 +79,11 @@ def mark_native(shapes, diffusion, gates):
     shapes.add("lvid", gates[0] - lvid, gates[1] - lvid, gates[2] + lvid, gates[3] + lvid)
 
 
-def _number(value, what):
-    try:
-        return float(value)
-    except (TypeError, ValueError):
-        raise LayoutError(f"{what} must be a number in um, not {value!r}") from None
+def _listed(sizes):
+    values = [f"{size / 1000:g}" for size in sizes]
+    return ", ".join(values[:-1]) + f" and {values[-1]}" if len(values) > 1 else values[0]
 
 
 def size_name(value):
-    return f"{float(value):g}".replace(".", "p")
+    """A size in um for a cell name, 0.42 as 0p42, exact to the nm."""
+    return f"{float(value):.3f}".rstrip("0").rstrip(".").replace(".", "p")

@@ -19,7 +19,7 @@ def build(params):
     device, tap = polarity(params)
     counts = units(params, ("MA", "MB"))
     if counts["MA"] != counts["MB"] or counts["MA"] % 2:
-        raise LayoutError(f"a common-centroid pair needs an even and equal number of units, not {params['units']}")
+        raise LayoutError(f"units of a common-centroid pair must be equal and even, not {params['units']}")
     gates, drains = {"MA": "g1", "MB": "g2"}, {"MA": "d1", "MB": "d2"}
     columns, fingers = ["s", "s"], [Finger("g1", "dummy")]
     for name in order(counts["MA"]):
@@ -31,5 +31,5 @@ def build(params):
     return single_row(row, "pair", "pair", tap, ("g1", "g2", "d1", "d2", "s"))
 
 
-PAIR = GroupCell("diff_pair", PINS, build)
+PAIR = GroupCell("diff_pair", PINS, build, sides=("MA", "MB"))
 TEMPLATE = PAIR.template

@@ -2,6 +2,7 @@
 
 from crocus.primitives import ring
 from crocus.primitives.devices import size_name
+from crocus.primitives.parameters import checked
 from crocus.primitives.row import stack
 from crocus.primitives.shapes import Shapes, template
 from crocus.tech import LayoutError, check_kit
@@ -24,7 +25,7 @@ def single_row(row, name, kind, tap, pins):
 def polarity(params):
     check_kit(params.get("kit", "sky130"))
     kind = params.get("polarity")
-    if kind not in POLARITIES:
+    if not isinstance(kind, str) or kind not in POLARITIES:
         raise LayoutError(f"polarity must be n or p, not {kind!r}")
     return POLARITIES[kind]
 
@@ -79,29 +80,40 @@ def _moved(box, dx, dy):
 
 
 class GroupCell:
-    """A primitive made of groups: cell name, shapes, SPICE subcircuit, record and laygo2 template."""
+    """A primitive made of groups: cell name, shapes, SPICE subcircuit, record and laygo2 template.
 
-    def __init__(self, prefix, pins, build):
-        self.prefix, self.pins, self.build = prefix, pins, build
+    optional names the keys that the primitive takes besides polarity, w, l, units and kit, and
+    suffix(params) checks those keys and gives the end of the cell name for them.
+    """
+
+    required = ("polarity", "w", "l", "units")
+
+    def __init__(self, prefix, pins, build, sides=("MIN", "MOUT"), optional=(), suffix=None):
+        self.prefix, self.pins, self.build, self.sides = prefix, pins, build, sides
+        self.optional = (*optional, "kit")
+        self.suffix = suffix
         self.template = template(prefix, self.draw, self.cellname)
 
+    def checked(self, params):
+        checked(self.prefix, params, self.required, self.optional, sizes=("w", "l", "lc"))
+        polarity(params)
+        units(params, self.sides)
+        return params
+
     def cellname(self, params):
+        self.checked(params)
         counts = "x".join(str(count) for count in params["units"])
         name = f"{self.prefix}_{params['polarity']}_w{size_name(params['w'])}_l{size_name(params['l'])}_u{counts}"
-        if "lc" in params:
-            name += f"_lc{size_name(params['lc'])}"
-        if params.get("cascode", "lvt") != "lvt":
-            name += f"_{params['cascode']}"
-        return name
+        return name + self.suffix(params) if self.suffix else name
 
     def drawing(self, params):
-        return self.build(params).normalised()
+        return self.build(self.checked(params)).normalised()
 
     def draw(self, params):
         return self.drawing(params).shapes
 
     def subcircuit(self, params, name=None):
-        drawing = self.build(params)
+        drawing = self.build(self.checked(params))
         return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(self.pins)}", *drawing.lines, ".ends", ""])
 
     def record(self, params, name=None):

@@ -8,25 +8,53 @@ the mirror's type inside one outer ring, and the pair with its tail in the other
 type with the body pin bw.
 """
 
+from crocus.primitives.devices import size_name
 from crocus.primitives.group import POLARITIES, Drawing, GroupCell, polarity, units
-from crocus.primitives.mirror_cascode import ROW_GAP, rows as cascode_rows
+from crocus.primitives.mirror_cascode import ROW_GAP, rows as cascode_rows, suffix as cascode_suffix
+from crocus.primitives.parameters import checked
 from crocus.primitives.row import Finger, Row, Segment, interleave, stack, unit_segment
+from crocus.primitives.shapes import number
 from crocus.tech import MET1_PITCH, LayoutError
 
 PINS = ("in", "out", "vc", "vb", "s", "vt", "b", "bw")
 OTHER = {"n": "p", "p": "n"}
+AMPLIFIER_UNITS = 2
 # room for the outer ring and the well of the other type between the load and the pair
 WELL_GAP = 12 * MET1_PITCH
+
+
+def amplifier_sizes(params):
+    """The amplifier's w, l and units as given in its dict, by default the mirror's w and l and two units."""
+    given = params.get("amplifier", {})
+    checked("amplifier", given, (), ("w", "l", "units"))
+    sizes = {"w": params["w"], "l": params["l"], "units": AMPLIFIER_UNITS, **given}
+    for key in ("w", "l"):
+        number(sizes[key], f"amplifier.{key}")
+    count = sizes["units"]
+    if not isinstance(count, int) or isinstance(count, bool) or count < 2 or count % 2:
+        raise LayoutError(f"amplifier.units must be an even whole number from 2, not {count!r}")
+    return sizes
+
+
+def suffix(params):
+    """The cascode's suffix, then the amplifier's sizes that differ from their defaults."""
+    sizes = amplifier_sizes(params)
+    name = cascode_suffix(params)
+    for key, default in (("w", params["w"]), ("l", params["l"])):
+        if size_name(sizes[key]) != size_name(default):
+            name += f"_a{key}{size_name(sizes[key])}"
+    if sizes["units"] != AMPLIFIER_UNITS:
+        name += f"_au{sizes['units']}"
+    return name
 
 
 def build(params):
     device, tap = polarity(params)
     counts = units(params, ("MIN", "MOUT"))
-    amplifier = params.get("amplifier", {"w": params["w"], "l": params["l"], "units": 2})
+    amplifier = amplifier_sizes(params)
     pair_units = amplifier["units"]
-    if not isinstance(pair_units, int) or isinstance(pair_units, bool) or pair_units < 2 or pair_units % 2:
-        raise LayoutError(f"the amplifier pair needs an even number of units from 2, not {pair_units!r}")
     other_device, other_tap = POLARITIES[OTHER[params["polarity"]]]
+    sizes = ("amplifier.w", "amplifier.l")
 
     # mirror and cascode rows, output cascode gate on vg
     mirror, cascode = cascode_rows(params, device, counts)
@@ -37,7 +65,7 @@ def build(params):
     # amplifier load, a simple mirror of the mirror's type
     load = Row(device, amplifier["w"], amplifier["l"], [
         unit_segment(interleave({"MLA": 1, "MLB": 1}), "s", {"MLA": "ya", "MLB": "vg"}, {"MLA": "ya", "MLB": "ya"})],
-        bottom_gates=("s",))
+        bottom_gates=("s",), names=sizes)
 
     # amplifier pair, ABBA with balanced end dummies, and its tail
     columns, fingers = ["t", "t"], [Finger("x1", "dummy")]
@@ -48,9 +76,10 @@ def build(params):
     fingers.append(Finger("x2", "dummy"))
     columns.append("t")
     pair = Row(other_device, amplifier["w"], amplifier["l"], [Segment(columns, fingers)],
-               below=("t",), bottom_gates=("x2",), body="bw")
+               below=("t",), bottom_gates=("x2",), body="bw", names=sizes)
     tail = Row(other_device, amplifier["w"], amplifier["l"], [
-        unit_segment(["MT"] * 2, "vt", {"MT": "t"}, {"MT": "vb"})], below=("vt",), bottom_gates=("vt",), body="bw")
+        unit_segment(["MT"] * 2, "vt", {"MT": "t"}, {"MT": "vb"})], below=("vt",), bottom_gates=("vt",), body="bw",
+               names=sizes)
 
     shapes, lines, boxes = stack([mirror, cascode, load, pair, tail], gaps=[ROW_GAP, ROW_GAP, WELL_GAP, ROW_GAP, 0],
                                  pins=("in", "out", "vc", "vb", "s", "vt"))
@@ -70,5 +99,6 @@ def build(params):
     return drawing
 
 
-MIRROR = GroupCell("mirror_afc", PINS, build)
+MIRROR = GroupCell("mirror_afc", PINS, build, optional=("lc", "cascode", "amplifier"),
+                   suffix=suffix)
 TEMPLATE = MIRROR.template

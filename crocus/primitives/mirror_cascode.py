@@ -4,6 +4,7 @@ The mirror gates sit on the input node, the top of the input cascode, and both c
 gates on the bias pin vc, so the mirror devices run at the Vds that vc sets.
 """
 
+from crocus.primitives.devices import size_name
 from crocus.primitives.group import Drawing, GroupCell, polarity, units
 from crocus.primitives.row import Row, interleave, stack, unit_segment
 from crocus.tech import MET1_PITCH, LayoutError
@@ -18,11 +19,11 @@ def rows(params, device, counts):
     order = interleave(counts)
     mirror = Row(device, params["w"], params["l"], [
         unit_segment(order, "s", {"MIN": "x1", "MOUT": "x2"}, {"MIN": "in", "MOUT": "in"})], bottom_gates=("s",))
-    length = params.get("lc", params["l"])
-    cascode = Row(cascode_device(params, device), params["w"], length, [
+    length = "lc" if "lc" in params else "l"
+    cascode = Row(cascode_device(params, device), params["w"], params[length], [
         unit_segment(["MCIN"] * counts["MIN"], "x1", {"MCIN": "in"}, {"MCIN": "vc"}, dummy_gate="vc"),
         unit_segment(["MCOUT"] * counts["MOUT"], "x2", {"MCOUT": "out"}, {"MCOUT": "vc"}, dummy_gate="vc"),
-    ], below=("x1", "x2"))
+    ], below=("x1", "x2"), names=("w", length))
     return mirror, cascode
 
 
@@ -34,6 +35,13 @@ def cascode_device(params, device):
     if choice == "native" and params["polarity"] == "n":
         return NATIVE
     raise LayoutError(f"cascode must be lvt, or native in an n mirror, not {choice!r}")
+
+
+def suffix(params):
+    """The cascode length where it is given, and the cascode device where it is not the mirror's own."""
+    name = f"_lc{size_name(params['lc'])}" if "lc" in params else ""
+    device = polarity(params)[0]
+    return name + "_native" if cascode_device(params, device) != device else name
 
 
 def build(params):
@@ -50,5 +58,5 @@ def build(params):
     return drawing
 
 
-MIRROR = GroupCell("mirror_cascode", PINS, build)
+MIRROR = GroupCell("mirror_cascode", PINS, build, optional=("lc", "cascode"), suffix=suffix)
 TEMPLATE = MIRROR.template

@@ -5,7 +5,8 @@ the sources are strapped on met1 below the diffusion and the drains above it, an
 gates are joined by a poly bar above the drain strap.
 """
 
-from crocus.primitives.devices import check, size_name
+from crocus.primitives.devices import check, fingers, size_name
+from crocus.primitives.parameters import checked
 from crocus.primitives.row import Finger, Row, Segment, stack
 from crocus.primitives.shapes import template
 from crocus.tech import LayoutError
@@ -37,10 +38,17 @@ class Unit:
     """A transistor primitive: its cell name, shapes, SPICE subcircuit and laygo2 template."""
 
     pins = ("d", "g", "s", "b")
+    required = ("w", "l", "nf")
+    optional = ("isolated", "kit")
 
     def __init__(self, prefix, device):
         self.prefix, self.device = prefix, device
         self.template = template(prefix, self.draw, self.cellname)
+
+    def checked(self, params):
+        checked(self.prefix, params, self.required, self.optional, sizes=("w", "l"))
+        fingers(params["nf"])
+        return params
 
     def isolated(self, params):
         """Whether the unit sits in an isolated p-well; only units that draw one accept the option."""
@@ -49,20 +57,18 @@ class Unit:
         return False
 
     def cellname(self, params):
+        self.checked(params)
         return f"{self.prefix}_w{size_name(params['w'])}_l{size_name(params['l'])}_nf{params['nf']}"
 
     def ports(self, params):
-        self.isolated(params)
+        self.isolated(self.checked(params))
         return self.pins
 
     def draw(self, params):
-        self.isolated(params)
-        return draw(params.get("device", self.device), params["w"], params["l"], params["nf"], params.get("kit", "sky130"))
+        self.isolated(self.checked(params))
+        return draw(self.device, params["w"], params["l"], params["nf"], params.get("kit", "sky130"))
 
     def subcircuit(self, params, name=None):
-        body = netlist_lines(params.get("device", self.device), params["w"], params["l"], params["nf"],
-                             kit=params.get("kit", "sky130"))
-        return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(self.ports(params))}", *body,
-                          ".ends", ""])
-
-
+        ports = self.ports(params)
+        body = netlist_lines(self.device, params["w"], params["l"], params["nf"], kit=params.get("kit", "sky130"))
+        return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(ports)}", *body, ".ends", ""])

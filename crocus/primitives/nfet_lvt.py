@@ -21,7 +21,7 @@ class NfetLvt(Unit):
         return f"{name}_iso" if self.isolated(params) else name
 
     def ports(self, params):
-        return (*self.pins, "vdd") if self.isolated(params) else self.pins
+        return (*self.pins, "vdd") if self.isolated(self.checked(params)) else self.pins
 
     def draw(self, params):
         device = super().draw(params)

@@ -1,6 +1,7 @@
 """Closed guard rings of tap, licon, li1 and met1 for both tap types, and the isolated p-well built from them."""
 
 from crocus.primitives.devices import size_name
+from crocus.primitives.parameters import checked
 from crocus.primitives.shapes import Shapes, contact_row, template, um_to_nm
 from crocus.tech import MET1_WIDTH, PLACE_X, PLACE_Y, LayoutError, check_kit, rule, snap_up
 
@@ -21,13 +22,15 @@ def check(tap, width, height, kit="sky130"):
     check_kit(kit)
     if tap not in TAPS:
         raise LayoutError(f"unknown tap type '{tap}': rings are ptap or ntap")
-    width_nm, height_nm = um_to_nm(width, "inner width"), um_to_nm(height, "inner height")
-    if min(width_nm, height_nm) < INNER_MIN:
-        raise LayoutError(f"the inner box {width} x {height} um is under the {INNER_MIN / 1000:g} um that a ring encloses")
-    if width_nm % PLACE_X or height_nm % PLACE_Y:
-        raise LayoutError(f"the inner box {width} x {height} um is off the placement grid "
-                          f"({PLACE_X / 1000:g} x {PLACE_Y / 1000:g} um)")
-    return width_nm, height_nm
+    sizes = []
+    for key, value, step in (("width", width, PLACE_X), ("height", height, PLACE_Y)):
+        nm = um_to_nm(value, key)
+        if nm < INNER_MIN:
+            raise LayoutError(f"{key} = {value} um is under the {INNER_MIN / 1000:g} um that a ring encloses")
+        if nm % step:
+            raise LayoutError(f"{key} = {value} um is not a multiple of the {step / 1000:g} um placement grid")
+        sizes.append(nm)
+    return tuple(sizes)
 
 
 def draw(tap, width, height, net="b", kit="sky130"):
@@ -140,17 +143,25 @@ class Ring:
     """A guard-ring primitive around an inner box of width x height um, with its one pin b."""
 
     pins = ("b",)
+    required = ("width", "height")
+    optional = ("kit",)
 
     def __init__(self, tap):
         self.tap = tap
         self.template = template(f"ring_{tap}", self.draw, self.cellname)
 
+    def checked(self, params):
+        return checked(f"ring_{self.tap}", params, self.required, self.optional, sizes=self.required)
+
     def cellname(self, params):
+        self.checked(params)
         return f"ring_{self.tap}_{size_name(params['width'])}x{size_name(params['height'])}"
 
     def draw(self, params):
+        self.checked(params)
         return draw(self.tap, params["width"], params["height"], kit=params.get("kit", "sky130"))
 
     def subcircuit(self, params, name=None):
+        self.checked(params)
         check(self.tap, params["width"], params["height"], params.get("kit", "sky130"))
         return "\n".join([f".subckt {name or self.cellname(params)} {' '.join(self.pins)}", ".ends", ""])

@@ -45,6 +45,7 @@ class Row:
     tracks: dict = field(default_factory=dict)
     lines: list = field(default_factory=list)
     diffusion: list = field(default_factory=list)
+    names: tuple = ("w", "l")
 
 
 def unit_segment(sequence, source, drains, gate_of, dummy=True, dummy_gate=None):
@@ -87,7 +88,7 @@ def interleave(counts):
 def draw_row(row, body="b", origin_y=0, index=None):
     """Shapes of one row, its met1 tracks by net, and its SPICE lines. The lowest bottom track is at origin_y."""
     spec = DEVICES[row.device]
-    width_nm, length_nm, _ = check_device(row.device, row.width, row.length, 1)
+    width_nm, length_nm, _ = check_device(row.device, row.width, row.length, 1, names=row.names)
     shapes = Shapes()
     contact, half = rule("licon_size"), rule("licon_size") // 2
     gate_space = rule("licon_space_gate")

@@ -1,5 +1,8 @@
 """Rectangles, contact rows and pins of the primitives, collected for a laygo2 virtual instance."""
 
+import math
+import numbers
+
 import laygo2.object.database as database
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
@@ -9,14 +12,18 @@ from crocus.tech import GRID, LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_
 from crocus.tech.rules import snap_down
 
 
+def number(value, what):
+    """A finite int or float as a float; anything else, booleans and text among them, is a LayoutError."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise LayoutError(f"{what} must be a number in um, not {value!r}")
+    return float(value)
+
+
 def um_to_nm(value, what):
     """A size in um as whole nm on the manufacturing grid, or a LayoutError."""
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise LayoutError(f"{what} must be a number in um, not {value!r}") from None
-    nm = round(number * 1000)
-    if abs(nm - number * 1000) > 1e-6 or nm % GRID:
+    number_um = number(value, what)
+    nm = round(number_um * 1000)
+    if abs(nm - number_um * 1000) > 1e-6 or nm % GRID:
         raise LayoutError(f"{what} = {value} um is off the {GRID / 1000:g} um manufacturing grid")
     return nm
 

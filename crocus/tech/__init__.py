@@ -57,7 +57,7 @@ class LayoutError(ValueError):
 
 def check_kit(name):
     if name != KIT:
-        raise LayoutError(f"unknown kit '{name}': this library is drawn for {KIT} ({PROCESS}) only")
+        raise LayoutError(f"kit must be {KIT} ({PROCESS}), the one kit that this library is drawn for, not {name!r}")
 
 
 # routing pitches: the widest landing of a via on the wire, plus the spacing of that metal
