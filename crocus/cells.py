@@ -1,4 +1,4 @@
-"""Top cells of the library: each primitive at two sizes, every transistor inside its own ring or isolated p-well."""
+"""Top cells of the library, each primitive at two sizes, and one primitive at the sizes that a user gives."""
 
 import argparse
 import sys
@@ -94,24 +94,93 @@ def all_cells():
     return cells
 
 
-def build(root):
+def write(root, design, netlist):
+    """GDS and netlist of one cell under root; returns the cell name."""
     root = Path(root)
-    (root / "gds").mkdir(parents=True, exist_ok=True)
-    (root / "netlist").mkdir(parents=True, exist_ok=True)
-    names = []
-    for design, netlist in all_cells():
-        gds.write(design, root / "gds" / f"{design.cellname}.gds")
-        (root / "netlist" / f"{design.cellname}.spice").write_text(f"* {design.cellname}, written by crocus.cells\n{netlist}")
-        names.append(design.cellname)
+    group_cells.folders(root)
+    name = design.cellname
+    gds.write(design, root / "gds" / f"{name}.gds")
+    (root / "netlist" / f"{name}.spice").write_text(f"* {name}, written by crocus.cells\n{netlist}")
+    return name
+
+
+def build(root):
+    names = [write(root, design, netlist) for design, netlist in all_cells()]
     return names + group_cells.build(root)
 
 
+# own cells: each primitive in the top cell that the library builds for it
+UNITS = {unit.prefix: (unit, tap) for unit, tap in
+         ((nfet_lvt.UNIT, "ptap"), (pfet_lvt.UNIT, "ntap"), (nfet_native.UNIT, "ptap"))}
+RING_PRIMITIVES = {f"ring_{primitive.tap}": primitive for primitive in (ring_ptap.RING, ring_ntap.RING)}
+KINDS = [*UNITS, *RING_PRIMITIVES, *group_cells.PRIMITIVES]
+
+
+def build_own(root, kind, params):
+    """One cell of the primitive kind at params under root, as make cells would draw it; returns its name."""
+    if kind in UNITS:
+        unit, tap = UNITS[kind]
+        if unit.isolated(unit.checked(params)):
+            return write(root, *isolated_cell(unit, params))
+        return write(root, *transistor_cell(unit, tap, params))
+    if kind in RING_PRIMITIVES:
+        return write(root, *ring_cell(RING_PRIMITIVES[kind], params))
+    return group_cells.write(root, *group_cells.group_cell(group_cells.PRIMITIVES[kind], params))
+
+
+def value(text):
+    """A parameter value from the command line: a list where there are commas, then a boolean, number or text."""
+    if "," in text:
+        return [value(part) for part in text.split(",")]
+    if text.lower() in ("true", "false"):
+        return text.lower() == "true"
+    for kind in (int, float):
+        try:
+            return kind(text)
+        except ValueError:
+            pass
+    return text
+
+
+def parameters(settings):
+    """The params dict of KEY=VALUE settings, where a dotted key such as amplifier.w fills a nested dict."""
+    params = {}
+    for setting in settings:
+        key, equals, text = setting.partition("=")
+        if not equals or not key:
+            raise ValueError(f"--param {setting!r} is not KEY=VALUE")
+        *outer, last = key.split(".")
+        place = params
+        for part in outer:
+            place = place.setdefault(part, {})
+            if not isinstance(place, dict):
+                raise ValueError(f"--param {key} sets a value inside {part}, which is given as a value itself")
+        if last in place:
+            raise ValueError(f"--param {key} is given twice")
+        place[last] = value(text)
+    return params
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="build the primitive top cells into GDS and SPICE")
+    parser = argparse.ArgumentParser(prog="python -m crocus.cells",
+                                     description="build the top cells, or one primitive at given sizes")
     parser.add_argument("root", help="build folder, gets gds/ and netlist/")
+    parser.add_argument("--cell", choices=KINDS, help="the one primitive to build instead of the library's cells")
+    parser.add_argument("--param", action="append", default=[], metavar="KEY=VALUE",
+                        help="a parameter of --cell, for example w=1, units=1,2, isolated=true or amplifier.w=2")
     arguments = parser.parse_args(argv)
+    if arguments.param and not arguments.cell:
+        parser.error("--param needs --cell")
     try:
-        for name in build(arguments.root):
+        params = parameters(arguments.param)
+    except ValueError as error:
+        parser.error(str(error))
+    try:
+        if arguments.cell:
+            names = [build_own(arguments.root, arguments.cell, params)]
+        else:
+            names = build(arguments.root)
+        for name in names:
             print(name)
     except LayoutError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -20,19 +20,30 @@ GROUP_CELLS = [
 ]
 
 
+PRIMITIVES = {primitive.prefix: primitive for primitive in
+              (mirror_simple.MIRROR, mirror_cascode.MIRROR, mirror_afc.MIRROR, diff_pair.PAIR)}
+
+
 def group_cell(primitive, params):
     name = primitive.cellname(params)
     return template_cell(name, primitive.template, params), primitive.subcircuit(params, name), primitive.record(params, name)
 
 
-def build(root):
+def folders(root):
+    for folder in ("gds", "netlist"):
+        (root / folder).mkdir(parents=True, exist_ok=True)
+
+
+def write(root, design, netlist, record):
+    """GDS, netlist and placement record of one cell under root; returns the cell name."""
     root = Path(root)
-    names = []
-    for primitive, params in GROUP_CELLS:
-        design, netlist, record = group_cell(primitive, params)
-        name = design.cellname
-        gds.write(design, root / "gds" / f"{name}.gds")
-        (root / "netlist" / f"{name}.spice").write_text(f"* {name}, written by crocus.group_cells\n{netlist}")
-        (root / "gds" / f"{name}.place.json").write_text(json.dumps(record, indent=1) + "\n")
-        names.append(name)
-    return names
+    folders(root)
+    name = design.cellname
+    gds.write(design, root / "gds" / f"{name}.gds")
+    (root / "netlist" / f"{name}.spice").write_text(f"* {name}, written by crocus.group_cells\n{netlist}")
+    (root / "gds" / f"{name}.place.json").write_text(json.dumps(record, indent=1) + "\n")
+    return name
+
+
+def build(root):
+    return [write(root, *group_cell(primitive, params)) for primitive, params in GROUP_CELLS]
