@@ -14,9 +14,14 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
 	touch $@
 
+# only the cells of the previous run are removed, so that other cells in build/ stay
 $(BUILD)/cells.txt: $(VENV)/installed $(SOURCES)
-	rm -rf $(BUILD)/gds $(BUILD)/netlist
 	mkdir -p $(BUILD)
+	if [ -f $@ ]; then \
+		while read -r cell; do \
+			rm -f $(BUILD)/gds/$$cell.gds $(BUILD)/gds/$$cell.place.json $(BUILD)/netlist/$$cell.spice; \
+		done < $@; \
+	fi
 	$(PY) -m crocus.cells $(BUILD) > $@.tmp
 	$(PY) -m crocus.cccii.schematic $(BUILD)/netlist/cccii_p.spice
 	echo cccii_p >> $@.tmp
