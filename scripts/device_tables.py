@@ -14,8 +14,9 @@ import tempfile
 import time
 from pathlib import Path
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = (-40, 27, 125)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from crocus.spice import CORNERS, TEMPERATURES, expand_section, library_path  # noqa: E402
+
 TIMEOUT = 120
 SIZE_LIMIT = 300_000
 COLUMNS = ("corner", "temp", "l", "w", "vgs", "id", "id/w", "gm/id", "gm/gds", "vdsat", "cgg")
@@ -23,7 +24,7 @@ UNITS = ("", "C", "um", "um", "V", "A", "A/um", "1/V", "", "V", "F")
 
 # the native is binned at single finger widths, so W = 4 um is one of the sizes with a model
 DEVICES = {
-    "nfet_01v8_lvt": {"polarity": "n", "lengths": (0.15, 0.5, 1), "width": 10, "vds": 0.6, "vbs": 0.0,
+    "nfet_01v8_lvt": {"polarity": "n", "lengths": (0.15, 0.5, 1, 2, 4), "width": 10, "vds": 0.6, "vbs": 0.0,
                       "sweep_mv": (0, 1200)},
     "pfet_01v8_lvt": {"polarity": "p", "lengths": (0.35, 0.5, 1, 2), "width": 10, "vds": 0.6, "vbs": 0.0,
                       "sweep_mv": (0, 1200)},
@@ -32,47 +33,10 @@ DEVICES = {
 }
 STEP_MV = 10
 PARAMETERS = ("id", "gm", "gds", "vdsat", "cgg")
-QUOTES = "\"'"
 
 # the table takes the channel current [id], because the drain terminal also carries the 1e-12 S gmin of
 # the drain junction, which sets a floor under gm/id at the cold corners
 LEAKAGE = 2e-12
-
-
-def library_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no combined library at {path}")
-    return path
-
-
-def expand_section(library, section):
-    """Lines of one .lib section, with every file path made absolute."""
-    library = Path(library)
-    folder = library.parent
-    lines = []
-    inside = False
-    for line in library.read_text().splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if not inside:
-            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
-                inside = True
-            continue
-        if keyword == ".endl":
-            return lines
-        if keyword in (".include", ".inc") and len(words) == 2:
-            lines.append(f'{keyword} "{folder / words[1].strip(QUOTES)}"')
-        elif keyword == ".lib" and len(words) == 3:
-            lines.append(f'.lib "{folder / words[1].strip(QUOTES)}" {words[2]}')
-        elif keyword and not keyword.startswith("*"):
-            lines.append(line)
-    if inside:
-        raise ValueError(f"section {section} of {library} has no .endl")
-    raise ValueError(f"no section {section} in {library}")
 
 
 def sweep_points(device):

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import device_tables  # noqa: E402
 
 TABLES = ROOT / "data" / "device_tables"
-NAMES = ["nfet_01v8_lvt_l0p15.csv", "nfet_01v8_lvt_l0p5.csv", "nfet_01v8_lvt_l1.csv",
+NAMES = ["nfet_01v8_lvt_l0p15.csv", "nfet_01v8_lvt_l0p5.csv", "nfet_01v8_lvt_l1.csv", "nfet_01v8_lvt_l2.csv",
+         "nfet_01v8_lvt_l4.csv",
          "pfet_01v8_lvt_l0p35.csv", "pfet_01v8_lvt_l0p5.csv", "pfet_01v8_lvt_l1.csv", "pfet_01v8_lvt_l2.csv",
          "nfet_03v3_nvt_l0p5.csv"]
 BOLTZMANN_OVER_CHARGE = 8.617333e-5

@@ -104,20 +104,22 @@ CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN
 
 
 def lines(sizes=None):
+    """One line a device: the first finger of the unit's own netlist, with m and mult set to the fingers.
+
+    The fingers of a unit are equal and in parallel, so one instance with m = nf simulates them at a
+    fraction of the cost. mult = nf keeps the kit's mismatch spread at that of the whole device.
+    """
     sizes = sizing.SIZES if sizes is None else sizes
     result = []
     for name, top, bottom in CAPACITORS:
         w, l = sizes[name]
-        if w and l:
-            result.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g}")
+        result.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g}")
     for device in devices():
         w, l, nf = device.size(sizes)
-        model = MODELS[device.kind]
-        for line in mos.netlist_lines(model, w, l, nf):
-            words = line.split()
-            finger = words[0].split("_")[-1]
-            nets = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.body}
-            result.append(" ".join([f"X{device.name}_{finger}", *(nets[word] for word in words[1:5]), *words[5:]]))
+        words = mos.netlist_lines(MODELS[device.kind], w, l, nf)[0].split()
+        nets = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.body}
+        multiplier = f" m={nf} mult={nf}" if nf > 1 else ""
+        result.append(" ".join([f"X{device.name}", *(nets[word] for word in words[1:5]), *words[5:]]) + multiplier)
     return result
 
 

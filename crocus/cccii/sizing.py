@@ -1,18 +1,164 @@
-"""Sizes of the conveyor cccii_p: W (um, total), L (um) and fingers of every device."""
+"""Sizes of the conveyor cccii_p and its hand headroom check from the gm/Id tables."""
 
+import argparse
+import sys
+
+from crocus.cccii import tables as device_tables
+from crocus.spice import POINTS
+
+N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
+
+# W (um, total), L (um) and fingers
 SIZES = {
+    # translinear loop
     "M101": (100, 0.5, 10), "M102": (100, 0.5, 10),
     "M103": (100, 0.35, 10), "M104": (100, 0.35, 10),
+
+    # bias: ib diode, loop sink, pfet reference at half of Io, loop source
     "MB0": (10, 2, 2), "MB1": (10, 2, 2), "MB2": (5, 2, 1), "MB3": (40, 1, 4), "MB4": (80, 1, 8),
+
+    # drain levels, each a narrow diode and a wide follower at Io/4
     "MRP1": (4, 1, 1), "MRP2": (2.5, 2, 1), "MRP3": (20, 0.5, 4), "MRP4": (20, 1, 2),
     "MRN1": (1, 2, 1), "MRN2": (20, 1, 2), "MRN3": (20, 0.5, 4), "MRN4": (2.5, 2, 1),
+
+    # z mirrors: input, output, output cascode
     "MZP1": (40, 1, 8), "MZP2": (40, 1, 8), "MZP3": (40, 0.5, 8),
     "MZN1": (20, 1, 4), "MZN2": (20, 1, 4), "MZN3": (20, 0.5, 4),
+
+    # second stages of the output cascode amplifiers
     "AQS": (8, 1, 1), "AQI": (2.5, 2, 1), "AMS": (4, 1, 1), "AMI": (20, 1, 2),
+
+    # capacitors, W and L of the MIM plate
     "C1": (10, 10), "C3": (10, 10), "CP": (5, 5), "CN": (5, 5), "CQ": (5, 5), "CM": (5, 5), "CR": (10, 10),
 }
 
-for _amp in ("AR", "A1", "A3", "AP", "AN", "AQ", "AM"):
-    _pair, _load = ((0.5, 4, 1), (4, 1, 1)) if _amp in ("AR", "A1", "AP", "AQ") else ((1, 1, 1), (2, 1, 1))
-    SIZES.update({f"{_amp}A": _pair, f"{_amp}B": _pair, f"{_amp}LA": _load, f"{_amp}LB": _load,
-                  f"{_amp}T": (2.5, 2, 1) if _amp in ("AR", "A1", "AP", "AQ") else (20, 1, 2)})
+# amplifiers with an nfet pair (tail Io/4 from ib) and with a pfet pair (tail Io/4 from the pfet reference)
+NFET_PAIR = {"pair": (0.5, 4, 1), "load": (4, 1, 1), "tail": (2.5, 2, 1)}
+PFET_PAIR = {"pair": (1, 1, 1), "load": (2, 1, 1), "tail": (20, 1, 2)}
+AMPLIFIERS = {"AR": NFET_PAIR, "A1": NFET_PAIR, "AP": NFET_PAIR, "AQ": NFET_PAIR,
+              "A3": PFET_PAIR, "AN": PFET_PAIR, "AM": PFET_PAIR}
+for _name, _kind in AMPLIFIERS.items():
+    SIZES.update({f"{_name}A": _kind["pair"], f"{_name}B": _kind["pair"], f"{_name}LA": _kind["load"],
+                  f"{_name}LB": _kind["load"], f"{_name}T": _kind["tail"]})
+
+# headroom kept by every amplifier output and every stack, on top of the saturation voltages
+MARGIN = 0.05
+STEP = 10e-6
+CURRENTS = (2e-6, 20e-6, 50e-6)
+TABLES = {(N, 0.5), (N, 1), (N, 2), (P, 0.35), (P, 0.5), (P, 1)}
+LIMITS = ("n loop gate", "p loop gate", "n loop drain", "p loop drain", "p mirror", "n mirror",
+          "p cascode", "n cascode", "loop source", "loop sink")
+
+
+def ratio(name, reference, sizes=SIZES):
+    width, length, _ = sizes[name]
+    reference_width, reference_length, _ = sizes[reference]
+    return (width / length) / (reference_width / reference_length)
+
+
+def branch_currents(io, iq, sizes=SIZES):
+    """Designed current from vdd of every branch (A), with the x and z branches at iq."""
+    pfet_reference = io * ratio("MB2", "MB0", sizes)
+
+    def nfet_copy(name):
+        return io * ratio(name, "MB0", sizes)
+
+    def pfet_copy(name):
+        return pfet_reference * ratio(name, "MB3", sizes)
+
+    return {
+        "ib reference": io,
+        "pfet reference": pfet_reference,
+        "loop source (M101)": pfet_copy("MB4"),
+        "x branch (M102, M104)": iq,
+        "z output": iq,
+        "drain levels": nfet_copy("MRP2") + pfet_copy("MRP4") + pfet_copy("MRN2") + nfet_copy("MRN4"),
+        "amplifiers": sum(nfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name] is NFET_PAIR)
+        + sum(pfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name] is PFET_PAIR)
+        + nfet_copy("AQI") + pfet_copy("AMI"),
+    }
+
+
+def load_tables(folder=device_tables.DATA):
+    return {(device, length): device_tables.load(device, length, folder) for device, length in TABLES}
+
+
+def operating(tables, device, name, current, corner, temp, sizes=SIZES):
+    width, length, _ = sizes[name]
+    key = (device, length)
+    if key not in tables:
+        raise device_tables.TableError(f"no table of {device} at L = {length:g} um for {name}")
+    return tables[key].at(corner, temp, current, width)
+
+
+def headroom(tables, corner, temp, vdd, io, sizes=SIZES):
+    """Margin (V) of every headroom limit at one point; a negative margin is a limit missed."""
+    def at(device, name, current):
+        return operating(tables, device, name, current, corner, temp, sizes)
+
+    level = io * ratio("MRP2", "MB0", sizes)
+    step = at(P, "MRP1", level)["vgs"] - at(P, "MRP3", level)["vgs"]
+    vrp = vdd - step
+    vrn = at(N, "MRN1", level)["vgs"] - at(N, "MRN3", level)["vgs"]
+    y = vdd / 2
+    iq = io + STEP if io == 20e-6 else io
+    n_loop, p_loop = at(N, "M101", io), at(P, "M103", io)
+    return {
+        "n loop gate": vdd - MARGIN - (y + n_loop["vgs"]),
+        "p loop gate": y - p_loop["vgs"] - MARGIN,
+        "n loop drain": vrp - y - n_loop["vdsat"] - MARGIN,
+        "p loop drain": y - vrn - p_loop["vdsat"] - MARGIN,
+        "p mirror": step - at(P, "MZP1", iq)["vdsat"],
+        "n mirror": vrn - at(N, "MZN1", iq)["vdsat"],
+        "p cascode": vrp - y - at(P, "MZP3", iq)["vdsat"] - MARGIN,
+        "n cascode": y - vrn - at(N, "MZN3", iq)["vdsat"] - MARGIN,
+        "loop source": step - at(P, "MB4", io)["vdsat"],
+        "loop sink": vrn - at(N, "MB1", io)["vdsat"],
+    }
+
+
+def table(tables, points=POINTS, currents=CURRENTS, sizes=SIZES):
+    rows = []
+    for corner, temp, vdd in points:
+        for io in currents:
+            rows.append({"corner": corner, "temp": temp, "vdd": vdd, "io": io,
+                         **headroom(tables, corner, temp, vdd, io, sizes)})
+    return rows
+
+
+def worst(rows, limit):
+    """The row with the least margin of one limit; the first such row on a tie."""
+    if not rows:
+        raise ValueError("no rows to judge")
+    return min(rows, key=lambda row: row[limit])
+
+
+def missed(rows):
+    return [(limit, row) for row in rows for limit in LIMITS if row[limit] < 0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="hand headroom of cccii_p at the 45 points")
+    parser.parse_args(argv)
+    rows = table(load_tables())
+    print("| Limit | Least margin (mV) | Corner | Temp (C) | vdd (V) | Io (uA) |")
+    print("|---|---|---|---|---|---|")
+    for limit in LIMITS:
+        row = worst(rows, limit)
+        print(f"| {limit} | {row[limit] * 1000:.0f} | {row['corner']} | {row['temp']} | {row['vdd']:g} | "
+              f"{row['io'] * 1e6:g} |")
+    failures = missed(rows)
+    print(f"\n{len(rows)} points, {len(failures)} limits missed")
+    for limit, row in failures:
+        print(f"missed: {limit} by {-row[limit] * 1000:.0f} mV at {row['corner']}, {row['temp']} C, "
+              f"{row['vdd']:g} V, Io = {row['io'] * 1e6:g} uA")
+    branches = branch_currents(20e-6, 20e-6 * 1.33)
+    print("\nSupply at Io = 20 uA with Iq at 1.33 Io:")
+    for name, current in branches.items():
+        print(f"  {name}: {current * 1e6:.1f} uA")
+    print(f"  total: {sum(branches.values()) * 1e6:.1f} uA")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+"""ngspice runs on the kit's combined library, loaded as plain includes of one section."""
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+SUPPLIES = (1.35, 1.5, 1.95)
+POINTS = [(corner, temp, vdd) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
+TIMEOUT = 120
+QUOTES = "\"'"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def library_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no combined library at {path}")
+    return path
+
+
+def expand_section(library, section):
+    """Lines of one .lib section, with every file path made absolute."""
+    library = Path(library)
+    folder = library.parent
+    lines = []
+    inside = False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                inside = True
+            continue
+        if keyword == ".endl":
+            return lines
+        if keyword in (".include", ".inc") and len(words) == 2:
+            lines.append(f'{keyword} "{folder / words[1].strip(QUOTES)}"')
+        elif keyword == ".lib" and len(words) == 3:
+            lines.append(f'.lib "{folder / words[1].strip(QUOTES)}" {words[2]}')
+        elif keyword and not keyword.startswith("*"):
+            lines.append(line)
+    if inside:
+        raise ValueError(f"section {section} of {library} has no .endl")
+    raise ValueError(f"no section {section} in {library}")
+
+
+def header(corner, temp, vdd=None, library=None):
+    lines = expand_section(library or library_path(), corner)
+    lines += [".options num_threads=1", f".temp {temp}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    return lines
+
+
+def run(text, name="deck"):
+    """Output of one batch run; a non-zero exit, an error line or a time-out raises SimulationError."""
+    with tempfile.TemporaryDirectory(prefix="crocus_spice_") as folder:
+        Path(folder, f"{name}.sp").write_text(text)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                    capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode or errors:
+        raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})\n{log[-3000:]}")
+    return log
+
+
+def figures(log, names):
+    """The value printed as 'name = number' for each of names; a missing or garbled one raises ValueError."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"garbled figure line {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"no figure printed for {', '.join(missing)}")
+    return found
