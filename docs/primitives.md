@@ -3,8 +3,12 @@
 Every primitive is a laygo2 `UserDefinedTemplate`. Its generator draws the shapes of one device or
 ring as laygo2 rectangles and pins in a virtual instance, and the same parameters give its SPICE
 subcircuit, so that layout and schematic cannot drift apart. Sizes are given in um and drawn in whole
-nm. A size off the 5 nm manufacturing grid, outside a device's limits, or for a device or kit that the
-library does not draw raises `LayoutError` (a `ValueError`) with the offending value in its message.
+nm. The parameters are a dict, and every input that the library cannot draw raises `LayoutError` (a
+`ValueError`) whose message names the parameter by its key, gives its value and states what is
+allowed. This covers a key that the primitive does not take, a missing key, a size that is not an int or
+float (text, booleans, NaN), a size off the 5 nm manufacturing grid or outside a device's limits, and a
+device or kit that the library does not draw. The nested keys of a dict parameter are named with a dot
+(`amplifier.w`).
 
 ## Technology
 
@@ -98,16 +102,22 @@ n-diffusion (HVNTM, 125/20) encloses the diffusion by 0.185 um, as Magic draws i
 
 | Parameter | Meaning | Limits |
 |---|---|---|
-| `w` | total width in um | each finger 0.42 um or more, on the 5 nm grid, at most 100 um in all |
-| `l` | gate length in um | 0.5 to 0.908 um, on the 5 nm grid (0.905 um at most) |
+| `w` | total width in um | each finger of a width that the kit models at `l` (table below), at most 100 um in all |
+| `l` | gate length in um | 0.5, 0.6 or 0.8 um (table below) |
 | `nf` | fingers | 1 to 64, dividing `w` into equal fingers on the grid |
 | `kit` | process kit | `sky130` only |
 
-The pins are those of the nfet, with the body on the ring of the top cell. A length outside its limits
-is refused before the grid is checked, so that the message names the limit.
+The pins are those of the nfet, with the body on the ring of the top cell.
 
-Note that the kit's model of this device is binned at single sizes of a finger, and ngspice stops with
-"could not find a valid modelname" at any other size, although DRC and LVS accept it.
+The kit's discrete model of this device (`libs.ref`, used through `libs.tech/ngspice`) is binned at
+single sizes of a finger, each bin reaching 5 nm either side of its size, and ngspice stops with "could
+not find a valid modelname" at any other size, although DRC and LVS accept it. The continuous model of
+`libs.tech/combined` covers every finger from 0.42 to 101 um at 0.5 to 0.908 um. The unit draws only the
+sizes that both models hold, the centres of the discrete bins, so that a drawn device simulates with
+either. `MODELLED` in `crocus/primitives/devices.py` holds these sizes, and `tests/test_bad_inputs.py`
+reads them back from the kit's bins. Any other size is refused with the modelled finger widths at its
+length in the message. A length outside 0.5 to 0.908 um is refused before the grid and the table are
+checked, so that the message names that range.
 
 | L (um) | Finger widths with a model (um) |
 |---|---|
@@ -115,7 +125,7 @@ Note that the kit's model of this device is binned at single sizes of a finger, 
 | 0.6 | 0.42, 0.7, 1 |
 | 0.8 | 0.42 |
 
-The top cells use sizes from this table.
+The same sizes hold for the native cascodes of the cascode mirrors.
 
 ## ring_ptap and ring_ntap
 
@@ -200,8 +210,16 @@ driven by an amplifier that compares `x2` with `x1`. The amplifier is a common-c
 other device type (MPA on `x1`, MPB on `x2`) with its tail MT, loaded by a simple mirror (MLA, MLB) of
 the mirror's own type that returns its output on `vg`. The mirror, cascode and load rows sit in their
 own rings inside one outer ring. The pair and the tail share a ring of the other tap type with the
-body pin `bw`. `vg` is a net of its own, not a port. The amplifier sizes are `amplifier = {"w", "l",
-"units"}`, by default the mirror's `w` and `l` with two units a side.
+body pin `bw`. `vg` is a net of its own, not a port. The mirror takes `lc` and `cascode` as the
+cascode mirror does.
+
+The amplifier sizes are given in the dict `amplifier`, every key of which is optional.
+
+| Key | Meaning | Default | Limits |
+|---|---|---|---|
+| `w` | finger width in um of the pair, tail and load | the mirror's `w` | as the unit transistors |
+| `l` | gate length in um of the pair, tail and load | the mirror's `l` | as the unit transistors |
+| `units` | units of each side of the pair | 2 | even, 2 or more |
 
 | Pin | Net |
 |---|---|
@@ -224,6 +242,25 @@ the same gate load.
 | `d1`, `d2` | drains of MA and MB |
 | `s` | tail |
 | `b` | body, on the ring |
+
+## Parameters and cell names
+
+Every parameter that changes the layout appears in the cell name, so that two cells of different
+layout never share a name and one GDS or subcircuit cannot overwrite another. A parameter at its
+default adds nothing to the name. Sizes are written in um with `p` for the point, exact to the nm
+(1.68 um as `1p68`).
+
+| Name part | Parameter | Added |
+|---|---|---|
+| `_w1`, `_l0p5`, `_nf4` | `w`, `l`, `nf` of a unit | always |
+| `_iso` | `isolated` of nfet_lvt | where `True` |
+| `_3p01x2p8` | `width`, `height` of a ring | always |
+| `_n`, `_w1`, `_l0p5`, `_u1x2` | `polarity`, `w`, `l`, `units` of a group | always |
+| `_lc0p5` | `lc` of the cascode mirrors | where given |
+| `_native` | `cascode` of the cascode mirrors | where `native` |
+| `_aw2`, `_al1`, `_au4` | `amplifier.w`, `amplifier.l`, `amplifier.units` of mirror_afc | where they differ from the default |
+
+The parameter `kit` is left out, because `sky130` is its only value.
 
 ## Top cells
 
@@ -259,3 +296,23 @@ unit of its tap type in the middle of its box, with its body on the ring's pin `
 | `diff_pair_p_w2_l1_u4x4` | p pair, four units a side, 2/1 fingers |
 
 Each top cell is listed in `signoff/cccii_p.toml`, where `signoff` runs DRC, LVS and extraction on it.
+
+### Cells of a size of their own
+
+One primitive at given sizes is built into the same top cell by
+
+```
+.venv/bin/python -m crocus.cells --cell KIND --param KEY=VALUE ... FOLDER
+```
+
+where KIND is the prefix of the primitive (`nfet_lvt`, `pfet_lvt`, `nfet_native`, `ring_ptap`,
+`ring_ntap`, `mirror_simple`, `mirror_cascode`, `mirror_afc` or `diff_pair`). It writes
+`FOLDER/gds/CELL.gds` and `FOLDER/netlist/CELL.spice`, and for a mirror or the pair the placement
+record `FOLDER/gds/CELL.place.json`, and prints the cell name. An nfet_lvt with `isolated=true` is built
+as an isolated cell. Each value is read as a list where it holds commas (`units=1,2`), as a boolean
+where it is `true` or `false`, as a number where it is one, and as text otherwise. A dotted key fills a
+dict (`amplifier.w=2`). A parameter that the primitive refuses ends the command with exit code 1 and
+its message on stderr, and a malformed `--param` with exit code 2.
+
+`make cells` removes only the cells that its previous run listed in `build/cells.txt` before it writes
+the library's cells again, so that other cells in `build/` stay.
