@@ -75,7 +75,6 @@ def devices():
         Device("MZN1", "n", "inn", "vgn", "vss", "vss"),
         Device("MZN2", "n", "xn", "vgn", "vss", "vss"),
         Device("MZN3", "n", "z", "vcn", "xn", "vss"),
-
     ]
 
     # amplifiers: loop diodes, z mirror inputs and outputs
