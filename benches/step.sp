@@ -3,20 +3,20 @@ cccii_p small-step settling
 
 vsup vdd 0 {vdd}
 iib vdd ib {io}
-ix 0 x pwl(0 0 0.1u 0 0.101u 1u)
-vy y 0 pwl(0 {vdd/2} 2.2u {vdd/2} 2.201u {vdd/2 + 10m})
-vz z 0 pwl(0 {vdd/2} 4.3u {vdd/2} 4.301u {vdd/2 + 10m})
+vy y 0 pwl(0 {vdd/2} 0.1u {vdd/2} 0.101u {vdd/2 + 10m})
+vz z 0 pwl(0 {vdd/2} 2.2u {vdd/2} 2.201u {vdd/2 + 10m})
+ix 0 x pwl(0 0 4.3u 0 4.301u 1u)
 xdut vdd 0 y x z ib cccii_p
 
 .control
 tran 1n 6.3u 0 1n
 let iz = -i(vz)
 
-* The steps of ix, vy and vz start 2.1 us apart, and each is watched for 2 us. A response
-* smaller than its floor (0.1 mV of vx, 10 nA of iz) is taken against the floor, so that
-* solver noise on a response that is nearly zero does not read as ringing. Peak-to-peak is
-* taken as max - min, because a pp measure of exactly zero, as a settled tail can give, voids
-* the run.
+* The steps of vy, vz and ix start 2.1 us apart, and each is watched for 2 us. The current
+* step comes last, so that the voltage steps see ix = 0. A response smaller than its floor
+* (0.1 mV of vx, 10 nA of iz) is taken against the floor, so that solver noise on a response
+* that is nearly zero does not read as ringing. Peak-to-peak is taken as max - min, because a
+* pp measure of exactly zero, as a settled tail can give, voids the run.
 foreach start 0.1u 2.2u 4.3u
   let begin = $start
   let tail = begin + 1.6u
