@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from crocus.cccii import schematic
+
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "cccii_p"
 LIMITS = tomllib.loads((ROOT / "signoff" / f"{CELL}.limits.toml").read_text())
@@ -72,3 +74,23 @@ def test_deck_form(name):
     assert re.search(r"(?im)^v\w*\s+vdd\s+0\s+\{vdd\}", text), "the supply does not follow {vdd}"
     assert re.search(rf"(?im)^x\w*(\s+\S+){{6}}\s+{CELL}\s*$", text), f"no instance of {CELL} with six ports"
     control_block(text)
+
+
+# inner nets
+
+def schematic_nets():
+    nets = set()
+    for line in schematic.netlist().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            for word in words[1:]:
+                if word.startswith("sky130_fd_pr__"):
+                    break
+                nets.add(word)
+    return nets
+
+
+@pytest.mark.parametrize("name", sorted(DECKS))
+def test_probed_nets_are_in_the_schematic(name):
+    probed = set(re.findall(r"(?i)\bxdut\.(\w+)", read_deck(name)))
+    assert not probed - schematic_nets(), f"{DECKS[name]} probes nets that {CELL} does not have"
