@@ -12,6 +12,9 @@ SUPPLIES = (1.35, 1.5, 1.95)
 POINTS = [(corner, temp, vdd) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
 TIMEOUT = 120
 QUOTES = "\"'"
+# the sign-off configuration sets the same; with the default reltol some dc points of the conveyor
+# converged only through the transient fallback, 4 % away from the operating point
+OPTIONS = "reltol=1e-4"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
@@ -57,7 +60,7 @@ def expand_section(library, section):
 
 def header(corner, temp, vdd=None, library=None):
     lines = expand_section(library or library_path(), corner)
-    lines += [".options num_threads=1", f".temp {temp}"]
+    lines += [f".options num_threads=1 {OPTIONS}", f".temp {temp}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     return lines

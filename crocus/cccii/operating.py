@@ -94,7 +94,7 @@ def branches(point):
     groups = {"pfet reference": ["MB3"], "loop source (M101)": ["MB4"], "x branch (M102, M104)": ["MZP1"],
               "z output": ["MZP2"], "drain levels": ["MRP1", "MRP4", "MRN2", "MRN3"]}
     amplifiers = [f"{name}{part}" for name, kind in sizing.AMPLIFIERS.items()
-                  for part in (("LA", "LB") if kind is sizing.NFET_PAIR else ("T",))] + ["AQS", "AMI"]
+                  for part in (("T",) if kind["tail"] == sizing.PFET_PAIR["tail"] else ("LA", "LB"))] + ["AQS", "AMI"]
     groups["amplifiers"] = amplifiers
     result = {name: sum(abs(point[device]["id"]) for device in devices) * 1e6 for name, devices in groups.items()}
     result["ib reference"] = point["idd_ua"] - sum(result.values())

@@ -54,7 +54,8 @@ def devices():
         # bias: ib reference, loop current source and sink, pfet reference
         Device("MB0", "n", "ib", "ib", "vss", "vss"),
         Device("MB1", "n", "d3", "ib", "vss", "vss"),
-        Device("MB2", "n", "pbd", "ib", "vss", "vss"),
+        Device("MB2", "n", "pbc", "ib", "vss", "vss"),
+        Device("MB2C", "n", "pbd", "rna", "pbc", "vss"),
         Device("MB3", "p", "pbd", "pb", "vdd", "vdd"),
         Device("MB4", "p", "d1", "pb", "vdd", "vdd"),
 

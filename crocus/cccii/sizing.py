@@ -14,16 +14,17 @@ SIZES = {
     "M101": (100, 0.5, 10), "M102": (100, 0.5, 10),
     "M103": (100, 0.35, 10), "M104": (100, 0.35, 10),
 
-    # bias: ib diode, loop sink, pfet reference at half of Io, loop source
-    "MB0": (10, 2, 2), "MB1": (10, 2, 2), "MB2": (5, 2, 1), "MB3": (40, 1, 4), "MB4": (80, 1, 8),
+    # bias: ib diode, loop sink, pfet reference at half of Io with its cascode, loop source
+    "MB0": (10, 2, 2), "MB1": (10, 2, 2), "MB2": (5, 2, 1), "MB2C": (20, 0.5, 2), "MB3": (40, 1, 4),
+    "MB4": (80, 1, 8),
 
     # drain levels, each a narrow diode and a wide follower at Io/4
     "MRP1": (4, 1, 1), "MRP2": (2.5, 2, 1), "MRP3": (20, 0.5, 4), "MRP4": (20, 1, 2),
     "MRN1": (1, 2, 1), "MRN2": (20, 1, 2), "MRN3": (20, 0.5, 4), "MRN4": (2.5, 2, 1),
 
     # z mirrors: input, output, output cascode
-    "MZP1": (40, 1, 8), "MZP2": (40, 1, 8), "MZP3": (40, 0.5, 8),
-    "MZN1": (20, 1, 4), "MZN2": (20, 1, 4), "MZN3": (20, 0.5, 4),
+    "MZP1": (80, 2, 8), "MZP2": (80, 2, 8), "MZP3": (40, 0.5, 8),
+    "MZN1": (40, 2, 4), "MZN2": (40, 2, 4), "MZN3": (20, 0.5, 4),
 
     # second stages of the output cascode amplifiers
     "AQS": (8, 1, 1), "AQI": (2.5, 2, 1), "AMS": (4, 1, 1), "AMI": (20, 1, 2),
@@ -35,8 +36,14 @@ SIZES = {
 # amplifiers with an nfet pair (tail Io/4 from ib) and with a pfet pair (tail Io/4 from the pfet reference)
 NFET_PAIR = {"pair": (0.5, 4, 1), "load": (4, 1, 1), "tail": (2.5, 2, 1)}
 PFET_PAIR = {"pair": (1, 1, 1), "load": (2, 1, 1), "tail": (20, 1, 2)}
-AMPLIFIERS = {"AR": NFET_PAIR, "A1": NFET_PAIR, "AP": NFET_PAIR, "AQ": NFET_PAIR,
-              "A3": PFET_PAIR, "AN": PFET_PAIR, "AM": PFET_PAIR}
+# A1 drives g1 to within 0.1 V of vdd at -40 C and Io = 50 uA, so its load is wider
+A1_PAIR = {**NFET_PAIR, "load": (8, 1, 1)}
+# the offset of the output cascode amplifiers moves the drain of the output mirror device, and so the
+# current gain, so their pairs and loads have four times the area at the same W/L
+AQ_PAIR = {**NFET_PAIR, "pair": (1, 8, 1), "load": (8, 2, 1)}
+AM_PAIR = {**PFET_PAIR, "pair": (2, 2, 1), "load": (4, 2, 1)}
+AMPLIFIERS = {"AR": NFET_PAIR, "A1": A1_PAIR, "AP": NFET_PAIR, "AQ": AQ_PAIR,
+              "A3": PFET_PAIR, "AN": PFET_PAIR, "AM": AM_PAIR}
 for _name, _kind in AMPLIFIERS.items():
     SIZES.update({f"{_name}A": _kind["pair"], f"{_name}B": _kind["pair"], f"{_name}LA": _kind["load"],
                   f"{_name}LB": _kind["load"], f"{_name}T": _kind["tail"]})
@@ -45,7 +52,7 @@ for _name, _kind in AMPLIFIERS.items():
 MARGIN = 0.05
 STEP = 10e-6
 CURRENTS = (2e-6, 20e-6, 50e-6)
-TABLES = {(N, 0.5), (N, 1), (N, 2), (P, 0.35), (P, 0.5), (P, 1)}
+TABLES = {(N, 0.5), (N, 1), (N, 2), (P, 0.35), (P, 0.5), (P, 1), (P, 2)}
 LIMITS = ("n loop gate", "p loop gate", "n loop drain", "p loop drain", "p mirror", "n mirror",
           "p cascode", "n cascode", "loop source", "loop sink")
 
@@ -73,8 +80,8 @@ def branch_currents(io, iq, sizes=SIZES):
         "x branch (M102, M104)": iq,
         "z output": iq,
         "drain levels": nfet_copy("MRP2") + pfet_copy("MRP4") + pfet_copy("MRN2") + nfet_copy("MRN4"),
-        "amplifiers": sum(nfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name] is NFET_PAIR)
-        + sum(pfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name] is PFET_PAIR)
+        "amplifiers": sum(nfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name]["tail"] == NFET_PAIR["tail"])
+        + sum(pfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name]["tail"] == PFET_PAIR["tail"])
         + nfet_copy("AQI") + pfet_copy("AMI"),
     }
 
