@@ -164,6 +164,10 @@ def test_fingers_refused(primitive, params, required, sizes, garbled):
     refused(primitive, {**params, "nf": garbled}, "nf", f"not {garbled!r}")
 
 
+def test_most_fingers_drawn():
+    drawn(nfet_lvt.UNIT, {"w": 26.88, "l": 0.15, "nf": 64})
+
+
 @pytest.mark.parametrize("primitive", [mirror_simple.MIRROR, diff_pair.PAIR])
 @pytest.mark.parametrize("key", ["lc", "cascode", "amplifier", "isolated"])
 def test_key_of_another_primitive_refused(primitive, key):
