@@ -12,9 +12,9 @@ SUPPLIES = (1.35, 1.5, 1.95)
 POINTS = [(corner, temp, vdd) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
 TIMEOUT = 120
 QUOTES = "\"'"
-# the sign-off configuration sets the same; with the default reltol some dc points of the conveyor
-# converged only through the transient fallback, 4 % away from the operating point
-OPTIONS = "reltol=1e-4"
+# the sign-off configuration sets the same. With a looser reltol more operating points of the
+# conveyor converge only through the transient fallback, whose answer can lie 1 to 4 % off.
+OPTIONS = "reltol=1e-5"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
