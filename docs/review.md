@@ -8,30 +8,29 @@ covers a finding, or says "not yet" with the part of the issue that will cover i
 
 | No. | Finding | Covered by |
 |---|---|---|
-| R1 | body effect left out of the headroom table | in part: `nfet_lvt` with `isolated = True` draws a deep n-well, an n-well ring with its own pin `vdd` and a p-tap body ring with its own pin `b` (`tests/test_native_isolated.py`), and `nfet_lvt_w2_l0p5_nf2_iso` and `nfet_lvt_w8_l0p5_nf4_iso` pass DRC, LVS and extraction in the sign-off run. Not yet: the 45-point headroom table (sizing issue, item 2) |
-| R2 | a z mirror drain held at the diode's Vgs fails at both temperature ends | in part: `mirror_cascode` and `mirror_afc` are wide-swing mirrors whose mirror gates sit on the input node with the input side cascoded (`tests/test_groups.py`), and both pass DRC, LVS and extraction at two sizes. Not yet: the z stacks of the headroom table (sizing issue, item 2) and the `rz` and `current_gain` rows (benches issue) |
-| R3 | the native device's gate level was read in triode | in part: `nfet_native` refuses L under 0.5 um and over 0.908 um (`tests/test_native_isolated.py`, 0.495 and 0.913 um refused, 0.5 and 0.905 um drawn). Not yet: the `rz` row at 125 C (benches issue) |
-| R4 | the native device cannot stand in the translinear loop | not yet: the `offset` and `supply_current` rows (benches issue) |
-| R5 | sizing for the cold corners gives a systematic offset at the hot fast corners | not yet: the model's offset against the `offset` bench (benches issue, item 3) and the `offset` row |
-| R6 | a pfet held at 0.35 um cannot give the cascode loops their gain | in part: `pfet_lvt` takes any L from 0.35 to 8 um (`tests/test_primitives.py`, L = 0.345 um refused and 0.35 um drawn), and `pfet_lvt_w8_l1_nf4` passes DRC, LVS and extraction in the sign-off run. Not yet: the `rz` row at 125 C (benches issue) |
-| R7 | the supply budget missed a branch and assumed Iq = Io | not yet: the branch-by-branch supply of the headroom table (sizing issue, item 2) and the `supply_current` row |
-| R8 | the planted open cascode feedback left a floating gate | in part: the output cascode gate of `mirror_afc` is the net `vg` of its own, not a port (`tests/test_groups.py`). Not yet: the `open_cascode_feedback` fault (benches issue, item 4), listed in `signoff/cccii_p.toml` and open until its patch exists |
+| R1 | body effect left out of the headroom table | the bodies of M101 to M104 are at `y` (`tests/test_schematic.py`), and `nfet_lvt` with `isolated = True` draws the isolated p-well that M101 and M102 need (`tests/test_native_isolated.py`). The hand headroom of `crocus/cccii/sizing.py` at the 45 points and Io = 2, 20 and 50 uA (`tests/test_sizing.py`) misses one limit, the 50 mV allowance of the n cascode by 1 to 4 mV at 125 C, 1.35 V, 50 uA, a listed miss. The operating points in `docs/headroom.md` and the rows judged by `signoff` on the schematic at 1.35 V and -40 C |
+| R2 | a z mirror drain held at the diode's Vgs fails at both temperature ends | no mirror drain is held at a Vgs: each mirror input is held at the drain level of its loop device by an amplifier, and each output drain at its input's by a two-stage amplifier. The z stacks with Iq moved by 10 uA either way keep 22 mV of saturation margin at the least (`docs/headroom.md`). The rows `rz` and `current_gain` on the schematic |
+| R3 | the native device's gate level was read in triode | the conveyor uses no native device. `nfet_native` refuses L under 0.5 um and over 0.908 um and every finger width that the kit does not model (`tests/test_native_isolated.py`, `tests/test_bad_inputs.py`) |
+| R4 | the native device cannot stand in the translinear loop | the loop is of lvt devices only (`tests/test_schematic.py`). The `offset` and `supply_current` rows on the schematic |
+| R5 | sizing for the cold corners gives a systematic offset at the hot fast corners | the loop devices and their copies see the same drain voltages. The systematic offset is -0.89 to 0.20 mV over the 45 points at Io = 20 uA and -2.06 to 0.78 mV at 2 and 50 uA (`docs/headroom.md`), within the 3 mV budget. At tt, 27 C, 1.5 V the operating point's -0.18 mV lies within 1 mV of the mean of 40 mismatch samples of the `offset` bench (`tests/test_characterisation.py`). The `offset` row on the schematic |
+| R6 | a pfet held at 0.35 um cannot give the cascode loops their gain | only the loop pfets M103 and M104 are at 0.35 um. The output cascodes are driven by two-stage amplifiers whose DC gain is 60 to 2054 over the operating points of `docs/headroom.md`, and Rz is 3635 MOhm at tt, 27 C, 1.5 V. The `rz` row on the schematic at 125 C |
+| R7 | the supply budget missed a branch and assumed Iq = Io | `crocus/cccii/sizing.py` budgets every branch, 168 uA with Iq at 1.33 Io, and `docs/headroom.md` gives the supply branch by branch at its greatest, 155.2 uA at sf, 125 C, 1.95 V. The `supply_current` row on the schematic |
+| R8 | the planted open cascode feedback left a floating gate | `tests/faults/open_cascode_feedback.patch` ties the gate of the p output cascode to `rpa`, a fixed level, so no gate floats. With it Rz is 0.74 to 2.11 MOhm over the 45 points of the `zout` bench on the schematic. `signoff` plants it in every run |
 | R9 | the ring check accepted any enclosing ring and passed an empty input | `crocus/checks/rings.py` with `tests/test_rings.py` (a gap of one grid step, a device one step outside, a cut inner ring in a closed outer ring, empty, garbled and missing inputs), and the fault `cut_guard_ring`, which opens the mirror ring of `mirror_cascode_n_w1_l0p5_u1x1` inside its outer ring and is caught by `make ringcheck` in every sign-off run |
-| R10 | the CI budget counted only the spec runs | the time of `.ci/run` on all cores and on two (`taskset -c 0,1`), given in the closing note of each release |
+| R10 | the CI budget counted only the spec runs | the time of `.ci/run` on all cores and on two (`taskset -c 0,1`), given in the closing note of each release. A device of several fingers is one instance with m and mult in the schematic, which halves the time of a run |
 
 ## Second review
 
 The cases were read from the plan. Where a single device shows a case, the device was simulated with
-`scripts/diode_probe.py` on the kit's combined library. Every case concerns a part that is not built
-yet, so each is kept as a rule for that part and as part of the reason of its row in
-`signoff/pending`.
+`scripts/diode_probe.py` on the kit's combined library. S1, S2 and S4 are rows of the locked
+specification, judged by `signoff`, and S3 is answered by the circuit of the conveyor.
 
-| No. | Case | Status | Rule for the part |
-|---|---|---|---|
-| S1 | no bench shows that the cascode feedback loops are stable, because `.ac` linearises an unstable loop and every other bench ignores capacitance | holds for the plan, not built yet (row `cccii_p:spec:rz`) | a transient bench on the extracted netlist steps `x` and `z` by a small amount at Io = 2, 20 and 50 uA at all 45 points, and fails unless the ringing dies out and the outputs settle |
-| S2 | `rx_ratio` passes with the bias wrong many times over, and no other row leaves Io = 20 uA | holds for the plan, not built yet (row `cccii_p:spec:rx_ratio`) | a project check at Io = 2 and 50 uA at all 45 points holds I101, I103 and Iq to a stated tolerance of their designed values, and `alpha` and `vos_mv` to the specification's limits |
-| S3 | no size lets a wide-swing pfet mirror work at both fs, 125 C and sf, -40 C | holds for the plan, not built yet in the conveyor (row `cccii_p:spec:rz`). The drawn `mirror_afc` has no level shifter yet | the pfet mirror gates are driven through a level shifter or amplifier that holds the input node about 0.25 V below `vdd`, in the z mirror and in the bias reference, with its current, bandwidth and stability budgeted |
-| S4 | no row sees mismatch in the z mirrors, so the current gain can miss its limits | holds for the plan, not built yet (row `cccii_p:spec:current_gain`) | `iz_dc` runs 40 fixed-seed mismatch samples at each of the 45 points as a project check, and the mean -/+ 3 sigma of `alpha` is held to 0.95 to 1.05 |
+| No. | Case | Covered by |
+|---|---|---|
+| S1 | no bench shows that the cascode feedback loops are stable, because `.ac` linearises an unstable loop and every other bench ignores capacitance | the row `stability`: the `step` bench steps Ix, Vy and Vz one at a time at Io = 2, 20 and 50 uA at all 45 points and prints `ring_pct` for Vx and Iz after each step |
+| S2 | `rx_ratio` passes with the bias wrong many times over, and no other row leaves Io = 20 uA | the rows `bias_i101`, `bias_i103` and `bias_iq` (the `bias` bench, whose replica probes read the loop currents from node voltages, so that they name no device of the netlist), `current_gain_io_ends` and `offset_io_ends` |
+| S3 | no size lets a wide-swing pfet mirror work at both fs, 125 C and sf, -40 C | the mirror gates of both z mirrors are driven by amplifiers that hold each mirror input at the drain level of its loop device, 0.2 to 0.35 V from the rail, and the pfet reference is held the same way. The rows `rz`, `current_gain` and `stability` |
+| S4 | no row sees mismatch in the z mirrors, so the current gain can miss its limits | the row `current_gain_mismatch`: 40 fixed-seed mismatch samples of `iz_dc` at each of the 45 points |
 
 The probe behind S2 and S3 gives these gate-source voltages of a single diode-connected
 pfet_01v8_lvt with its body at its source.
