@@ -32,6 +32,53 @@ The project needs these tools on `PATH`:
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`.
 
+The conveyor `cccii_p` is not laid out yet, so no run can end in `SIGNOFF PASS` today. Each of its
+specification rows fails for want of a layout and stands in `signoff/pending`, and the same row is
+judged on the schematic as an item of its own (`ROW/schematic`). A fresh clone therefore gives
+`SIGNOFF OPEN` as long as the schematic items pass and no row of the list is left with nothing failing
+under it, and `.ci/run` prints the rows of the list after the verdict. The lock check compares the
+project's copies of the locked files with `../shared/lock` only where `../shared` exists beside the
+checkout, and is not applicable in a checkout without it.
+
+## A primitive at a size of its own
+
+One command draws a primitive at the sizes given and writes its GDS, its netlist and, for a mirror or
+the pair, its placement record. `make test` or `make cells` must have made `.venv` first.
+
+```
+.venv/bin/python -m crocus.cells --cell mirror_simple --param polarity=n --param w=1 --param l=0.5 --param units=1,2 build/own
+```
+
+This writes `build/own/gds/mirror_simple_n_w1_l0p5_u1x2.gds`, its `.place.json` beside it and
+`build/own/netlist/mirror_simple_n_w1_l0p5_u1x2.spice`, and prints the cell name. The primitives,
+their parameters and the syntax of the values are given in the layout primitives manual (sections
+Parameters and cell names, and Top cells). A size that the library cannot draw ends the command with
+exit code 1 and a message that names the parameter. Own cells belong in a folder of their own such as
+`build/own`, and `make cells` removes only the cells that it built itself.
+
+The cell is checked with a scratch configuration outside `signoff/`, for example `build/own/own.toml`:
+
+```toml
+kind = "analog"
+kit = "sky130"
+
+[library]
+cells = ["mirror_simple_n_w1_l0p5_u1x2"]
+layout = "build/own/gds/{cell}.gds"
+schematic = "build/own/netlist/{cell}.spice"
+```
+
+```
+signoff validate build/own/own.toml
+signoff run build/own/own.toml --only drc,lvs,pex
+.venv/bin/python -m crocus.checks.rings build/own/gds
+```
+
+The configuration is named after its file, so its logs go to `build/signoff/own/` and leave those of
+`cccii_p` alone. It needs no limits file, but it has no specification rows either, so a run without
+`--only` fails on `spec`. With `--only` the last line is `SIGNOFF PARTIAL`, and the `drc`, `lvs` and
+`pex` lines give the result. The ring check (layout checks manual, section Ring check) applies to the mirrors and the pair.
+
 ## Layout
 
 | Path | Contents |
