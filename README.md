@@ -4,8 +4,10 @@ Current-mode analog blocks on the SKY130 process (sky130A), drawn from a Python 
 primitives on laygo2 templates and grids. The first block is a CCCII+ current-controlled conveyor for
 a single supply of 1.35 to 1.95 V and -40 to 125 C. This release holds the layout technology, the unit
 transistors (lvt, native and lvt in an isolated p-well), the guard rings, the three current mirrors,
-the common-centroid pair and the guard-ring check. The conveyor and its benches are still open (see
-`signoff/pending`).
+the common-centroid pair and the guard-ring check, and the conveyor `cccii_p` as a sized schematic
+with its testbenches, hand model and operating-point table. Every row of its specification is met on
+the schematic at the 45 points. Its layout and the views handed over are still open (see
+`signoff/pending`). The design is described in `docs/design.md`.
 
 ## Set-up
 
@@ -88,11 +90,25 @@ The configuration is named after its file, so its logs go to `build/signoff/own/
 | `crocus/export/` | GDS writer on klayout.db |
 | `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
+| `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, operating points, hand model of Rx and Rz, and a runner of the benches outside the sign-off |
+| `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
+| `benches/` | the nine testbenches of the conveyor, run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `scripts/` | device probes and the gm/Id tables (`scripts/device_tables.py`) |
 | `data/device_tables/` | gm/Id tables of the three devices at the five corners and three temperatures, written by `scripts/device_tables.py` |
-| `docs/` | primitives, checks and the review table |
-| `tests/` | pytest |
+| `docs/` | primitives, checks, the review table, the conveyor's design and its operating points (`docs/headroom.md`) |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` the planted faults |
 
-`make cells` writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` for every top cell. GDS,
-extraction output and logs are never committed.
+`make cells` writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` for every top cell, and
+`build/netlist/cccii_p.spice`. GDS, extraction output and logs are never committed.
+
+## The conveyor
+
+| Command | Does |
+|---|---|
+| `.venv/bin/python -m crocus.cccii.sizing` | hand headroom from the gm/Id tables at the 45 points and Io = 2, 20 and 50 uA, and the supply budget |
+| `.venv/bin/python -m crocus.cccii.operating docs/headroom.md` | 225 ngspice operating points of the schematic, written as the table of `docs/headroom.md` |
+| `.venv/bin/python -m crocus.cccii.model` | Rx against Io from the tables, and Rx and Rz from the operating point |
+| `signoff sim signoff/cccii_p.toml BENCH --schematic --corner tt` | one bench at the points of its rows |
+
+`.venv/bin/python -m crocus.cccii.schematic FILE` writes the netlist alone.
