@@ -11,7 +11,7 @@ from crocus.tech import LayoutError
 
 NAME = "cccii_p"
 PORTS = ("vdd", "vss", "y", "x", "z", "ib")
-MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt", "native": "nfet_03v3_nvt"}
+MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 
 
 @dataclass
@@ -69,7 +69,7 @@ def devices():
         Device("MRN3", "n", "vdd", "rna", "vrn", "vss"),
         Device("MRN4", "n", "vrn", "ib", "vss", "vss"),
 
-        # z mirrors: input devices held at vrp and vrn, active-feedback cascode outputs
+        # z mirrors: inputs held at the loop drains, regulated cascode outputs
         Device("MZP1", "p", "inp", "vgp", "vdd", "vdd"),
         Device("MZP2", "p", "xp", "vgp", "vdd", "vdd"),
         Device("MZP3", "p", "z", "vcp", "xp", "vdd"),
@@ -97,10 +97,9 @@ def devices():
     return parts
 
 
-# miller capacitors across the loop devices and the z mirror inputs
+# compensation: miller capacitors across the loop devices, mirror inputs and second stages
 CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN", "vgn", "inn"),
-              ("CQ", "oq", "vcp"), ("CM", "om", "vcn"),
-              ("CR", "pb", "vdd")]
+              ("CQ", "oq", "vcp"), ("CM", "om", "vcn"), ("CR", "pb", "vdd")]
 
 
 def lines(sizes=None):
