@@ -38,7 +38,7 @@ compensated by 0.2 pF MIM capacitors from gate to drain of M101 and M103.
 When M103 leaks more than Io (fs and ff at 125 C, pfet 0.35 um) A3 drives `g3` above `y` until its
 output reaches its own tail, and `d3` then rises above `vrn` until the drain-induced leakage of
 M103 falls to Io. Because `inn` follows `d3` and not `vrn`, M104 still sees the drain voltage of
-M103 and Iq stays within 12 % of Io there.
+M103 and Iq stays within 1.5 % of Io there (`docs/headroom.md`).
 
 ### Drain levels
 
@@ -46,7 +46,7 @@ M103 and Iq stays within 12 % of Io there.
 a wide pfet follower (MRP3, 20/0.5), both at Io/4. `vrn` is the same difference for nfets (MRN1,
 1/2, and MRN3, 20/0.5). The difference is set by the overdrive and not by the threshold, so it
 tracks the saturation voltage of the mirror devices over corners, temperature and Io. The levels
-are 0.2 to 0.35 V from their rails over the 45 points at Io = 20 uA.
+are 0.21 to 0.37 V from their rails over the 45 points at Io = 20 uA.
 
 ### z mirrors
 
@@ -55,8 +55,8 @@ held at the drain level of its diode device by an amplifier (AP, AN) that drives
 The output device (MZP2, MZN2) has an output cascode (MZP3, 40/0.5, and MZN3, 20/0.5) whose gate is
 driven by a two-stage amplifier (AQ, AM) that holds the output device's drain at the input
 device's drain. The mirror ratio then does not depend on Vz, and the output resistance is
-multiplied by the gain of the amplifier (60 to 2000 over the operating points). The second stage lets the cascode gate
-swing to either rail, which a single stage with its input pair near the rail cannot do. In an
+multiplied by the gain of the amplifier (60 to 2000 over the operating points). The second
+stage lets the cascode gate swing to either rail, which a single stage with its input pair near the rail cannot do. In an
 earlier version with five-transistor amplifiers there, the p cascode gate stopped at 0.5 V at sf,
 -40 C, 1.35 V, the output device's drain sat 0.11 V above the input device's, and Iz/Ix was 0.85
 with Rz at 0.67 MOhm.
@@ -66,7 +66,8 @@ with Rz at 0.67 MOhm.
 `ib` enters the nfet diode MB0 (10/2). Its copies are the loop sink MB1, the reference MB2 of the
 pfet side (Io/2) and the tails of the amplifiers with nfet pairs (Io/4 each). MB2 has a cascode
 (MB2C, gate at the diode `rna` of the `vrn` generator), because its drain sits near `vdd` while MB0
-sits at its own Vgs, and at Io = 2 uA the difference of 1.2 V made MB2 copy 1.27 times its share.
+sits at its own Vgs, and without the cascode that difference made M101 carry 1.28 Io at sf, -40 C,
+1.95 V and Io = 2 uA.
 The pfet reference MB3 (40/1) is held by the amplifier AR at the drain level of its copy MB4 (80/1),
 the loop source, because at 125 C and Io = 2 uA a plain pfet diode copied 3 uA into M101 (1.5 Io).
 MB3 also biases the tails of the amplifiers with pfet pairs (Io/4 each) and the second stages. Every

@@ -29,7 +29,7 @@ specification, judged by `signoff`, and S3 is answered by the circuit of the con
 |---|---|---|
 | S1 | no bench shows that the cascode feedback loops are stable, because `.ac` linearises an unstable loop and every other bench ignores capacitance | the row `stability`: the `step` bench steps Ix, Vy and Vz one at a time at Io = 2, 20 and 50 uA at all 45 points and prints `ring_pct` for Vx and Iz after each step |
 | S2 | `rx_ratio` passes with the bias wrong many times over, and no other row leaves Io = 20 uA | the rows `bias_i101`, `bias_i103` and `bias_iq` (the `bias` bench, whose replica probes read the loop currents from node voltages, so that they name no device of the netlist), `current_gain_io_ends` and `offset_io_ends` |
-| S3 | no size lets a wide-swing pfet mirror work at both fs, 125 C and sf, -40 C | the mirror gates of both z mirrors are driven by amplifiers that hold each mirror input at the drain level of its loop device, 0.2 to 0.35 V from the rail, and the pfet reference is held the same way. The rows `rz`, `current_gain` and `stability` |
+| S3 | no size lets a wide-swing pfet mirror work at both fs, 125 C and sf, -40 C | the mirror gates of both z mirrors are driven by amplifiers that hold each mirror input at the drain level of its loop device, 0.21 to 0.37 V from the rail, and the pfet reference is held the same way. The rows `rz`, `current_gain` and `stability` |
 | S4 | no row sees mismatch in the z mirrors, so the current gain can miss its limits | the row `current_gain_mismatch`: 40 fixed-seed mismatch samples of `iz_dc` at each of the 45 points |
 
 The probe behind S2 and S3 gives these gate-source voltages of a single diode-connected
