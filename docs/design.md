@@ -38,7 +38,7 @@ compensated by 0.2 pF MIM capacitors from gate to drain of M101 and M103.
 When M103 leaks more than Io (fs and ff at 125 C, pfet 0.35 um) A3 drives `g3` above `y` until its
 output reaches its own tail, and `d3` then rises above `vrn` until the drain-induced leakage of
 M103 falls to Io. Because `inn` follows `d3` and not `vrn`, M104 still sees the drain voltage of
-M103 and Iq stays within 1.5 % of Io there (`docs/headroom.md`).
+M103 and Iq stays within 2.5 % of Io there (`docs/headroom.md`).
 
 ### Drain levels
 
