@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from crocus.cccii.tables import file_name  # noqa: E402
 from crocus.spice import CORNERS, TEMPERATURES, expand_section, library_path  # noqa: E402
 
 TIMEOUT = 120
@@ -145,10 +146,6 @@ def table_rows(device, corner, temp, columns):
                                  f"{current:.5g}", f"{current / spec['width']:.5g}", f"{gm / current:.5g}",
                                  f"{gm / gds:.5g}", f"{vdsat:.5g}", f"{cgg:.5g}"))
     return rows
-
-
-def file_name(device, length):
-    return f"{device}_l{length:g}".replace(".", "p") + ".csv"
 
 
 def table_text(device, rows, command):

@@ -36,7 +36,6 @@ def printed(name):
 def run(name, corner="tt", temp=27, vdd=1.5, io=None, seed=None, sizes=None):
     """Figures printed by one run of a bench, as a dict; a failed run raises."""
     with tempfile.TemporaryDirectory(prefix="crocus_bench_") as folder:
-        netlist = Path(folder, "cccii_p.spice")
-        netlist.write_text(schematic.netlist(sizes))
+        netlist = schematic.write(Path(folder, "cccii_p.spice"), sizes)
         log = spice.run(deck(name, corner, temp, vdd, netlist, io, seed), name)
     return spice.figures(log, printed(name))

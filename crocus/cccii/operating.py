@@ -55,11 +55,15 @@ def parse(log):
     return point
 
 
-def simulate(corner, temp, vdd, io=20e-6, ix=0.0, sizes=None):
+def log(corner, temp, vdd, io=20e-6, ix=0.0, sizes=None):
+    """What ngspice prints for the operating-point deck at one point."""
     with tempfile.TemporaryDirectory(prefix="crocus_op_") as folder:
-        netlist = Path(folder, "cccii_p.spice")
-        netlist.write_text(schematic.netlist(sizes))
-        return parse(spice.run(deck(corner, temp, vdd, io, ix, netlist), "op"))
+        netlist = schematic.write(Path(folder, "cccii_p.spice"), sizes)
+        return spice.run(deck(corner, temp, vdd, io, ix, netlist), "op")
+
+
+def simulate(corner, temp, vdd, io=20e-6, ix=0.0, sizes=None):
+    return parse(log(corner, temp, vdd, io, ix, sizes))
 
 
 def margin(point, name):
@@ -143,14 +147,11 @@ def report(results):
 
 def figure_lines(corner, temp, vdd):
     """The figures that ngspice prints at one point, as the reader's test case keeps them."""
-    with tempfile.TemporaryDirectory(prefix="crocus_op_") as folder:
-        netlist = Path(folder, "cccii_p.spice")
-        netlist.write_text(schematic.netlist())
-        log = spice.run(deck(corner, temp, vdd, 20e-6, 0.0, netlist), "op")
+    printed = log(corner, temp, vdd)
     point = f"{corner},{temp:g},{vdd:g}"
     header = (f"* figures printed by the operating-point deck of cccii_p at {point} (corner, C, V), Io = 20 uA,\n"
               f"* written by python -m crocus.cccii.operating --point {point}\n")
-    return header + "\n".join(line for line in log.splitlines() if spice.FIGURE.match(line)) + "\n"
+    return header + "\n".join(line for line in printed.splitlines() if spice.FIGURE.match(line)) + "\n"
 
 
 def main(argv=None):

@@ -126,11 +126,18 @@ def netlist(sizes=None):
     return "\n".join([f".subckt {NAME} {' '.join(PORTS)}", *lines(sizes), ".ends", ""])
 
 
+def write(path, sizes=None):
+    """The netlist in a file of its own, as the benches and operating points include it; returns path."""
+    path = Path(path)
+    path.write_text(f"* {NAME}, written by crocus.cccii.schematic\n{netlist(sizes)}")
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the cccii_p netlist")
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args(argv)
-    arguments.output.write_text(f"* {NAME}, written by crocus.cccii.schematic\n{netlist()}")
+    write(arguments.output)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Transistors that the library draws, their limits and their marking layers."""
 
+from crocus.primitives.parameters import listed
 from crocus.primitives.shapes import number, um_to_nm
 from crocus.tech import GRID, LayoutError, check_kit, rule
 
@@ -80,8 +81,7 @@ def mark_native(shapes, diffusion, gates):
 
 
 def _listed(sizes):
-    values = [f"{size / 1000:g}" for size in sizes]
-    return ", ".join(values[:-1]) + f" and {values[-1]}" if len(values) > 1 else values[0]
+    return listed(f"{size / 1000:g}" for size in sizes)
 
 
 def size_name(value):

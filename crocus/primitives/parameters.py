@@ -11,15 +11,17 @@ def checked(owner, params, required, optional=(), sizes=()):
         raise LayoutError(f"{owner} takes its parameters ({', '.join(known)}) as a dict, not {params!r}")
     for key, value in params.items():
         if key not in known:
-            raise LayoutError(f"{owner} has no parameter {key!r} (given as {value!r}), it takes {_listed(known)}")
+            raise LayoutError(f"{owner} has no parameter {key!r} (given as {value!r}), it takes {listed(known)}")
     for key in required:
         if key not in params:
-            raise LayoutError(f"{owner} needs the parameter {key!r}, it takes {_listed(known)}")
+            raise LayoutError(f"{owner} needs the parameter {key!r}, it takes {listed(known)}")
     for key in sizes:
         if key in params:
             number(params[key], key)
     return params
 
 
-def _listed(keys):
-    return ", ".join(keys[:-1]) + f" and {keys[-1]}" if len(keys) > 1 else keys[0]
+def listed(words):
+    """Words as an English list: a, b and c."""
+    words = list(words)
+    return ", ".join(words[:-1]) + f" and {words[-1]}" if len(words) > 1 else words[0]
