@@ -2,12 +2,10 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import laygo2.object.database as database
 
 from crocus import group_cells
-from crocus.export import gds
 from crocus.primitives import nfet_lvt, nfet_native, pfet_lvt, ring, ring_ntap, ring_ptap
 from crocus.primitives.shapes import copy_pins, template_cell
 from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_grid
@@ -43,6 +41,10 @@ LOADS = {
 }
 
 
+def diffusion(shapes, dx=0, dy=0):
+    return [(box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy) for layer, box in shapes.rects if layer == "diff"]
+
+
 def transistor_cell(unit, tap, params):
     """A design holding the unit and its ring; pins d, g, s of the unit and b of the ring."""
     name = unit.cellname(params)
@@ -50,10 +52,13 @@ def transistor_cell(unit, tap, params):
     grid = placement_grid()
     device = unit.template.generate(name="M0", params=params)
     design.place(inst=device, grid=grid, mn=[0, 0])
-    guard = ring.around(unit.draw(params), tap, RING_CLEARANCE).instance(f"ring_{tap}", name="ring")
+    shapes = unit.draw(params)
+    around = ring.around(shapes, tap, RING_CLEARANCE)
+    guard = around.instance(f"ring_{tap}", name="ring")
     design.append(guard)
     copy_pins(design, device, guard)
-    return design, unit.subcircuit(params, name)
+    netlist = unit.subcircuit(params, name)
+    return design, netlist, group_cells.unit_record(name, netlist, tap, around.bbox(["tap"]), diffusion(shapes))
 
 
 def ring_cell(primitive, params):
@@ -66,9 +71,11 @@ def ring_cell(primitive, params):
     design = database.Design(name=name, libname=LIBNAME)
     grid = placement_grid()
     width, height = ring.check(primitive.tap, params["width"], params["height"], params.get("kit", "sky130"))
-    guard = ring.draw_nm(primitive.tap, 0, 0, width, height).instance(primitive.cellname(params), name="ring")
+    around = ring.draw_nm(primitive.tap, 0, 0, width, height)
+    guard = around.instance(primitive.cellname(params), name="ring")
     design.append(guard)
-    box = unit.draw(load).bbox()
+    shapes = unit.draw(load)
+    box = shapes.bbox()
     mn = [round((width - box[2] - box[0]) / 2 / PLACE_X), round((height - box[3] - box[1]) / 2 / PLACE_Y)]
     left, bottom = box[0] + mn[0] * PLACE_X, box[1] + mn[1] * PLACE_Y
     right, top = box[2] + mn[0] * PLACE_X, box[3] + mn[1] * PLACE_Y
@@ -78,13 +85,22 @@ def ring_cell(primitive, params):
     device = unit.template.generate(name="M0", params=load)
     design.place(inst=device, grid=grid, mn=mn)
     copy_pins(design, device, guard)
-    return design, unit.subcircuit(load, name)
+    netlist = unit.subcircuit(load, name)
+    return design, netlist, group_cells.unit_record(name, netlist, primitive.tap, around.bbox(["tap"]),
+                                                    diffusion(shapes, mn[0] * PLACE_X, mn[1] * PLACE_Y), "load")
 
 
 def isolated_cell(unit, params):
     """A design holding the isolated unit, with its pins d, g, s, b and vdd."""
     name = unit.cellname(params)
-    return template_cell(name, unit.template, params), unit.subcircuit(params, name)
+    netlist = unit.subcircuit(params, name)
+
+    # the group's ring is the p-tap ring that ring.isolate draws around the plain unit, moved as the cell is
+    plain = unit.draw({**params, "isolated": False})
+    corner = ring.isolate(plain, RING_CLEARANCE).boundary()
+    around = ring.around(plain, "ptap", RING_CLEARANCE).shifted(-corner[0], -corner[1])
+    record = group_cells.unit_record(name, netlist, "ptap", around.bbox(["tap"]), diffusion(unit.draw(params)))
+    return template_cell(name, unit.template, params), netlist, record
 
 
 def all_cells():
@@ -94,18 +110,13 @@ def all_cells():
     return cells
 
 
-def write(root, design, netlist):
-    """GDS and netlist of one cell under root; returns the cell name."""
-    root = Path(root)
-    group_cells.folders(root)
-    name = design.cellname
-    gds.write(design, root / "gds" / f"{name}.gds")
-    (root / "netlist" / f"{name}.spice").write_text(f"* {name}, written by crocus.cells\n{netlist}")
-    return name
+def write(root, design, netlist, record):
+    """GDS, netlist and placement record of one cell under root; returns the cell name."""
+    return group_cells.write(root, design, netlist, record, writer="crocus.cells")
 
 
 def build(root):
-    names = [write(root, design, netlist) for design, netlist in all_cells()]
+    names = [write(root, *cell) for cell in all_cells()]
     return names + group_cells.build(root)
 
 

@@ -1,4 +1,4 @@
-"""Top cells of the mirrors and pairs, each at two sizes, with their placement records."""
+"""Top cells of the mirrors and pairs, each at two sizes, and the placement records of every top cell."""
 
 import json
 from pathlib import Path
@@ -34,13 +34,24 @@ def folders(root):
         (root / folder).mkdir(parents=True, exist_ok=True)
 
 
-def write(root, design, netlist, record):
+def unit_record(name, netlist, tap, ring_box, diffusion, group="unit"):
+    """The placement record of a cell that holds one unit in a ring of its own.
+
+    Every X line of the netlist is a finger of the unit, and diffusion lists its diff rectangles.
+    """
+    devices = [line.split()[0] for line in netlist.splitlines() if line[:1] in ("X", "x")]
+    return {"cell": name, "gds": f"{name}.gds", "netlist": f"../netlist/{name}.spice",
+            "groups": [{"name": group, "kind": "unit", "tap": tap, "ring": list(ring_box),
+                        "devices": devices, "diffusion": [list(box) for box in diffusion]}]}
+
+
+def write(root, design, netlist, record, writer="crocus.group_cells"):
     """GDS, netlist and placement record of one cell under root; returns the cell name."""
     root = Path(root)
     folders(root)
     name = design.cellname
     gds.write(design, root / "gds" / f"{name}.gds")
-    (root / "netlist" / f"{name}.spice").write_text(f"* {name}, written by crocus.group_cells\n{netlist}")
+    (root / "netlist" / f"{name}.spice").write_text(f"* {name}, written by {writer}\n{netlist}")
     (root / "gds" / f"{name}.place.json").write_text(json.dumps(record, indent=1) + "\n")
     return name
 

@@ -104,9 +104,11 @@ def test_simple_mirror_netlist(built, name):
     for device in outputs:
         assert device["g"] == "in"
 
+    # where both counts are odd, the input has a single finger at each row end with its drain outwards
     assert [device["name"] for device in dummies] == ["XDUMMY_0", "XDUMMY_1"]
+    end = "in" if all(count % 2 for count in params["units"]) else "s"
     for device in dummies:
-        assert (device["d"], device["g"], device["s"], device["b"]) == ("s", "s", "s", "b")
+        assert (device["d"], device["g"], device["s"], device["b"]) == (end, "s", end, "b")
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -170,7 +172,8 @@ def test_pair_netlist(built, name):
 
     dummies = of(devices, "DUMMY")
     assert [devices[0], devices[-1]] == dummies
-    assert sorted(device["g"] for device in dummies) == ["g1", "g2"]
+    for device in dummies:
+        assert (device["d"], device["g"], device["s"], device["b"]) == ("s", "s", "s", "b")
 
 
 # unit order

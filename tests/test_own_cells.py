@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from crocus import cells, group_cells
+from crocus import cells
 from crocus.primitives import nfet_native
 from layout_reading import ports, read
 
@@ -81,7 +81,7 @@ def test_own_cell_of_each_kind(tmp_path, kind, params):
 
     assert (tmp_path / "gds" / f"{name}.gds").is_file()
     assert (tmp_path / "netlist" / f"{name}.spice").is_file()
-    assert (tmp_path / "gds" / f"{name}.place.json").is_file() == (kind in group_cells.PRIMITIVES)
+    assert (tmp_path / "gds" / f"{name}.place.json").is_file()
 
 
 def test_every_primitive_can_be_built_alone():

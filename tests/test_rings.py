@@ -17,25 +17,29 @@ TAP = ring.TAP_WIDTH
 STEP = 5
 WIDTH, HEIGHT = 2580, 2400
 
-NETLIST = """\
-* ring check probe, written by tests/test_rings.py
-.subckt probe d g s b
-XM0_0 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15
-XM0_1 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15
-XM1_0 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15
-XM1_1 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15
-.ends
-"""
+NAMES = ("XM0_0", "XM0_1", "XM1_0", "XM1_1")
+MODELS = {"ptap": "sky130_fd_pr__nfet_01v8_lvt", "ntap": "sky130_fd_pr__pfet_01v8_lvt"}
+IMPLANTS = {"ptap": "nsdm", "ntap": "psdm"}
+
+
+def probe_netlist(groups, cell="probe"):
+    """The subcircuit of the probe, one line for each device of the groups that is one of NAMES."""
+    lines = ["* ring check probe, written by tests/test_rings.py", f".subckt {cell} d g s b"]
+    for entry in groups:
+        lines += [f"{name} d g s b {MODELS[entry['tap']]} w=0.8 l=0.15"
+                  for name in entry["devices"] if name in NAMES]
+    return "\n".join(lines + [".ends", ""])
 
 
 def outer(x0, y0, x1, y1):
     return [x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP]
 
 
-def device(shapes, x0, y0, gates=2, stretch=0):
-    """A diffusion strip crossed by vertical poly gates, its box returned for the record."""
+def device(shapes, x0, y0, gates=2, stretch=0, implant="nsdm"):
+    """A diffusion strip in its implant crossed by vertical poly gates, its box returned for the record."""
     box = (x0 + 500, y0 + 800, x0 + 2080 + stretch, y0 + 1600)
     shapes.add("diff", *box)
+    shapes.add(implant, box[0] - 125, box[1] - 125, box[2] + 125, box[3] + 125)
     for index in range(gates):
         left = x0 + 700 + index * 430
         shapes.add("poly", left, y0 + 600, left + 150, y0 + 1800)
@@ -51,7 +55,7 @@ def group(shapes, name="mirror", tap="ptap", dx=0, gates=2, devices=("XM0_0", "X
     """A device inside its own ring, placed dx to the right of the origin."""
     inner = (dx, 0, dx + WIDTH, HEIGHT)
     draw_ring(shapes, tap, inner)
-    diffusion = device(shapes, dx, 0, gates, stretch)
+    diffusion = device(shapes, dx, 0, gates, stretch, IMPLANTS[tap])
     return {"name": name, "kind": "mirror", "tap": tap, "ring": outer(*inner),
             "devices": list(devices), "diffusion": [diffusion]}
 
@@ -63,7 +67,7 @@ def gap(dx=0, side="bottom"):
     return (dx - TAP, 1000, dx, 1000 + STEP)
 
 
-def write(folder, shapes, groups, cuts=(), cell="probe", netlist=NETLIST):
+def write(folder, shapes, groups, cuts=(), cell="probe", netlist=None):
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
@@ -79,7 +83,7 @@ def write(folder, shapes, groups, cuts=(), cell="probe", netlist=NETLIST):
     (folder / "gds").mkdir(parents=True, exist_ok=True)
     (folder / "netlist").mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / "gds" / f"{cell}.gds"))
-    (folder / "netlist" / f"{cell}.spice").write_text(netlist)
+    (folder / "netlist" / f"{cell}.spice").write_text(netlist or probe_netlist(groups, cell))
     record = {"cell": cell, "gds": f"{cell}.gds", "netlist": f"../netlist/{cell}.spice", "groups": groups}
     path = folder / "gds" / f"{cell}.place.json"
     path.write_text(json.dumps(record, indent=1))
@@ -212,7 +216,8 @@ def test_group_without_diffusion_fails(tmp_path):
 
 def test_netlist_without_subcircuit_fails(tmp_path):
     shapes = Shapes()
-    path = write(tmp_path, shapes, [group(shapes)], netlist=NETLIST.replace("probe", "other"))
+    mirror = group(shapes)
+    path = write(tmp_path, shapes, [mirror], netlist=probe_netlist([mirror], "other"))
 
     only(rings.check(path), "holds no subcircuit probe")
 

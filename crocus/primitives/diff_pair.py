@@ -1,7 +1,9 @@
 """Common-centroid differential pair, n or p, in units of two fingers ordered ABBA, with dummies at both ends.
 
-The end dummies have both sides on the tail s. The left one has its gate on g1 and the
-right one on g2, so that each input carries the same gate load.
+The row is drawn as a mirror image about the diffusion. The tail is strapped on both sides, the
+drains of MA run up to their strap and the gate bar above it, and those of MB run down, so that
+each gate crosses its own drain strap and one tail strap over the same length. The end dummies
+are tied off to the tail.
 """
 
 from crocus.primitives.group import GroupCell, polarity, single_row, units
@@ -15,19 +17,32 @@ def order(count):
     return ["MA", "MB", "MB", "MA"] * (count // 2)
 
 
+def pair_row(device, width, length, count, gates=("g1", "g2"), drains=("d1", "d2"), tail="s", body=None,
+             devices=("MA", "MB"), names=("w", "l")):
+    """The row of a pair of count units a side, gates, drains and devices given for the A side first."""
+    if not isinstance(count, int) or isinstance(count, bool) or count < 2 or count % 2:
+        raise LayoutError(f"units of a common-centroid pair must be even and 2 or more, not {count!r}")
+    nets = [*gates, *drains, tail]
+    if len(set(nets)) != len(nets):
+        raise LayoutError(f"the gates, drains and tail of a pair must be distinct nets, not {nets}")
+    side = {"MA": 0, "MB": 1}
+    columns, fingers = [tail, tail], [Finger(tail, "dummy")]
+    for name in order(count):
+        gate, device_name = gates[side[name]], devices[side[name]]
+        fingers += [Finger(gate, device_name), Finger(gate, device_name)]
+        columns += [drains[side[name]], tail]
+    fingers.append(Finger(tail, "dummy"))
+    columns.append(tail)
+    return Row(device, width, length, [Segment(columns, fingers)], below=(tail, drains[1]), above=(tail, drains[0]),
+               bottom_gates=(gates[1],), ties=(tail,), mirrored=True, body=body, names=names)
+
+
 def build(params):
     device, tap = polarity(params)
     counts = units(params, ("MA", "MB"))
     if counts["MA"] != counts["MB"] or counts["MA"] % 2:
         raise LayoutError(f"units of a common-centroid pair must be equal and even, not {params['units']}")
-    gates, drains = {"MA": "g1", "MB": "g2"}, {"MA": "d1", "MB": "d2"}
-    columns, fingers = ["s", "s"], [Finger("g1", "dummy")]
-    for name in order(counts["MA"]):
-        fingers += [Finger(gates[name], name), Finger(gates[name], name)]
-        columns += [drains[name], "s"]
-    fingers.append(Finger("g2", "dummy"))
-    columns.append("s")
-    row = Row(device, params["w"], params["l"], [Segment(columns, fingers)], bottom_gates=("g2",))
+    row = pair_row(device, params["w"], params["l"], counts["MA"])
     return single_row(row, "pair", "pair", tap, ("g1", "g2", "d1", "d2", "s"))
 
 

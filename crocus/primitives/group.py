@@ -46,6 +46,7 @@ class Drawing:
         self.lines = []
         self.groups = []
         self.rings = []
+        self.nets = []
 
     def add_group(self, name, kind, tap, part, box, lines, diffusion, net="b"):
         """Put a ring around box (the rows of the group) and record it; the ring's pin is net."""
@@ -54,15 +55,25 @@ class Drawing:
         self.rings.append(guard.bbox())
         self.shapes.rects += guard.rects
         self.lines += lines
+        self.nets.append(net)
         self.groups.append({"name": name, "kind": kind, "tap": tap, "ring": list(guard.bbox(["tap"])),
                             "devices": [line.split()[0] for line in lines],
                             "diffusion": [list(box) for box in diffusion]})
         return guard
 
     def add_outer(self, tap, box=None):
-        """One more ring around box, or around everything drawn so far; its pin is b."""
+        """One more ring around box, or around everything drawn so far; its pin is b.
+
+        Every ring of the same tap on b inside it is strapped to it in met1 at its right side.
+        """
         guard = ring.draw_nm(tap, *ring.inner_box(box or self.shapes.bbox(), OUTER_CLEARANCE))
         self.shapes.rects += guard.rects
+        outer = guard.bbox(["tap"])
+        for group, net in zip(self.groups, self.nets):
+            inside = all(group["ring"][k] > outer[k] for k in (0, 1)) and all(
+                group["ring"][k] < outer[k] for k in (2, 3))
+            if group["tap"] == tap and net == "b" and inside:
+                self.shapes.rects += ring.bridge(group["ring"], outer).rects
         return guard
 
     def normalised(self):

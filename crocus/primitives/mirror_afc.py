@@ -12,7 +12,7 @@ from crocus.primitives.devices import size_name
 from crocus.primitives.group import POLARITIES, Drawing, GroupCell, polarity, units
 from crocus.primitives.mirror_cascode import ROW_GAP, rows as cascode_rows, suffix as cascode_suffix
 from crocus.primitives.parameters import checked
-from crocus.primitives.row import Finger, Row, Segment, interleave, stack, unit_segment
+from crocus.primitives.row import Finger, Row, Segment, centroid_order, stack, unit_row, unit_segment
 from crocus.primitives.shapes import number
 from crocus.tech import MET1_PITCH, LayoutError
 
@@ -57,19 +57,19 @@ def build(params):
     sizes = ("amplifier.w", "amplifier.l")
 
     # mirror and cascode rows, output cascode gate on vg
-    mirror, cascode = cascode_rows(params, device, counts)
-    cascode.segments[1] = unit_segment(["MCOUT"] * counts["MOUT"], "x2", {"MCOUT": "out"}, {"MCOUT": "vg"},
-                                       dummy_gate="vc")
-    cascode.bottom_gates = ("vg",)
+    mirror, cascode = cascode_rows(params, device, counts, output_gate="vg")
 
     # amplifier load, a simple mirror of the mirror's type
-    load = Row(device, amplifier["w"], amplifier["l"], [
-        unit_segment(interleave({"MLA": 1, "MLB": 1}), "s", {"MLA": "ya", "MLB": "vg"}, {"MLA": "ya", "MLB": "ya"})],
+    ends, order = centroid_order({"MLA": 1, "MLB": 1})
+    load = Row(device, amplifier["w"], amplifier["l"], unit_row(
+        order, {"MLA": "s", "MLB": "s"}, {"MLA": "ya", "MLB": "vg"}, {"MLA": "ya", "MLB": "ya"}, ends=ends),
         bottom_gates=("s",), names=sizes)
 
-    # amplifier pair, ABBA with balanced end dummies, and its tail
+    # amplifier pair, BAAB with balanced end dummies, and its tail
+    # the first drain column takes the track next to the diffusion, so vg goes there and ya lies
+    # between it and the x1 bar
     columns, fingers = ["t", "t"], [Finger("x1", "dummy")]
-    for name in ["MPA", "MPB", "MPB", "MPA"] * (pair_units // 2):
+    for name in ["MPB", "MPA", "MPA", "MPB"] * (pair_units // 2):
         gate, drain = ("x1", "ya") if name == "MPA" else ("x2", "vg")
         fingers += [Finger(gate, name), Finger(gate, name)]
         columns += [drain, "t"]
@@ -82,7 +82,8 @@ def build(params):
                names=sizes)
 
     shapes, lines, boxes = stack([mirror, cascode, load, pair, tail], gaps=[ROW_GAP, ROW_GAP, WELL_GAP, ROW_GAP, 0],
-                                 pins=("in", "out", "vc", "vb", "s", "vt"))
+                                 pins=("in", "out", "vc", "vb", "s", "vt"), order=("x1", "x2", "s", "vg"),
+                                 shields=("s",))
     drawing = Drawing()
     start = 0
     for name, row, box in (("mirror", mirror, boxes[0]), ("cascode", cascode, boxes[1]), ("load", load, boxes[2])):

@@ -6,7 +6,7 @@ gates on the bias pin vc, so the mirror devices run at the Vds that vc sets.
 
 from crocus.primitives.devices import size_name
 from crocus.primitives.group import Drawing, GroupCell, polarity, units
-from crocus.primitives.row import Row, interleave, stack, unit_segment
+from crocus.primitives.row import Row, centroid_order, stack, unit_row
 from crocus.tech import MET1_PITCH, LayoutError
 
 PINS = ("in", "out", "vc", "s", "b")
@@ -15,15 +15,22 @@ NATIVE = "nfet_03v3_nvt"
 ROW_GAP = 8 * MET1_PITCH
 
 
-def rows(params, device, counts):
-    order = interleave(counts)
-    mirror = Row(device, params["w"], params["l"], [
-        unit_segment(order, "s", {"MIN": "x1", "MOUT": "x2"}, {"MIN": "in", "MOUT": "in"})], bottom_gates=("s",))
+def rows(params, device, counts, output_gate="vc"):
+    """The mirror row and the cascode row above it, both in the same common-centroid order.
+
+    The output cascode has its gate on output_gate. Where that is not vc, it takes the bar above
+    the row and vc the one below, so that its track lies across the row from the sources x1 and x2.
+    """
+    ends, order = centroid_order(counts)
+    mirror = Row(device, params["w"], params["l"], unit_row(
+        order, {"MIN": "s", "MOUT": "s"}, {"MIN": "x1", "MOUT": "x2"}, {"MIN": "in", "MOUT": "in"}, ends=ends),
+        bottom_gates=("s",))
     length = "lc" if "lc" in params else "l"
-    cascode = Row(cascode_device(params, device), params["w"], params[length], [
-        unit_segment(["MCIN"] * counts["MIN"], "x1", {"MCIN": "in"}, {"MCIN": "vc"}, dummy_gate="vc"),
-        unit_segment(["MCOUT"] * counts["MOUT"], "x2", {"MCOUT": "out"}, {"MCOUT": "vc"}, dummy_gate="vc"),
-    ], below=("x1", "x2"), names=("w", length))
+    above = {"MIN": "MCIN", "MOUT": "MCOUT"}
+    cascode = Row(cascode_device(params, device), params["w"], params[length], unit_row(
+        [above[name] for name in order], {"MCIN": "x1", "MCOUT": "x2"}, {"MCIN": "in", "MCOUT": "out"},
+        {"MCIN": "vc", "MCOUT": output_gate}, ends=above.get(ends), dummy_gate="vc"),
+        below=("x1", "x2"), bottom_gates=("vc",) if output_gate != "vc" else (), names=("w", length))
     return mirror, cascode
 
 

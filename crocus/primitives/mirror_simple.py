@@ -1,7 +1,7 @@
-"""Simple current mirror, n or p, with its ratio in unit devices of two fingers, interdigitated."""
+"""Simple current mirror, n or p, with its ratio in unit devices of two fingers, in common centroid."""
 
 from crocus.primitives.group import GroupCell, polarity, single_row, units
-from crocus.primitives.row import Row, interleave, unit_segment
+from crocus.primitives.row import Row, centroid_order, unit_row
 
 PINS = ("in", "out", "s", "b")
 
@@ -9,9 +9,10 @@ PINS = ("in", "out", "s", "b")
 def build(params):
     device, tap = polarity(params)
     counts = units(params, ("MIN", "MOUT"))
-    order = interleave(counts)
-    segment = unit_segment(order, "s", {"MIN": "in", "MOUT": "out"}, {"MIN": "in", "MOUT": "in"})
-    row = Row(device, params["w"], params["l"], [segment], bottom_gates=("s",))
+    ends, order = centroid_order(counts)
+    segments = unit_row(order, {"MIN": "s", "MOUT": "s"}, {"MIN": "in", "MOUT": "out"}, {"MIN": "in", "MOUT": "in"},
+                        ends=ends)
+    row = Row(device, params["w"], params["l"], segments, bottom_gates=("s",))
     return single_row(row, "mirror", "mirror", tap, ("in", "out", "s"))
 
 

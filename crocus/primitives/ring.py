@@ -93,6 +93,19 @@ def draw_nm(tap, x0, y0, x1, y1, net="b", well=True):
     return shapes
 
 
+def bridge(inner, outer):
+    """A met1 strap from the right side of a ring to the right side of a ring around it.
+
+    inner and outer are the outer tap edges of the two rings. Without it the inner ring would
+    reach its pin only through the substrate or the well.
+    """
+    shapes = Shapes()
+    mid, half = TAP_WIDTH // 2, MET1_WIDTH // 2
+    y = snap_up((inner[1] + inner[3]) // 2 - half) + half
+    shapes.add("met1", inner[2] - mid, y - half, outer[2] - mid, y + half)
+    return shapes
+
+
 def inner_box(box, keep_out):
     """The inner edge of a ring that clears box by keep_out, rounded out to the placement grid."""
     return (-snap_up(-(box[0] - keep_out), PLACE_X), -snap_up(-(box[1] - keep_out), PLACE_Y),
@@ -116,9 +129,17 @@ def isolate(device, keep_out=CLEARANCE, body="b", supply="vdd"):
     inner = around(device, "ptap", keep_out, body)
     shapes.rects += inner.rects
     shapes.pins += inner.pins
+    outer = wall(inner.bbox(["tap"]), supply)
+    shapes.rects += outer.rects
+    shapes.pins += outer.pins
+    return shapes
+
+
+def wall(tap, supply="vdd"):
+    """The deep n-well under a p-tap ring whose tap spans tap, and the n-well ring with its n-tap ring of supply."""
+    shapes = Shapes()
 
     # hole of the n-well ring around the p-tap ring, and the n-tap ring just inside the n-well
-    tap = inner.bbox(["tap"])
     hole = _grown(tap, rule("ptap_space_nwell"))
     ntap = _grown(hole, rule("nwell_enclose_ntap"))
     outer = draw_nm("ntap", *ntap, net=supply, well=False)

@@ -44,8 +44,8 @@ checkout, and is not applicable in a checkout without it.
 
 ## A primitive at a size of its own
 
-One command draws a primitive at the sizes given and writes its GDS, its netlist and, for a mirror or
-the pair, its placement record. `make test` or `make cells` must have made `.venv` first.
+One command draws a primitive at the sizes given and writes its GDS, its netlist and its placement
+record. `make test` or `make cells` must have made `.venv` first.
 
 ```
 .venv/bin/python -m crocus.cells --cell mirror_simple --param polarity=n --param w=1 --param l=0.5 --param units=1,2 build/own
@@ -79,7 +79,8 @@ signoff run build/own/own.toml --only drc,lvs,pex
 The configuration is named after its file, so its logs go to `build/signoff/own/` and leave those of
 `cccii_p` alone. It needs no limits file, but it has no specification rows either, so a run without
 `--only` fails on `spec`. With `--only` the last line is `SIGNOFF PARTIAL`, and the `drc`, `lvs` and
-`pex` lines give the result. The ring check (layout checks manual, section Ring check) applies to the mirrors and the pair.
+`pex` lines give the result. The ring check (layout checks manual, section Ring check) applies to every cell
+that holds a transistor.
 
 ## Layout
 

@@ -143,6 +143,49 @@ spacing.
 
 The one pin `b` is on the bottom side of the met1 ring.
 
+## cap_mim
+
+`crocus/primitives/cap_mim.py` draws the kit's MIM capacitor `sky130_fd_pr__cap_mim_m3_1`. The top
+plate is one capm rectangle of exactly `w` across and `l` high. It lies on a met3 bottom plate that
+encloses it by the 0.14 um of capm.3 on three sides and runs out to the right as a landing for `bot`.
+The landing is one met3 track wide and begins 1.34 um from the capm, which is what Magic asks between a
+capm and any met3 other than its own plate (capm.11). The KLayout deck asks only 0.5 um there, and a
+via2 only 0.14 um (capm.8), so a via2 or a met3 wire may join the bottom plate anywhere on the landing.
+An array of via3 fills the capm 0.14 um inside its edges (capm.4), and a met4 plate covers the array
+by 0.065 um (m4.3).
+
+| Parameter | Meaning | Limits |
+|---|---|---|
+| `w` | capm width in um, along x | 1 um or more (capm.1), on the 5 nm grid |
+| `l` | capm length in um, along y | as `w` |
+| `kit` | process kit | `sky130` only |
+
+| Pin | Layer | Net |
+|---|---|---|
+| `top` | met4 | top plate, the whole met4 plate |
+| `bot` | met3 | bottom plate, the landing at the right |
+
+The cell is named `cap_mim_w10_l10` for `w` = `l` = 10 um, and its subcircuit is
+
+```
+.subckt cap_mim_w10_l10 top bot
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+```
+
+The boundary is kept 0.6 um (half of capm.2b) outside the met3 before it is rounded out to the
+placement grid. Capacitors placed side by side, mirrored or stacked therefore keep their bottom plates
+1.2 um apart and every capm 1.34 um from the other plate. `CAP.cell(params)` gives the top cell, which
+holds the capacitor alone because it has no body terminal.
+
+Magic takes the device where capm lies on met3. It reads via3 on capm as MIM cap contacts, which join
+the capm to the met4 plate, and gives the capm's extent along x as W and along y as L. W and L of the
+extracted device are therefore exactly `w` and `l`, and LVS matches it with the subcircuit. With
+parasitics Magic also counts the met4 plate over the met3, its area and its fringe, as a capacitance
+from `top` to `bot` (8.9 fF at 10 x 10 um, 2.4 fF at 5 x 5 um), although the capm lies between the
+two and the model's plate capacitance already covers that area. The extracted netlist thus overstates
+the capacitance by 4 to 5 %.
+
 ## Rows, mirrors and the pair
 
 The matched primitives are drawn from rows (`crocus/primitives/row.py`). A row is a line of gate
@@ -151,13 +194,26 @@ neighbouring fingers have no column net in common. Each contact column carries o
 met1 on a track of its own, below the diffusion for the sources and above it for the drains. One gate
 net is joined by a poly bar above the top tracks, and a second one by a bar below the bottom tracks.
 A net that lands on more than one track, in one row or across stacked rows, is joined by a met2 jumper
-at the left of the rows. A device is built from units of two fingers around a shared drain, so the
-sources are shared between neighbouring units, and the units of the devices of a group are
-interleaved along the row.
+at the left of the rows, one jumper further left for each net. A group can name the jumpers that come
+nearest to the rows, and a rail whose jumper runs the whole height of its two neighbours, so that it
+screens them from each other.
+
+A device is built from units of two fingers around a shared drain, so the sources are shared between
+neighbouring units. The units of a mirror are laid out in common centroid. Half of each device's units
+are interleaved evenly, and this half is followed by its mirror image, with the one device of odd count
+in the middle. Where both counts are odd, one unit of the input device is split into two single
+fingers, one at each end of the row with its drain column outwards, and the rest are laid out as
+above. The row is then symmetric about its centre, and the gate centroids of the devices coincide
+exactly at every ratio. For example, a ratio of 2 to 2 gives the units MIN MOUT MOUT MIN, and 1 to 3
+gives one finger of MIN, three units of MOUT and one finger of MIN. A dummy finger stands at each end
+of the row with both sides on the net of the end column (the source, or the input drain where the ends
+are split).
 
 Every row sits inside a guard ring of its own that clears it by 0.3 um, and a cell of several rows of
 one type has an outer ring around those rings that clears them by 0.7 um, so that the implants of the
-rings stay 0.38 um apart. Each generator writes a placement record beside its GDS
+rings stay 0.38 um apart. Each inner ring is strapped to the outer ring in met1 at the middle of its
+right side, where nothing else runs, so that every ring reaches the pin `b` in metal and not only
+through the substrate or the well. Each generator writes a placement record beside its GDS
 (`build/gds/CELL.place.json`), which names each group with its devices, its diffusion and its own
 innermost ring for the ring check (see the checks manual).
 
@@ -173,9 +229,9 @@ The mirrors and the pair take these parameters.
 
 ### mirror_simple
 
-The input device MIN is diode connected, and the output device MOUT shares its gate. The units are
-interleaved evenly along one row (for example MOUT MIN MOUT for a ratio of 1 to 2), with a dummy finger
-at each end whose gate and both sides are on `s`.
+The input device MIN is diode connected, and the output device MOUT shares its gate. The units lie in
+common centroid along one row (for example MOUT MIN MOUT for a ratio of 1 to 2). The dummy finger at
+each end has its gate on `s`, so it is off, and both sides on `s`, or on `in` where both counts are odd.
 
 | Pin | Net |
 |---|---|
@@ -188,9 +244,12 @@ at each end whose gate and both sides are on `s`.
 
 A wide-swing cascode mirror of two rows. The mirror row holds MIN and MOUT as in the simple mirror,
 with their drains on the internal nets `x1` and `x2` and their gates on `in`. The cascode row holds
-MCIN (from `x1` to `in`) and MCOUT (from `x2` to `out`) in two segments, with their gates on the bias
-`vc`, so the mirror devices run at the drain voltage that `vc` sets. The dummies of the cascode row
-have both sides on the segment's source and their gates on `vc`. The cascode length is `lc` where it
+MCIN (from `x1` to `in`) and MCOUT (from `x2` to `out`) with their gates on the bias `vc`, so the
+mirror devices run at the drain voltage that `vc` sets. Its fingers follow the order of the mirror
+row beneath, MCIN above MIN and MCOUT above MOUT, so that the stack is matched as a whole. Because
+MCIN and MCOUT share no net, the diffusion is broken wherever the device changes, and the segments
+form the same palindrome as the mirror row. The dummies of the cascode row have both sides on the net
+of the end column and their gates on `vc`. The cascode length is `lc` where it
 is given, and `l` otherwise. The cascode row is drawn with the mirror's own device, or in an n mirror
 with the native nfet_03v3_nvt where `cascode = "native"`, with the thick oxide, HVNTM and LVID of the
 native unit. Its finger size must then be one that the kit models (see nfet_native).
@@ -211,7 +270,14 @@ other device type (MPA on `x1`, MPB on `x2`) with its tail MT, loaded by a simpl
 the mirror's own type that returns its output on `vg`. The mirror, cascode and load rows sit in their
 own rings inside one outer ring. The pair and the tail share a ring of the other tap type with the
 body pin `bw`. `vg` is a net of its own, not a port. The mirror takes `lc` and `cascode` as the
-cascode mirror does.
+cascode mirror does. The load lies in common centroid as the simple mirror, and the pair is ordered
+MPB MPA MPA MPB.
+
+The amplifier's inputs `x1` and `x2` are kept away from its output `vg`. In the cascode row `vg` takes
+the poly bar above the row and `vc` the bar below, so that the track of `vg` lies across the row from
+the source tracks `x1` and `x2`. In the pair row the drain track of `vg` lies next to the diffusion and
+that of `ya` between it and the bar of `x1`. The jumpers of `x1` and `x2` come nearest to the rows,
+then that of `s`, which runs the whole height of the jumpers of `x2` and `vg`, and then that of `vg`.
 
 The amplifier sizes are given in the dict `amplifier`, every key of which is optional.
 
@@ -232,9 +298,28 @@ The amplifier sizes are given in the dict `amplifier`, every key of which is opt
 
 A common-centroid pair in one row and one ring. The units are ordered A B B A, repeated, so the units
 of each side must be equal and even. MA has its gate on `g1` and its drain on `d1`, MB its gate on
-`g2` and its drain on `d2`, and both share the tail `s`. The dummy at the left end has its gate on
-`g1` and the one at the right end on `g2`, each with both sides on `s`, so that the two inputs carry
-the same gate load.
+`g2` and its drain on `d2`, and both share the tail `s`.
+
+The row is drawn as a mirror image about the centre line of its diffusion, so that both inputs see the
+same wiring to the drains and the tail. The tail is strapped in met1 on a track next to the diffusion
+on each side, and the two straps are joined by a met2 jumper at the left. The drains of MA run up to
+the `d1` strap beyond the upper tail strap, with the `g1` poly bar beyond that, and the drains of MB,
+the `d2` strap and the `g2` bar lie in the same order below. Each gate finger therefore crosses its
+own drain strap and one tail strap over the same length, and never the other drain. Both gate bars
+and every column strap span the whole row, so that the straps of the two sides are of equal length.
+The space between the diffusion and the nearest track is the same on both sides. It is widened to
+keep the upper tracks on the met1 grid where the finger width is a multiple of 10 nm, and for other
+widths the upper tracks leave that grid to keep the mirror exact.
+
+The dummy at each end has its gate and both sides on `s`. A dummy gate on an input would load that
+input with the gate capacitance of one more finger to the tail. Each dummy gate has a poly contact of
+its own on the lower tail strap, next to an MA finger, whose poly ends at the diffusion on that side,
+so the contact pad may be wider than a short gate.
+
+`tests/test_pair_symmetry.py` traces `g1` and `g2` in the GDS and requires equal poly, li1 and met1
+area and perimeter and the same number of crossings over the straps of `d1`, `d2` and `s`. The row is
+built by `pair_row` in `crocus/primitives/diff_pair.py` from the device, sizes, units, net names and
+body, so that a pair inside a larger primitive is drawn the same way.
 
 | Pin | Net |
 |---|---|
@@ -269,7 +354,8 @@ inside the ring of its tap type, which clears the outline of the device (implant
 and met1) by 0.3 um. An isolated nfet brings its rings and wells with it. Magic's full DRC
 flags a lone device without taps, and LVS needs a device to match, so each ring cell holds the least
 unit of its tap type in the middle of its box, with its body on the ring's pin `b`.
-`crocus/group_cells.py` builds the mirrors and the pair with their placement records.
+`crocus/group_cells.py` builds the mirrors and the pair. Every top cell that holds a transistor, the
+units and ring cells among them, is written with its placement record.
 
 | Cell | Contents |
 |---|---|
@@ -307,8 +393,8 @@ One primitive at given sizes is built into the same top cell by
 
 where KIND is the prefix of the primitive (`nfet_lvt`, `pfet_lvt`, `nfet_native`, `ring_ptap`,
 `ring_ntap`, `mirror_simple`, `mirror_cascode`, `mirror_afc` or `diff_pair`). It writes
-`FOLDER/gds/CELL.gds` and `FOLDER/netlist/CELL.spice`, and for a mirror or the pair the placement
-record `FOLDER/gds/CELL.place.json`, and prints the cell name. An nfet_lvt with `isolated=true` is built
+`FOLDER/gds/CELL.gds`, `FOLDER/netlist/CELL.spice` and the placement record
+`FOLDER/gds/CELL.place.json`, and prints the cell name. An nfet_lvt with `isolated=true` is built
 as an isolated cell. Each value is read as a list where it holds commas (`units=1,2`), as a boolean
 where it is `true` or `false`, as a number where it is one, and as text otherwise. A dotted key fills a
 dict (`amplifier.w=2`). A parameter that the primitive refuses ends the command with exit code 1 and
