@@ -33,9 +33,9 @@ def test_empty_design_refused(tmp_path):
 
 def test_unknown_layer_refused(tmp_path):
     cell = design()
-    cell.append(Rect(xy=[[0, 0], [400, 260]], layer=["met4", "drawing"], name="r0"))
+    cell.append(Rect(xy=[[0, 0], [400, 260]], layer=["met5", "drawing"], name="r0"))
 
-    with pytest.raises(ValueError, match="met4"):
+    with pytest.raises(ValueError, match="met5"):
         gds.write(cell, tmp_path / "probe.gds")
 
 

@@ -45,6 +45,25 @@ def cif_value(text, tag):
 
 READERS = {"klayout": klayout_value, "magic": magic_value, "cif": cif_value}
 
+# layers of the MIM capacitor against the GDS numbers of Magic's gdsii output style
+KIT_LAYERS = {
+    ("capm", "drawing"): "CAPM",
+    ("via3", "drawing"): "VIA3",
+    ("met4", "drawing"): "MET4",
+    ("met4", "label"): "MET4TXT",
+    ("met4", "pin"): "MET4PIN",
+}
+
+
+def calma_layer(text, name):
+    output = text[text.index("\ncifoutput\n"):]
+    style = output[output.index("style gdsii"):]
+    style = style[:re.search(r"^\s*style\s", style[1:], re.M).start() + 1]
+    block = re.search(rf"^\s*layer\s+{re.escape(name)}\b.*?(?=^\s*(?:temp)?layer\s|\Z)", style, re.M | re.S)
+    if block:
+        match = re.search(r"^\s*calma\s+(\d+)\s+(\d+)", block.group(0), re.M)
+        return (int(match.group(1)), int(match.group(2))) if match else None
+
 
 # rules against the kit
 @pytest.mark.parametrize("name", RULES)
@@ -53,6 +72,13 @@ def test_rule_matches_kit(name):
     stated = READERS[source](kit_text(source), tag)
     assert stated is not None, f"{tag} is not stated in the {source} file"
     assert stated == value
+
+
+@pytest.mark.parametrize("layer, purpose", KIT_LAYERS, ids=[f"{layer}/{purpose}" for layer, purpose in KIT_LAYERS])
+def test_layer_matches_kit(layer, purpose):
+    stated = calma_layer(kit_text("magic"), KIT_LAYERS[layer, purpose])
+    assert stated is not None, f"{KIT_LAYERS[layer, purpose]} has no GDS number in the magic file"
+    assert tech.LAYERS[layer][purpose] == stated
 
 
 # pitches

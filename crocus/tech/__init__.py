@@ -37,6 +37,9 @@ LAYERS = {
     "met2": {"drawing": (69, 20), "label": (69, 5), "pin": (69, 16)},
     "via2": {"drawing": (69, 44)},
     "met3": {"drawing": (70, 20), "label": (70, 5), "pin": (70, 16)},
+    "capm": {"drawing": (89, 44)},
+    "via3": {"drawing": (70, 44)},
+    "met4": {"drawing": (71, 20), "label": (71, 5), "pin": (71, 16)},
     "prBoundary": {"drawing": (235, 4)},
 }
 

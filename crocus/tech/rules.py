@@ -72,8 +72,28 @@ RULES = {
     "m2_enclose_via2_end": (85, "klayout", "via2.5"),
     "m3_width": (300, "klayout", "m3.1"),
     "m3_space": (300, "klayout", "m3.2"),
+    # met3 wider than 3 um, such as a capacitor's bottom plate, keeps more space
+    "m3_space_wide": (400, "klayout", "m3.3cd"),
     "m3_enclose_via2": (65, "klayout", "m3.4"),
     "m3_area": (240000, "klayout", "m3.6"),
+    "capm_width": (1000, "klayout", "capm.1"),
+    "capm_space": (840, "klayout", "capm.2a"),
+    "capm_plate_space": (1200, "klayout", "capm.2b"),
+    "m3_enclose_capm": (140, "klayout", "capm.3"),
+    "capm_enclose_via3": (140, "klayout", "capm.4"),
+    "capm_space_met3": (500, "klayout", "capm.11"),
+    # Magic asks more than the deck, from the capm to any met3 but its own bottom plate
+    "capm_space_unrelated_met3": (1340, "magic", "capm.11"),
+    # Magic measures from the via2 cut grown by via2.4, so the cut itself must clear the capm by 140 nm
+    "capm_space_via2": (100, "magic", "capm.8 - via2.4"),
+    "via3_size": (200, "klayout", "via3.1_a"),
+    "via3_space": (200, "klayout", "via3.2"),
+    "m3_enclose_via3": (60, "klayout", "via3.4"),
+    "m3_enclose_via3_end": (90, "klayout", "via3.5"),
+    "m4_width": (300, "klayout", "m4.1"),
+    "m4_space": (300, "klayout", "m4.2"),
+    "m4_enclose_via3": (65, "klayout", "m4.3"),
+    "m4_area": (240000, "klayout", "m4.4a"),
 }
 
 
