@@ -19,12 +19,12 @@ $(BUILD)/cells.txt: $(VENV)/installed $(SOURCES)
 	mkdir -p $(BUILD)
 	if [ -f $@ ]; then \
 		while read -r cell; do \
-			rm -f $(BUILD)/gds/$$cell.gds $(BUILD)/gds/$$cell.place.json $(BUILD)/netlist/$$cell.spice; \
+			rm -f $(BUILD)/gds/$$cell.gds $(BUILD)/gds/$$cell.place.json $(BUILD)/netlist/$$cell.spice \
+				$(BUILD)/netlist/$$cell.layout.spice; \
 		done < $@; \
 	fi
 	$(PY) -m crocus.cells $(BUILD) > $@.tmp
-	$(PY) -m crocus.cccii.schematic $(BUILD)/netlist/cccii_p.spice
-	echo cccii_p >> $@.tmp
+	$(PY) -m crocus.cccii.layout $(BUILD) >> $@.tmp
 	mv $@.tmp $@
 
 cells gds netlist: $(BUILD)/cells.txt

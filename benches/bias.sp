@@ -2,9 +2,9 @@ cccii_p bias currents of the translinear loop
 .param io=20u
 
 * probe sizes, W and L in um, equal to the conveyor's M101, M102 and M103
-.param w101=100 l101=0.5 nf101=10
-.param w102=100 l102=0.5 nf102=10
-.param w103=100 l103=0.35 nf103=10
+.param w101=100 l101=0.5 nf101=20
+.param w102=100 l102=0.5 nf102=20
+.param w103=100 l103=0.35 nf103=20
 
 vsup vdd 0 {vdd}
 iib vdd ibin {io}

@@ -103,7 +103,7 @@ CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN
 
 
 def lines(sizes=None):
-    """One line a device: the first finger of the unit's own netlist, with m and mult set to the fingers.
+    """One line a device: one finger as the unit primitive writes it, with m and mult set to the fingers.
 
     The fingers of a unit are equal and in parallel, so one instance with m = nf simulates them at a
     fraction of the cost. mult = nf keeps the kit's mismatch spread at that of the whole device.
@@ -115,21 +115,21 @@ def lines(sizes=None):
         result.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g}")
     for device in devices():
         w, l, nf = device.size(sizes)
-        words = mos.netlist_lines(MODELS[device.kind], w, l, nf)[0].split()
+        words = mos.netlist_lines(MODELS[device.kind], w / nf, l, 1)[0].split()
         nets = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.body}
         multiplier = f" m={nf} mult={nf}" if nf > 1 else ""
         result.append(" ".join([f"X{device.name}", *(nets[word] for word in words[1:5]), *words[5:]]) + multiplier)
     return result
 
 
-def netlist(sizes=None):
-    return "\n".join([f".subckt {NAME} {' '.join(PORTS)}", *lines(sizes), ".ends", ""])
+def netlist(sizes=None, name=NAME):
+    return "\n".join([f".subckt {name} {' '.join(PORTS)}", *lines(sizes), ".ends", ""])
 
 
-def write(path, sizes=None):
+def write(path, sizes=None, name=NAME):
     """The netlist in a file of its own, as the benches and operating points include it; returns path."""
     path = Path(path)
-    path.write_text(f"* {NAME}, written by crocus.cccii.schematic\n{netlist(sizes)}")
+    path.write_text(f"* {name}, written by crocus.cccii.schematic\n{netlist(sizes, name)}")
     return path
 
 

@@ -8,45 +8,60 @@ from crocus.spice import POINTS
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
-# W (um, total), L (um) and fingers
+# W (um, total), L (um) and fingers, the fingers as the layout draws them
 SIZES = {
     # translinear loop
-    "M101": (100, 0.5, 10), "M102": (100, 0.5, 10),
-    "M103": (100, 0.35, 10), "M104": (100, 0.35, 10),
+    "M101": (100, 0.5, 20), "M102": (100, 0.5, 20),
+    "M103": (100, 0.35, 20), "M104": (100, 0.35, 20),
 
     # bias: ib diode, loop sink, pfet reference at half of Io with its cascode, loop source
-    "MB0": (10, 2, 2), "MB1": (10, 2, 2), "MB2": (5, 2, 1), "MB2C": (20, 0.5, 2), "MB3": (40, 1, 4),
+    "MB0": (10, 2, 4), "MB1": (10, 2, 4), "MB2": (5, 2, 2), "MB2C": (20, 0.5, 4), "MB3": (40, 1, 4),
     "MB4": (80, 1, 8),
 
     # drain levels, each a narrow diode and a wide follower at Io/4
-    "MRP1": (4, 1, 1), "MRP2": (2.5, 2, 1), "MRP3": (20, 0.5, 4), "MRP4": (20, 1, 2),
-    "MRN1": (1, 2, 1), "MRN2": (20, 1, 2), "MRN3": (20, 0.5, 4), "MRN4": (2.5, 2, 1),
+    "MRP1": (4, 1, 2), "MRP2": (2.5, 2, 2), "MRP3": (20, 0.5, 4), "MRP4": (20, 1, 2),
+    "MRN1": (1, 2, 2), "MRN2": (20, 1, 2), "MRN3": (20, 0.5, 4), "MRN4": (2.5, 2, 2),
 
     # z mirrors: input, output, output cascode
     "MZP1": (80, 2, 8), "MZP2": (80, 2, 8), "MZP3": (40, 0.5, 8),
     "MZN1": (40, 2, 4), "MZN2": (40, 2, 4), "MZN3": (20, 0.5, 4),
 
     # second stages of the output cascode amplifiers
-    "AQS": (8, 1, 1), "AQI": (2.5, 2, 1), "AMS": (4, 1, 1), "AMI": (20, 1, 2),
+    "AQS": (8, 1, 2), "AQI": (2.5, 2, 2), "AMS": (4, 1, 2), "AMI": (20, 1, 2),
 
     # capacitors, W and L of the MIM plate
     "C1": (10, 10), "C3": (10, 10), "CP": (5, 5), "CN": (5, 5), "CQ": (5, 5), "CM": (5, 5), "CR": (10, 10),
 }
 
 # amplifiers with an nfet pair (tail Io/4 from ib) and with a pfet pair (tail Io/4 from the pfet reference)
-NFET_PAIR = {"pair": (0.5, 4, 1), "load": (4, 1, 1), "tail": (2.5, 2, 1)}
-PFET_PAIR = {"pair": (1, 1, 1), "load": (2, 1, 1), "tail": (20, 1, 2)}
+NFET_PAIR = {"pair": (0.5, 4, 1), "load": (4, 1, 2), "tail": (2.5, 2, 2)}
+PFET_PAIR = {"pair": (1, 1, 1), "load": (2, 1, 2), "tail": (20, 1, 2)}
 # A1 drives g1 to within 0.1 V of vdd at -40 C and Io = 50 uA, so its load is wider
-A1_PAIR = {**NFET_PAIR, "load": (8, 1, 1)}
+A1_PAIR = {**NFET_PAIR, "load": (8, 1, 2)}
 # the offset of the output cascode amplifiers moves the drain of the output mirror device, and so the
 # current gain, so their pairs and loads have four times the area at the same W/L
-AQ_PAIR = {**NFET_PAIR, "pair": (1, 8, 1), "load": (8, 2, 1)}
-AM_PAIR = {**PFET_PAIR, "pair": (2, 2, 1), "load": (4, 2, 1)}
+AQ_PAIR = {**NFET_PAIR, "pair": (1, 8, 1), "load": (8, 2, 2)}
+AM_PAIR = {**PFET_PAIR, "pair": (2, 2, 1), "load": (4, 2, 2)}
 AMPLIFIERS = {"AR": NFET_PAIR, "A1": A1_PAIR, "AP": NFET_PAIR, "AQ": AQ_PAIR,
               "A3": PFET_PAIR, "AN": PFET_PAIR, "AM": AM_PAIR}
 for _name, _kind in AMPLIFIERS.items():
     SIZES.update({f"{_name}A": _kind["pair"], f"{_name}B": _kind["pair"], f"{_name}LA": _kind["load"],
                   f"{_name}LB": _kind["load"], f"{_name}T": _kind["tail"]})
+
+# output devices of the z mirrors, which set Iz = k Ix when k times wider
+Z_OUTPUTS = ("MZP2", "MZP3", "MZN2", "MZN3")
+
+
+def z_ratio(k, sizes=SIZES):
+    """The sizes of a conveyor whose z mirrors give k times the x current, in k times the output fingers."""
+    if isinstance(k, bool) or not isinstance(k, int) or k < 1:
+        raise ValueError(f"the z ratio must be a whole number from 1, not {k!r}")
+    scaled = dict(sizes)
+    for name in Z_OUTPUTS:
+        width, length, fingers = sizes[name]
+        scaled[name] = (width * k, length, fingers * k)
+    return scaled
+
 
 # headroom kept by every amplifier output and every stack, on top of the saturation voltages
 MARGIN = 0.05

@@ -178,6 +178,64 @@ of `tests/test_characterisation.py`, whose bounds (0.7 to 1.4 for the hand Rx, 0
 equation 4, 0.6 to 1.6 for equation 5, 1 % between the dc and ac gains, and 1 mV between the
 systematic offset and the mean of 40 mismatch samples) fail on a factor of 2 or a reversed sign.
 
+## Layout
+
+`crocus/cccii/layout.py` draws the conveyor from the same sizes and nets that write the schematic, so
+a change in `crocus/cccii/sizing.py` or in the device list reaches both. Every device is drawn in
+rows of the primitive library (layout primitives manual, section Rows, mirrors and the pair): a row
+holds fingers of one type, width and length on shared diffusion, with its source and drain straps
+in met1 and its gate on a poly bar, and each row sits in a guard ring of its own. The rows are
+stacked in one column on the placement grid. A met2 bus at the left holds a column for every net
+that reaches more than one strap, every port, every body and every capacitor plate, and each strap
+runs out in met1 to its column. The bus lies inside every ring, so no strap crosses a ring. The
+rings reach their body net through a via where its bus column crosses the ring's met1. The pins
+`vdd vss y x z ib` are met3 wires from the bus to the left edge.
+
+| Rows, bottom up | Devices | Finger | Order |
+|---|---|---|---|
+| n bias | MB0, MB1, MB2 | 2.5 um | common centroid |
+| n tails | MRP2, MRN4, ART, A1T, APT, AQT, AQI | 1.25 um | a unit each |
+| bias cascode, rna follower and diode | MB2C; MRN3; MRN1 | 5, 5, 0.5 um | |
+| p bias | MB3, MB4, MRP4, MRN2, A3T, ANT, AMT, AMI | 10 um | MB3 and MB4 centred, the rest at the sides |
+| rpa diode and follower | MRP1; MRP3 (own n-well at vrp) | 2, 5 um | |
+| n z mirror in an outer ring | MZN3 above MZN1, MZN2 | 5, 10 um | common centroid |
+| n amplifier loads and AMS | AMLA/B, ANLA/B, A3LA/B; AMS | 2, 1, 1; 2 um | common centroid |
+| p amplifier pairs | AMA/B, ANA/B, A3A/B | 2, 1, 1 um | one finger a device |
+| p loop pair, n-well at y | M103, M104 | 5 um | common centroid |
+| n loop pair, isolated p-well at y | M101, M102 | 5 um | common centroid |
+| n amplifier pairs | ARA/B, A1A/B, APA/B, AQA/B | 0.5, 0.5, 0.5, 1 um | one finger a device |
+| p amplifier loads and AQS | ARLA/B, A1LA/B, APLA/B, AQLA/B; AQS | 2, 4, 2, 4; 4 um | common centroid |
+| p z mirror in an outer ring | MZP1, MZP2 below MZP3 | 10, 5 um | common centroid |
+
+A device's width is split into fingers of the row's finger width, in units of two fingers around
+a drain. A mirror row lays its units as a palindrome, so every device of it has its gate centroid
+on the row's centre. The loop pairs break their diffusion wherever the source changes between y and
+x. The amplifier input pairs are of the least width that the kit draws at their length, so each
+device is one finger and the two centroids lie one gate pitch apart. Each end of a row has a
+dummy finger with its gate, drain and source on the net of the end column, which LVS drops. The
+seven MIM capacitors (layout primitives manual, section cap_mim) stand in a column at the right,
+their bottom plates joined to the bus by met3 wires and their top plates by met4 and a via3 onto a
+met3 wire.
+
+The cell `cccii_p_k2` is the same generator with the z output devices (MZP2, MZP3, MZN2 and MZN3)
+twice as wide, which gives Iz = 2 Ix. Its schematic is written from the same sizes, and it is judged
+by drc, lvs and pex only. Any whole ratio can be built by `crocus.cccii.sizing.z_ratio` and
+`crocus.cccii.layout.write`.
+
+![Layout of cccii_p](cccii_p.png)
+
+The picture is drawn from the built GDS by `scripts/layout_picture.py build/gds/cccii_p.gds
+docs/cccii_p.png`.
+
+## Extraction
+
+`signoff` extracts the conveyor with Magic. With resistance, Magic puts about 48,000 resistors into
+the netlist, 39,000 of them on vss, where every contact of every p-tap ring becomes a node. One
+operating point of that netlist took 4 min 28 s in ngspice at tt, 27 C and 1.5 V, and its dc search
+needed gmin stepping, while the sign-off needs some thousands of such runs. The conveyor is
+therefore judged on the netlist with capacitance only (`parasitics = "c"`), whose operating points
+take under a second.
+
 ## Measured on the schematic
 
 `signoff run signoff/cccii_p.toml` at commit a215e0e (2026-12-25) judged every row on the
