@@ -35,7 +35,8 @@ test: $(VENV)/installed
 ringcheck: $(BUILD)/cells.txt
 	$(PY) -m crocus.checks.rings $(BUILD)/gds
 
-signoff: cells
+# the ring check is the project's own, so it runs ahead of every sign-off
+signoff: cells ringcheck
 	signoff run $(CONFIG)
 
 clean:

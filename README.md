@@ -91,17 +91,19 @@ that holds a transistor.
 | `crocus/export/` | GDS writer on klayout.db |
 | `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
-| `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, operating points, hand model of Rx and Rz, and a runner of the benches outside the sign-off |
+| `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, and a runner of the benches outside the sign-off |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
 | `benches/` | the nine testbenches of the conveyor, run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
-| `scripts/` | device probes and the gm/Id tables (`scripts/device_tables.py`) |
+| `scripts/` | device probes, the gm/Id tables (`scripts/device_tables.py`) and the layout picture (`scripts/layout_picture.py`) |
 | `data/device_tables/` | gm/Id tables of the three devices at the five corners and three temperatures, written by `scripts/device_tables.py` |
 | `docs/` | primitives, checks, the review table, the conveyor's design and its operating points (`docs/headroom.md`) |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` the planted faults |
 
-`make cells` writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` for every top cell, and
-`build/netlist/cccii_p.spice`. GDS, extraction output and logs are never committed.
+`make cells` writes `build/gds/CELL.gds`, its placement record `build/gds/CELL.place.json` and
+`build/netlist/CELL.spice` for every top cell. For the conveyors `cccii_p` and `cccii_p_k2` the
+netlist is the schematic, and `build/netlist/CELL.layout.spice` holds the drawn fingers that the ring
+check reads. GDS, extraction output and logs are never committed.
 
 ## The conveyor
 
@@ -112,4 +114,6 @@ that holds a transistor.
 | `.venv/bin/python -m crocus.cccii.model` | Rx against Io from the tables, and Rx and Rz from the operating point |
 | `signoff sim signoff/cccii_p.toml BENCH --schematic --corner tt` | one bench at the points of its rows |
 
-`.venv/bin/python -m crocus.cccii.schematic FILE` writes the netlist alone.
+`.venv/bin/python -m crocus.cccii.schematic FILE` writes the netlist alone, and
+`.venv/bin/python -m crocus.cccii.layout FOLDER` draws both conveyors into `FOLDER/gds` and
+`FOLDER/netlist`. A conveyor of another z ratio k is drawn by `crocus.cccii.layout.write(FOLDER, k)`.

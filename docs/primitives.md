@@ -34,8 +34,8 @@ primitives abut without spacing errors.
 
 ## Shapes and the GDS writer
 
-laygo2 draws every shape of a primitive: diffusion, taps, poly, contacts, implants, LVTN, wells, li1,
-met1 and the pins. laygo2 writes GDS only through gdspy, so `crocus/export/gds.py` writes a laygo2
+laygo2 draws every shape of a primitive and of the conveyor's layout: diffusion, taps, poly,
+contacts, implants, LVTN, wells, deep n-well, li1, met1 to met4, capm and the pins. laygo2 writes GDS only through gdspy, so `crocus/export/gds.py` writes a laygo2
 design through `klayout.db` instead. The writer flattens the virtual instances into one top cell,
 merges each drawing layer, draws each pin of the top-level design on the drawing and pin purposes of
 its metal and puts its label on the label purpose. Only the labels are objects that laygo2 does not
