@@ -23,6 +23,10 @@ ROW_SPACE = snap_up(rule("nwell_space"), PLACE_Y)
 # deep n-well keeps 4.5 um from n-wells at other potentials (nwell.7)
 ISOLATED_SPACE = 11 * PLACE_Y
 BUS_CLEARANCE = MET2_PITCH
+# rails and bias nets, which may run beside any signal on the bus
+QUIET = {"vdd", "vss", "ib", "pb", "rna", "rpa", "pbc", "pbd", "vrp", "vrn"}
+# nets that reach the bus although drawn in one row: bodies and capacitor plates
+NETS_TO_BUS = {"vdd", "vss", "y", "vrp"} | {net for _, top, bottom in schematic.CAPACITORS for net in (top, bottom)}
 # room between the rows and the capacitor column
 CAPACITOR_SPACE = 4 * PLACE_Y
 
@@ -228,23 +232,15 @@ class Outer:
     body: str
     box: tuple
     shapes: Shapes
+    blocks: list
 
 
 def place(blocks):
-    """Bus columns, rings and the offset of every block, bottom up; returns the bus {net: x} and the outer rings."""
-    straps = spans(blocks)
-    bodies = {block.body for block in blocks} | {"vdd"}
-    bodies |= {net for _, top, bottom in schematic.CAPACITORS for net in (top, bottom)}
-    nets = [net for net in schematic.PORTS if net in straps or net in bodies]
-    nets += sorted(net for net, found in straps.items() if len(found) > 1 and net not in nets)
-    nets += sorted(net for net in bodies if net not in nets)
-    left = min(min(block.shapes.bbox()[0], *(x0 for straps in block.row.tracks.values() for x0, _, _ in straps))
-               for block in blocks)
-    first = left - BUS_CLEARANCE - MET2_WIDTH // 2
-    bus = {net: first - number * MET2_PITCH for number, net in enumerate(nets)}
-    bus_left = min(bus.values()) - MET2_WIDTH // 2
+    """The offset and ring of every block, bottom up, and the outer rings.
 
-    # stacks: a row alone, or neighbouring rows that share an outer ring
+    The rings are drawn from each row's own left edge here. widen() moves their left sides out
+    past the bus once the bus is laid.
+    """
     stacks = []
     for block in blocks:
         if stacks and block.plan.outer and stacks[-1][0].plan.outer == block.plan.outer:
@@ -256,8 +252,7 @@ def place(blocks):
     for stack in stacks:
         height = None
         for block in stack:
-            box = block.shapes.bbox()
-            inner = ring.inner_box((bus_left, box[1], box[2], box[3]), ring.CLEARANCE)
+            inner = ring.inner_box(block.shapes.bbox(), ring.CLEARANCE)
             outline = _outline(ring_shapes(block, inner))
             block.offset = 0 if height is None else snap_up(height + ROW_SPACE - outline[1], PLACE_Y)
             block.box = (inner[0], inner[1] + block.offset, inner[2], inner[3] + block.offset)
@@ -268,7 +263,7 @@ def place(blocks):
         if len(stack) > 1:
             lead = stack[0]
             box = ring.inner_box(_outline(parts), group.OUTER_CLEARANCE)
-            outer = Outer(lead.plan.outer, lead.body, box, ring.draw_nm(lead.tap, *box, net=lead.body))
+            outer = Outer(lead.plan.outer, lead.body, box, ring.draw_nm(lead.tap, *box, net=lead.body), stack)
             parts.append(outer.shapes)
 
         # the whole stack moves up onto the one below
@@ -285,7 +280,54 @@ def place(blocks):
             outers.append(outer)
         top = _outline(parts)[3] + shift
         isolated = alone
-    return bus, outers
+    return outers
+
+
+def lay_bus(blocks, landing):
+    """A met2 track for every net of landing, nets whose spans do not meet sharing a track; {net: x}.
+
+    Nets are laid from the bottom up. Each takes the track, among those where it fits and one new
+    track, whose neighbours run beside it least, counting only neighbours that are signals, and
+    the track nearest the rows among equals.
+    """
+    left = min(min(block.shapes.bbox()[0], *(x0 for straps in block.row.tracks.values() for x0, _, _ in straps))
+               for block in blocks)
+    first = left - BUS_CLEARANCE - MET2_WIDTH // 2
+    reach = rule("via2_size") // 2 + rule("m2_enclose_via2_end")
+    spans = {net: (min(y for _, y in found) - reach, max(y for _, y in found) + reach)
+             for net, found in landing.items()}
+    tracks = []
+
+    def beside(net, track):
+        low, high = spans[net]
+        total = 0
+        for neighbour in (track - 1, track + 1):
+            for other in (tracks[neighbour] if 0 <= neighbour < len(tracks) else []):
+                if net not in QUIET and other not in QUIET:
+                    total += max(0, min(high, spans[other][1]) - max(low, spans[other][0]))
+        return total
+
+    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+        fits = [k for k, laid in enumerate(tracks) if spans[laid[-1]][1] + rule("m2_space") <= spans[net][0]]
+        track = min(fits + [len(tracks)], key=lambda k: (beside(net, k), k))
+        if track == len(tracks):
+            tracks.append([])
+        tracks[track].append(net)
+    return {net: first - track * MET2_PITCH for track, laid in enumerate(tracks) for net in laid}
+
+
+def widen(blocks, outers, bus):
+    """The rings redrawn with their left sides past the bus."""
+    bus_left = min(bus.values()) - MET2_WIDTH // 2
+    for block in blocks:
+        x0 = ring.inner_box((bus_left, *block.box[1:]), ring.CLEARANCE)[0]
+        block.box = (x0, *block.box[1:])
+        block.rings = ring_shapes(block, block.box)
+    for outer in outers:
+        parts = [guard for block in outer.blocks for guard in block.rings]
+        x0 = ring.inner_box(_outline(parts), group.OUTER_CLEARANCE)[0]
+        outer.box = (x0, *outer.box[1:])
+        outer.shapes = ring.draw_nm(outer.blocks[0].tap, *outer.box, net=outer.body)
 
 
 def _outline(parts):
@@ -297,59 +339,68 @@ def draw(sizes=None, parts=None):
     """Shapes of the whole conveyor, its finger netlist lines and its groups for the placement record."""
     sizes = sizing.SIZES if sizes is None else sizes
     blocks = rows(sizes, parts)
-    bus, outers = place(blocks)
-    shapes = Shapes()
-    lines, groups = [], []
+    outers = place(blocks)
     via, via2 = rule("via_size"), rule("via2_size")
-    landing = {}
 
-    # rows, their straps run out to the bus, and their rings
+    # where each net meets the bus: straps, ring sides, pins and capacitor wires
+    landing = {}
     for block in blocks:
-        moved = block.shapes.shifted(0, block.offset)
-        shapes.rects += moved.rects
         for net, straps in block.row.tracks.items():
-            for x0, y, x1 in straps:
-                y += block.offset
-                if net in bus:
-                    x0 = bus[net] - via // 2 - rule("m1_enclose_via_end")
-                    landing.setdefault(net, []).append(("via", y))
-                shapes.add("met1", x0, y - MET1_WIDTH // 2, x1, y + MET1_WIDTH // 2)
-        for guard in block.rings:
-            shapes.rects += guard.rects
+            if len(straps) > 1 or net in schematic.PORTS or net in NETS_TO_BUS or _elsewhere(net, block, blocks):
+                for _, y, _ in straps:
+                    landing.setdefault(net, []).append(("via", y + block.offset))
         for y in ring_lines(block.box):
             landing.setdefault(block.body, []).append(("via", y))
         if block.plan.isolated:
             for y in ring_lines(wall_ring(block.box)):
                 landing.setdefault("vdd", []).append(("via", y))
-        lines += block.row.lines
     for outer in outers:
-        shapes.rects += outer.shapes.rects
         for y in ring_lines(outer.box):
             landing.setdefault(outer.body, []).append(("via", y))
+    used = []
+    pins = {}
+    for net in schematic.PORTS:
+        ys = [y for _, y in landing[net]]
+        pins[net] = _free(snap_up((min(ys) + max(ys)) // 2, MET1_PITCH), used)
+        landing[net].append(("via2", pins[net]))
+    outlines = [_outline(block.rings) for block in blocks] + [outer.shapes.bbox() for outer in outers]
+    capacitors = plan_capacitors(sizes, landing, used, outlines)
+    bus = lay_bus(blocks, landing)
+    widen(blocks, outers, bus)
+
+    # rows, their straps run out to the bus, and their rings
+    shapes = Shapes()
+    lines, groups = [], []
     for block in blocks:
+        shapes.rects += block.shapes.shifted(0, block.offset).rects
+        for net, straps in block.row.tracks.items():
+            for x0, y, x1 in straps:
+                if net in bus:
+                    x0 = bus[net] - via // 2 - rule("m1_enclose_via_end")
+                y += block.offset
+                shapes.add("met1", x0, y - MET1_WIDTH // 2, x1, y + MET1_WIDTH // 2)
+        for guard in block.rings:
+            shapes.rects += guard.rects
+        lines += block.row.lines
         groups.append({"name": block.plan.name, "kind": block.plan.kind, "tap": block.tap,
                        "ring": _ring_tap(block.box),
                        "devices": [line.split()[0] for line in block.row.lines],
                        "diffusion": [[x0, y0 + block.offset, x1, y1 + block.offset]
                                      for x0, y0, x1, y1 in block.row.diffusion]})
+    for outer in outers:
+        shapes.rects += outer.shapes.rects
 
     # pins on met3 at the left edge
     edge = shapes.bbox()[0]
-    used = []
-    for net in schematic.PORTS:
-        ys = [y for _, y in landing[net]]
-        y = _free(snap_up((min(ys) + max(ys)) // 2, MET1_PITCH), used)
-        landing[net].append(("via2", y))
-        half = MET3_WIDTH // 2
-        end = bus[net] + via2 // 2 + rule("m3_enclose_via2")
-        shapes.add("met3", edge, y - half, end, y + half)
+    half = MET3_WIDTH // 2
+    for net, y in pins.items():
+        shapes.add("met3", edge, y - half, bus[net] + via2 // 2 + rule("m3_enclose_via2"), y + half)
         shapes.pin(net, "met3", edge, y - half, edge + 2 * MET3_WIDTH, y + half)
 
-    # capacitors in a column at the right, each joined to the bus in met3
-    outlines = [_outline(block.rings) for block in blocks] + [outer.shapes.bbox() for outer in outers]
-    place_capacitors(shapes, sizes, landing, bus, used, outlines)
+    # capacitors right of the rows, each plate joined to the bus in met3
+    draw_capacitors(shapes, capacitors, bus)
 
-    # bus: a met2 column a net, with vias to its straps, rings and met3
+    # bus: a met2 span a net, with vias to its straps, rings and met3
     for net, x in bus.items():
         ys = [y for _, y in landing[net]]
         shapes.add("met2", x - MET2_WIDTH // 2, min(ys) - via2 // 2 - rule("m2_enclose_via2_end"),
@@ -360,22 +411,26 @@ def draw(sizes=None, parts=None):
 
     # the frame of the cell: the boundary's lower left corner at the origin
     corner = shapes.boundary()
-    for group in groups:
-        group["ring"] = _moved(group["ring"], -corner[0], -corner[1])
-        group["diffusion"] = [_moved(box, -corner[0], -corner[1]) for box in group["diffusion"]]
+    for group_record in groups:
+        group_record["ring"] = _moved(group_record["ring"], -corner[0], -corner[1])
+        group_record["diffusion"] = [_moved(box, -corner[0], -corner[1]) for box in group_record["diffusion"]]
     return shapes.normalised(), lines, groups
 
 
-def place_capacitors(shapes, sizes, landing, bus, used, outlines):
-    """The MIM capacitors right of the rows beside them, the bottom plates towards the bus.
+def _elsewhere(net, block, blocks):
+    """Whether the net has a strap in another block."""
+    return any(net in other.row.tracks for other in blocks if other is not block)
 
-    Each plate is joined to the bus column of its net by a met3 wire. The bottom plate's wire
-    runs into its landing, and the top plate's wire ends on a pad left of the landing, where a
-    via3 and a met4 strap take it to the met4 over the capm.
+
+def plan_capacitors(sizes, landing, used, outlines):
+    """Places of the MIM capacitors right of the rows beside them, the bottom plates towards the bus.
+
+    Each plate is joined to the bus by a met3 wire at a y of its own, which joins landing. The
+    bottom plate's wire runs into its landing, and the top plate's wire ends on a pad left of the
+    landing, where a via3 and a met4 strap take it to the met4 over the capm.
     """
-    via2, via3 = rule("via2_size"), rule("via3_size")
-    half, strap = MET3_WIDTH // 2, max(rule("m4_width"), via3 + 2 * rule("m4_enclose_via3")) // 2
-    pad = via3 // 2 + rule("m3_enclose_via3_end")
+    pad = rule("via3_size") // 2 + rule("m3_enclose_via3_end")
+    half = MET3_WIDTH // 2
 
     # the order of the nets' places on the bus, so that the wires stay short
     def height(net):
@@ -383,7 +438,7 @@ def place_capacitors(shapes, sizes, landing, bus, used, outlines):
         return (min(ys) + max(ys)) // 2
 
     order = sorted(schematic.CAPACITORS, key=lambda part: height(part[1]) + height(part[2]))
-    floor = None
+    floor, placed = None, []
     for name, top, bottom in order:
         width, length = sizes[name]
         part = _mirrored(cap_mim.draw(width, length))
@@ -397,25 +452,34 @@ def place_capacitors(shapes, sizes, landing, bus, used, outlines):
         dx = right + 2 * pad + rule("m3_space_wide") - outline[0]
         part = part.shifted(dx, dy)
         floor = part.bbox(["prBoundary"])[3]
-        pins = {net: box for net, _, box in part.pins}
+        plates = {net: box for net, _, box in part.pins}
+        wires = {}
+        for plate, net in (("bot", bottom), ("top", top)):
+            y = _free(snap_up(plates["bot"][1] + half, MET1_PITCH), used)
+            _check_within(name, y, plates[plate])
+            landing[net].append(("via2", y))
+            wires[plate] = (net, y)
+        placed.append((part, plates, wires))
+    return placed
+
+
+def draw_capacitors(shapes, placed, bus):
+    via2, via3 = rule("via2_size"), rule("via3_size")
+    half, strap = MET3_WIDTH // 2, max(rule("m4_width"), via3 + 2 * rule("m4_enclose_via3")) // 2
+    pad = via3 // 2 + rule("m3_enclose_via3_end")
+    for part, plates, wires in placed:
         shapes.rects += [rect for rect in part.rects if rect[0] != "prBoundary"]
+        landing_box, plate = plates["bot"], plates["top"]
 
         # bottom plate: a met3 wire into the landing
-        landing_box = pins["bot"]
-        low = landing_box[1] + half
-        y = _free(snap_up(low, MET1_PITCH), used)
-        _check_within(name, y, landing_box)
-        landing[bottom].append(("via2", y))
-        shapes.add("met3", bus[bottom] - via2 // 2 - rule("m3_enclose_via2"), y - half, landing_box[0] + MET3_WIDTH,
+        net, y = wires["bot"]
+        shapes.add("met3", bus[net] - via2 // 2 - rule("m3_enclose_via2"), y - half, landing_box[0] + MET3_WIDTH,
                    y + half)
 
         # top plate: a met3 wire to a pad, via3 and a met4 strap onto the plate
-        plate = pins["top"]
-        y = _free(snap_up(low, MET1_PITCH), used)
-        _check_within(name, y, plate)
-        landing[top].append(("via2", y))
+        net, y = wires["top"]
         x = landing_box[0] - rule("m3_space_wide") - pad
-        shapes.add("met3", bus[top] - via2 // 2 - rule("m3_enclose_via2"), y - half, x + pad, y + half)
+        shapes.add("met3", bus[net] - via2 // 2 - rule("m3_enclose_via2"), y - half, x + pad, y + half)
         shapes.add("via3", x - via3 // 2, y - via3 // 2, x + via3 // 2, y + via3 // 2)
         shapes.add("met4", x - via3 // 2 - rule("m4_enclose_via3"), y - strap, plate[0] + 2 * strap, y + strap)
 
