@@ -97,7 +97,8 @@ def devices():
     return parts
 
 
-# compensation: miller capacitors across the loop devices, mirror inputs and second stages
+# compensation: miller capacitors across the loop devices, mirror inputs and second stages, and the
+# load of the pfet reference's gate
 CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN", "vgn", "inn"),
               ("CQ", "oq", "vcp"), ("CM", "om", "vcn"), ("CR", "pb", "vdd")]
 

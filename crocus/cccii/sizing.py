@@ -30,7 +30,7 @@ SIZES = {
     "AQS": (8, 1, 2), "AQI": (2.5, 2, 2), "AMS": (4, 1, 2), "AMI": (20, 1, 2),
 
     # capacitors, W and L of the MIM plate
-    "C1": (10, 10), "C3": (10, 10), "CP": (5, 5), "CN": (5, 5), "CQ": (5, 5), "CM": (5, 5), "CR": (10, 10),
+    "C1": (10, 10), "C3": (10, 10), "CP": (12, 12), "CN": (7, 7), "CQ": (12, 12), "CM": (10, 10), "CR": (25, 25),
 }
 
 # amplifiers with an nfet pair (tail Io/4 from ib) and with a pfet pair (tail Io/4 from the pfet reference)
@@ -38,12 +38,17 @@ NFET_PAIR = {"pair": (0.5, 4, 1), "load": (4, 1, 2), "tail": (2.5, 2, 2)}
 PFET_PAIR = {"pair": (1, 1, 1), "load": (2, 1, 2), "tail": (20, 1, 2)}
 # A1 drives g1 to within 0.1 V of vdd at -40 C and Io = 50 uA, so its load is wider
 A1_PAIR = {**NFET_PAIR, "load": (8, 1, 2)}
+# AR drives pb, the gates of every pfet copy, and its own input pbd is a high-impedance drain, so its
+# tail is Io/8 to cross unity well below the pole of pbd
+AR_PAIR = {**NFET_PAIR, "tail": (1.25, 2, 2)}
 # the offset of the output cascode amplifiers moves the drain of the output mirror device, and so the
 # current gain, so their pairs and loads have four times the area at the same W/L
 AQ_PAIR = {**NFET_PAIR, "pair": (1, 8, 1), "load": (8, 2, 2)}
 AM_PAIR = {**PFET_PAIR, "pair": (2, 2, 1), "load": (4, 2, 2)}
-AMPLIFIERS = {"AR": NFET_PAIR, "A1": A1_PAIR, "AP": NFET_PAIR, "AQ": AQ_PAIR,
+AMPLIFIERS = {"AR": AR_PAIR, "A1": A1_PAIR, "AP": NFET_PAIR, "AQ": AQ_PAIR,
               "A3": PFET_PAIR, "AN": PFET_PAIR, "AM": AM_PAIR}
+NFET_AMPLIFIERS = ("AR", "A1", "AP", "AQ")
+PFET_AMPLIFIERS = ("A3", "AN", "AM")
 for _name, _kind in AMPLIFIERS.items():
     SIZES.update({f"{_name}A": _kind["pair"], f"{_name}B": _kind["pair"], f"{_name}LA": _kind["load"],
                   f"{_name}LB": _kind["load"], f"{_name}T": _kind["tail"]})
@@ -95,9 +100,8 @@ def branch_currents(io, iq, sizes=SIZES):
         "x branch (M102, M104)": iq,
         "z output": iq,
         "drain levels": nfet_copy("MRP2") + pfet_copy("MRP4") + pfet_copy("MRN2") + nfet_copy("MRN4"),
-        "amplifiers": sum(nfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name]["tail"] == NFET_PAIR["tail"])
-        + sum(pfet_copy(f"{name}T") for name in AMPLIFIERS if AMPLIFIERS[name]["tail"] == PFET_PAIR["tail"])
-        + nfet_copy("AQI") + pfet_copy("AMI"),
+        "amplifiers": sum(nfet_copy(f"{name}T") for name in NFET_AMPLIFIERS)
+        + sum(pfet_copy(f"{name}T") for name in PFET_AMPLIFIERS) + nfet_copy("AQI") + pfet_copy("AMI"),
     }
 
 

@@ -4,10 +4,12 @@ Current-mode analog blocks on the SKY130 process (sky130A), drawn from a Python 
 primitives on laygo2 templates and grids. The first block is a CCCII+ current-controlled conveyor for
 a single supply of 1.35 to 1.95 V and -40 to 125 C. This release holds the layout technology, the unit
 transistors (lvt, native and lvt in an isolated p-well), the guard rings, the three current mirrors,
-the common-centroid pair and the guard-ring check, and the conveyor `cccii_p` as a sized schematic
-with its testbenches, hand model and operating-point table. Every row of its specification is met on
-the schematic at the 45 points. Its layout and the views handed over are still open (see
-`signoff/pending`). The design is described in `docs/design.md`.
+the common-centroid pair, the MIM capacitor and the guard-ring check, and the conveyor `cccii_p` as a
+sized schematic and a layout drawn from the primitives, with its testbenches, hand model,
+operating-point table, LEF, Verilog-A model, xschem symbol and datasheet (`docs/datasheet.md`).
+Every binding row of its specification but `stability` is met on the extracted netlist at the 45 points (see
+`signoff/pending`). The design is described in `docs/design.md`, and the views handed over in
+`docs/views.md`.
 
 ## Set-up
 
@@ -29,16 +31,17 @@ The project needs these tools on `PATH`:
 |---|---|
 | `signoff` | the sign-off: DRC (KLayout deck and Magic), LVS (Magic and netgen), extraction, the specification's rows and the faults |
 | `magic`, `netgen`, `klayout` | run by `signoff` |
+| `openvaf` | compiles the Verilog-A model `veriloga/cccii_p.va` (`make veriloga`) for its test |
+| `xschem` | netlists the symbol's testbench in `xschem/` (`tests/test_xschem.py`) |
 | `ngspice` | the benches and the device probes |
 
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`.
 
-The conveyor `cccii_p` is not laid out yet, so no run can end in `SIGNOFF PASS` today. Each of its
-specification rows fails for want of a layout and stands in `signoff/pending`, and the same row is
-judged on the schematic as an item of its own (`ROW/schematic`). A fresh clone therefore gives
-`SIGNOFF OPEN` as long as the schematic items pass and no row of the list is left with nothing failing
-under it, and `.ci/run` prints the rows of the list after the verdict. The lock check compares the
+The row `stability` of the conveyor is missed after extraction at one point, so no run can end in
+`SIGNOFF PASS` today. It stands in `signoff/pending` with its worst figure, the run ends in `SIGNOFF
+OPEN` as long as nothing else fails and no row of the list is left with nothing failing under it,
+and `.ci/run` prints the rows of the list after the verdict. The lock check compares the
 project's copies of the locked files with `../shared/lock` only where `../shared` exists beside the
 checkout, and is not applicable in a checkout without it.
 
@@ -88,14 +91,17 @@ that holds a transistor.
 |---|---|
 | `crocus/tech/` | laygo2 technology of sky130A: layer map, rules, placement and routing grids |
 | `crocus/primitives/` | one primitive a file, each a laygo2 template with its SPICE subcircuit |
-| `crocus/export/` | GDS writer on klayout.db |
+| `crocus/export/` | GDS writer on klayout.db, and the LEF writer of the conveyor |
 | `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
 | `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, and a runner of the benches outside the sign-off |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
 | `benches/` | the nine testbenches of the conveyor, run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
-| `scripts/` | device probes, the gm/Id tables (`scripts/device_tables.py`) and the layout picture (`scripts/layout_picture.py`) |
+| `scripts/` | device probes, the gm/Id tables (`scripts/device_tables.py`), the layout picture (`scripts/layout_picture.py`), the fit of the Verilog-A model (`scripts/fit_veriloga.py`) and the datasheet (`scripts/datasheet.py`) |
+| `lef/` | the LEF abstract of `cccii_p`, written by `crocus/export/lef.py` (`make lef`) and held equal to the build by the sign-off |
+| `veriloga/` | Verilog-A model of the conveyor's ports |
+| `xschem/` | xschem symbol of `cccii_p`, its testbench and the project's xschemrc |
 | `data/device_tables/` | gm/Id tables of the three devices at the five corners and three temperatures, written by `scripts/device_tables.py` |
 | `docs/` | primitives, checks, the review table, the conveyor's design and its operating points (`docs/headroom.md`) |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` the planted faults |
@@ -113,6 +119,8 @@ check reads. GDS, extraction output and logs are never committed.
 | `.venv/bin/python -m crocus.cccii.operating docs/headroom.md` | 225 ngspice operating points of the schematic, written as the table of `docs/headroom.md` |
 | `.venv/bin/python -m crocus.cccii.model` | Rx against Io from the tables, and Rx and Rz from the operating point |
 | `signoff sim signoff/cccii_p.toml BENCH --schematic --corner tt` | one bench at the points of its rows |
+| `.venv/bin/python scripts/fit_veriloga.py` | measures the schematic at tt, 27 C, 1.5 V and prints the parameters of the Verilog-A model |
+| `make datasheet` | the one-page datasheet `docs/datasheet.md` and its plots, from the whole sign-off run in `build/signoff/cccii_p` |
 
 `.venv/bin/python -m crocus.cccii.schematic FILE` writes the netlist alone, and
 `.venv/bin/python -m crocus.cccii.layout FOLDER` draws both conveyors into `FOLDER/gds` and

@@ -77,7 +77,7 @@ current of the block therefore scales with Io.
 
 | Amplifier | Pair | Holds | Drives |
 |---|---|---|---|
-| AR | nfet 0.5/4, pfet load 4/1, tail Io/4 | MB3 drain at `d1` | `pb` |
+| AR | nfet 0.5/4, pfet load 4/1, tail Io/8 | MB3 drain at `d1` | `pb` |
 | A1 | as AR, load 8/1 | `d1` at `vrp` | `g1` |
 | AP | as AR | `inp` at `d1` | `vgp` |
 | AQ | nfet 1/8, pfet load 8/2, tail Io/4, second stage pfet 8/1 on an Io/4 sink | `xp` at `inp` | `vcp` |
@@ -93,6 +93,43 @@ Io. The offset of AQ and AM moves the drain of the output mirror device and so t
 ss, -40 C, 1.35 V the 3 sigma spread of the current gain over 40 samples was 5.7 % with pairs of
 the size of AP and AN, and 3.8 % with four times their area at the same W/L, which AQ and AM have.
 The mirror devices have four times the area of the first sizing (40/1 and 20/1) for the same reason.
+
+### Compensation
+
+Each amplifier loop is compensated by a MIM capacitor from its output to the node that its output
+drives, which splits the two poles of the loop. The loop of AR, whose output `pb` carries the gates
+of every pfet copy, is compensated by its load instead.
+
+| Capacitor | Across | Size | Loop |
+|---|---|---|---|
+| C1, C3 | gate to drain of M101 and M103 | 10 x 10 um | A1, A3 |
+| CP, CN | `vgp` to `inp`, `vgn` to `inn` | 12 x 12, 7 x 7 um | AP, AN |
+| CQ, CM | output of the first stage to the cascode gate | 12 x 12, 10 x 10 um | AQ, AM |
+| CR | `pb` to `vdd` | 25 x 25 um | AR |
+
+The first layout had CP, CN, CQ and CM at 5 x 5 um, CR at 10 x 10 um and the tail of AR at Io/4,
+and its extracted netlist rang at Io = 2 uA at every corner. Loop gains taken by double injection on
+that netlist showed why. At tt, 27 C, 1.35 V and 2 uA the loops AR, AQ and AP crossed unity at 4.1
+to 4.3 MHz with -5 to -10 degrees of margin, and locked into one mode. The schematic had the same
+three loops at only 19 to 32 degrees. AR's own input `pbd` is a high-impedance drain, so both of its
+poles are low. CP was small against the 0.74 pF of the MZP1 and MZP2 gates on `vgp`, and the wiring
+on `oq` and `vcp` lowered the second pole of AQ and AM. These loop gains were taken once, with the
+capacitors of the extracted netlist edited, and are not a bench of the project.
+
+Moving CR across MB3, from `pb` to `pbd`, gave AR the most margin, but the conveyor then powered up
+into a second dc state, with `pb` at `vdd`, every pfet copy off, the diode `rna` at 0.34 V and MB2C
+off, so that nothing pulled `pbd` down. A supply ramp of 10 us at Io = 20 uA ended there at tt,
+27 C and at ss, -40 C, and the sign-off's transient fallback of the dc search found it for the `rx`
+and `offset` benches at ss, -40 C. With CR to `vdd` the same ramp ends in the working state. AR
+therefore keeps CR to `vdd`, at 25 x 25 um, and its tail runs at Io/8 (ART 1.25/2). The `step`
+bench of the extracted netlist then rang at most 2.1 % at Io = 2 uA over the five corners at -40 C
+and 1.35 V, 125 C and 1.35 V, and 27 C and 1.95 V. `tests/test_startup.py` ramps the supply of the schematic from zero over 10 us at
+the five corners (tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and
+supply) with Io = 2 and 20 uA, and requires 0.8 of the designed supply current after 60 us. The
+block starts at each of them, and the same test with CR across MB3 finds the stuck state. The
+second dc state is still a solution of the circuit, and nothing in the block forces it out. A
+start-up circuit that does is still to be designed, and the sign-off's benches do not power the
+block up.
 
 ## Hand sizing
 
@@ -117,7 +154,7 @@ drain levels, each with 50 mV to spare. Its output at the commit that adds this 
 
 The n cascode misses its 50 mV allowance by 1 mV (ss) and 4 mV (sf) at 125 C, 1.35 V and
 Io = 50 uA. It is still saturated there, and the operating points below show it so. The supply
-budget of the sizing is 155 uA with Iq = Io and 168 uA with Iq at the 1.33 Io that the bias rows
+budget of the sizing is 152.5 uA with Iq = Io and 165.7 uA with Iq at the 1.33 Io that the bias rows
 allow, within the 170 uA that leaves 30 uA under the specification's limit.
 
 ## Operating points
@@ -130,29 +167,30 @@ its device, and the DC gain of the two output cascode amplifiers.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| I101 / Io | 0.883 (fs, -40 C, 1.35 V, 2 uA) | 0.988 (sf, -40 C, 1.35 V, 50 uA) |
-| I103 / Io | 0.892 (ss, -40 C, 1.35 V, 2 uA) | 1.055 (fs, 125 C, 1.95 V, 2 uA) |
-| Iq / Io | 0.892 (ss, -40 C, 1.35 V, 2 uA) | 1.012 (fs, 125 C, 1.95 V, 2 uA) |
-| Vx - Vy at Io = 20 uA | -0.89 mV (fs, 125 C, 1.35 V) | 0.20 mV (sf, -40 C, 1.35 V) |
-| Vx - Vy at Io = 2 and 50 uA | -2.06 mV (fs, 125 C, 1.95 V, 2 uA) | 0.78 mV (sf, -40 C, 1.35 V, 50 uA) |
-| Supply at Io = 20 uA | 146.2 uA (fs, 125 C, 1.35 V) | 155.2 uA (sf, 125 C, 1.95 V) |
-| Gain of AQ | 60 (sf, -40 C, 1.35 V, 50 uA) | 2054 (fs, -40 C, 1.95 V, 20 uA) |
-| Gain of AM | 114 (fs, 125 C, 1.35 V, 50 uA) | 1589 (ss, 125 C, 1.95 V, 2 uA) |
+| I101 / Io | 0.879 (fs, -40 C, 1.35 V, 2 uA) | 0.976 (ss, 125 C, 1.95 V, 50 uA) |
+| I103 / Io | 0.893 (ss, -40 C, 1.35 V, 2 uA) | 1.056 (fs, 125 C, 1.95 V, 2 uA) |
+| Iq / Io | 0.891 (ss, -40 C, 1.35 V, 2 uA) | 1.005 (fs, 125 C, 1.95 V, 2 uA) |
+| Vx - Vy at Io = 20 uA | -1.18 mV (fs, 125 C, 1.35 V) | -0.18 mV (tt, -40 C, 1.35 V) |
+| Vx - Vy at Io = 2 and 50 uA | -2.49 mV (fs, 125 C, 1.95 V, 2 uA) | -0.04 mV (sf, -40 C, 1.35 V, 50 uA) |
+| Supply at Io = 20 uA | 143.3 uA (ss, -40 C, 1.35 V) | 152.7 uA (ff, 125 C, 1.95 V) |
+| Gain of AQ | 55 (sf, -40 C, 1.35 V, 50 uA) | 1796 (ff, -40 C, 1.95 V, 20 uA) |
+| Gain of AM | 101 (fs, 125 C, 1.35 V, 50 uA) | 1462 (sf, -40 C, 1.95 V, 2 uA) |
 
-The systematic offset stays within the 3 mV budget at every point and every Io.
+These figures are those of the table as written for the sizes of the layout (the fingers as drawn,
+AR's tail at Io/8). The systematic offset stays within the 3 mV budget at every point and every Io.
 
-Not every device is saturated at every point. In 74 of the 135 rows one device of an amplifier is
+Not every device is saturated at every point. In 72 of the 135 rows one device of an amplifier is
 not, and no device of the signal path is:
 
 - A3's pair device A3B, in 33 rows, at 125 C and at fs and ff at 27 C. This is A3 at the top of its
   output range while M103 leaks (see Translinear loop).
-- A1's tail A1T, in 23 rows, most of them at Io = 50 uA, and AP's tail and pair device in 6 rows at
-  Io = 50 uA. At 12.5 uA of tail current the long pairs leave the tail too little. The amplifiers
-  still hold their nodes with less gain, and I101 stays at 0.96 Io or more at Io = 50 uA.
-- AQ's pair device AQA, in 9 rows, and AQ's tail in 2 and AN's pair device in 1.
+- A1's tail A1T, in 23 rows, most of them at Io = 50 uA, and AP's pair device and tail in 13 rows
+  at Io = 50 uA. At 12.5 uA of tail current the long pairs leave the tail too little. The amplifiers
+  still hold their nodes with less gain.
+- AQ's tail in 2 rows and AN's pair device in 1.
 
-The z mirrors stay saturated with Iq moved by 10 uA either way, with 22 mV to spare at the least
-(ss, -40 C, 1.35 V). The supply current by branch is in `docs/headroom.md`.
+With Iq moved by 10 uA either way the z mirrors keep 7 mV of saturation margin at the least (ss,
+-40 C, 1.35 V, Ix = -20 uA). The supply current by branch is in `docs/headroom.md`.
 
 ## Rx and Rz
 
@@ -191,21 +229,29 @@ runs out in met1 to its column. The bus lies inside every ring, so no strap cros
 rings reach their body net through a via where its bus column crosses the ring's met1. The pins
 `vdd vss y x z ib` are met3 wires from the bus to the left edge.
 
-| Rows, bottom up | Devices | Finger | Order |
+| Rows, bottom up | Devices | Finger (um) | Order |
 |---|---|---|---|
-| n bias | MB0, MB1, MB2 | 2.5 um | common centroid |
-| n tails | MRP2, MRN4, ART, A1T, APT, AQT, AQI | 1.25 um | a unit each |
-| bias cascode, rna follower and diode | MB2C; MRN3; MRN1 | 5, 5, 0.5 um | |
-| p bias | MB3, MB4, MRP4, MRN2, A3T, ANT, AMT, AMI | 10 um | MB3 and MB4 centred, the rest at the sides |
-| rpa diode and follower | MRP1; MRP3 (own n-well at vrp) | 2, 5 um | |
-| n z mirror in an outer ring | MZN3 above MZN1, MZN2 | 5, 10 um | common centroid |
-| n amplifier loads and AMS | AMLA/B, ANLA/B, A3LA/B; AMS | 2, 1, 1; 2 um | common centroid |
-| p amplifier pairs | AMA/B, ANA/B, A3A/B | 2, 1, 1 um | one finger a device |
-| p loop pair, n-well at y | M103, M104 | 5 um | common centroid |
-| n loop pair, isolated p-well at y | M101, M102 | 5 um | common centroid |
-| n amplifier pairs | ARA/B, A1A/B, APA/B, AQA/B | 0.5, 0.5, 0.5, 1 um | one finger a device |
-| p amplifier loads and AQS | ARLA/B, A1LA/B, APLA/B, AQLA/B; AQS | 2, 4, 2, 4; 4 um | common centroid |
-| p z mirror in an outer ring | MZP1, MZP2 below MZP3 | 10, 5 um | common centroid |
+| n bias | MB0, MB1, MB2 | 2.5 | common centroid |
+| n sinks of the drain levels | MRP2, MRN4 | 1.25 | a unit each |
+| bias cascode, rna follower, rna diode | MB2C; MRN3; MRN1 | 5; 5; 0.5 | |
+| AR: tail, pair, load | ART; ARA, ARB; ARLA, ARLB | 0.625; 0.5; 2 | load common centroid |
+| p bias | MB3, MB4, MRP4, MRN2 | 10 | MB3 and MB4 centred, the rest at the sides |
+| rpa diode and follower | MRP1; MRP3 (own n-well at `vrp`) | 2; 5 | |
+| n z mirror in an outer ring | MZN3 below MZN1, MZN2 | 5; 10 | common centroid |
+| AM second stage and its source | AMS; AMI | 2; 10 | |
+| n loads of AM, AN, A3 | AMLA/B, ANLA/B, A3LA/B | 2, 1, 1 | common centroid |
+| p tails of AM, AN, A3 | AMT, ANT, A3T | 10 | a unit each |
+| p pairs of AM, AN, A3 | AMA/B, ANA/B, A3A/B | 2, 1, 1 | one finger a device |
+| p loop pair, n-well at `y` | M103, M104 | 5 | common centroid |
+| n loop pair, isolated p-well at `y` | M101, M102 | 5 | common centroid |
+| A1 pair, n tails of A1, AP, AQ, AP and AQ pairs | A1A/B; A1T, APT, AQT; APA/B, AQA/B | 0.5; 1.25; 0.5, 1 | pairs one finger a device |
+| p loads of A1, AP, AQ | A1LA/B, APLA/B, AQLA/B | 4, 2, 4 | common centroid |
+| AQ sink and second stage | AQI; AQS | 1.25; 4 | |
+| p z mirror in an outer ring | MZP1, MZP2 below MZP3 | 10; 5 | common centroid |
+
+Each amplifier's tail and second stage sit next to its pair, so that the cascode gates `vcp` and
+`vcn` and the tails stay short. An earlier floorplan with every n tail in one row at the bottom put
+73 fF of wiring on `vcp`, which alone made the AQ loop ring by 12 % on the schematic.
 
 A device's width is split into fingers of the row's finger width, in units of two fingers around
 a drain. A mirror row lays its units as a palindrome, so every device of it has its gate centroid
@@ -213,9 +259,10 @@ on the row's centre. The loop pairs break their diffusion wherever the source ch
 x. The amplifier input pairs are of the least width that the kit draws at their length, so each
 device is one finger and the two centroids lie one gate pitch apart. Each end of a row has a
 dummy finger with its gate, drain and source on the net of the end column, which LVS drops. The
-seven MIM capacitors (layout primitives manual, section cap_mim) stand in a column at the right,
-their bottom plates joined to the bus by met3 wires and their top plates by met4 and a via3 onto a
-met3 wire.
+seven MIM capacitors (layout primitives manual, section cap_mim) stand right of the rows beside
+them, their bottom plates joined to the bus by met3 wires and their top plates by met4 and a via3
+onto a met3 wire. Nets whose spans on the bus do not meet share a met2 track, and each net takes the
+track where it runs beside other signals least, with the rails and bias nets as neighbours of any.
 
 The cell `cccii_p_k2` is the same generator with the z output devices (MZP2, MZP3, MZN2 and MZN3)
 twice as wide, which gives Iz = 2 Ix. Its schematic is written from the same sizes, and it is judged
@@ -229,12 +276,69 @@ docs/cccii_p.png`.
 
 ## Extraction
 
-`signoff` extracts the conveyor with Magic. With resistance, Magic puts about 48,000 resistors into
-the netlist, 39,000 of them on vss, where every contact of every p-tap ring becomes a node. One
-operating point of that netlist took 4 min 28 s in ngspice at tt, 27 C and 1.5 V, and its dc search
-needed gmin stepping, while the sign-off needs some thousands of such runs. The conveyor is
-therefore judged on the netlist with capacitance only (`parasitics = "c"`), whose operating points
-take under a second.
+`signoff` extracts the conveyor with Magic. With resistance, Magic put about 48,000 resistors into
+the netlist of the first drawn layout, which preceded commit 8c41098, 39,000 of them on vss, where every contact of every
+p-tap ring becomes a node. One operating point of that netlist took 4 min 28 s in ngspice at tt,
+27 C and 1.5 V, and its dc search needed gmin stepping, while the sign-off needs some thousands of
+such runs. The conveyor is
+therefore judged on the netlist with capacitance only (`parasitics = "c"`).
+
+The two extractions were compared once on the `rx` bench at tt, 27 C and 1.5 V, on the layout of
+commit 1bd5a71 (28,039 resistors with resistance). The run took
+28 s on the netlist with capacitance only and 26 min with resistance.
+
+| Figure | Capacitance only | With resistance |
+|---|---|---|
+| Rx at Io = 2 uA | 9.097 kOhm | 9.131 kOhm |
+| Rx at Io = 20 uA | 1.080 kOhm | 1.111 kOhm |
+| Rx at Io = 50 uA | 0.473 kOhm | 0.502 kOhm |
+| `rx_ratio` | 19.21 | 18.18 |
+
+The wiring adds about 30 Ohm in series with x, which the capacitance-only netlist leaves out. That
+is 6 % of Rx at 50 uA and far inside the margin of `rx_ratio` (at least 3). The other rows were not
+run on the netlist with resistance.
+
+## Measured after extraction
+
+`signoff run signoff/cccii_p.toml` on the sources of commit COMMIT (2026-12-25, 30 min 27 s on
+eight cores) judged every row on the extracted netlist of the layout at the 45 points. drc, lvs and
+pex passed on `cccii_p`, `cccii_p_k2` and the 21 cells of the library, the LEF passed and equals the
+one built, and the three faults were caught, `cut_guard_ring` by the ring check on the conveyor's n
+z mirror. Every binding row but `stability` is met. The schematic column is the run of commit
+a215e0e, before the fingers of the sizing were set to those drawn and before the compensation was
+changed (see Compensation).
+
+| Row | Limit | Worst after extraction | At | Worst on the schematic (a215e0e) |
+|---|---|---|---|---|
+| `rx_ratio` | at least 3 | 17.38 | fs, 125 C, 1.35 V | 17.63 |
+| `current_gain` | 0.95 to 1.05 | 1.0035 | tt, 27 C, 1.35 V | 0.9976 |
+| `rz` | at least 5 MOhm | 98.1 MOhm | sf, -40 C, 1.35 V | 82.3 MOhm |
+| `bandwidth` | at least 20 MHz | 26.1 MHz | fs, 125 C, 1.35 V | 29.4 MHz |
+| `offset` | -10 to +10 mV, 3 sigma | -6.01 mV | fs, 125 C, 1.35 V | 6.12 mV |
+| `supply_current` | at most 200 uA | 152.8 uA | sf, 125 C, 1.95 V | 155.2 uA |
+| `current_gain_io_ends` | 0.95 to 1.05 | 1.0023 | ss, -40 C, 1.35 V, 50 uA | 0.9973 |
+| `offset_io_ends` | -10 to +10 mV | -2.48 mV | fs, 125 C, 1.95 V, 2 uA | -2.06 mV |
+| `bias_i101` | 0.75 to 1.33 | 0.866 | ss, -40 C, 1.35 V, 2 uA | 0.877 |
+| `bias_i103` | 0.75 to 1.33 | 0.892 | ff, -40 C, 1.35 V, 2 uA | 0.893 |
+| `bias_iq` | 0.75 to 1.33 | 0.872 | ss, -40 C, 1.35 V, 2 uA | 0.880 |
+| `current_gain_mismatch` | 0.95 to 1.05, 3 sigma | 0.957 | ss, -40 C, 1.35 V | 0.962 to 1.042 |
+| `stability` | at most 5 % | 6.3 %, missed at 1 point | tt, 125 C, 1.95 V, 2 uA | 0.78 % |
+| `voltage_gain` (stretch) | at least 0.97 | 0.9951 | sf, -40 C, 1.35 V | 0.9985 |
+| `linear_range` (stretch) | at least 60 % | 10.9 %, missed | sf, -40 C, 1.35 V | 11.4 % |
+| `rx_io20` (datasheet) | | 0.932 to 1.294 kOhm | | 0.918 to 1.285 kOhm |
+| `area` (datasheet) | | 23,344 um2 | | |
+
+Extraction moved the bandwidth most, from 29.4 to 26.1 MHz at its worst point, and Rz and the
+supply current least. The one miss of `stability` is not ringing. At that point Vx drifts by 6.3 uV
+over the tail of the window after the 10 mV step of Vz, and the bench takes a response of Vx under
+0.1 mV against that floor, so 6.3 uV reads as 6.3 %. The drift was not traced further. The
+slowest loop at that point is AR, whose tail runs at 0.25 uA at Io = 2 uA. The other 559 responses of the row are at most
+4.6 %.
+
+The first extracted run, before the compensation was changed, missed `bandwidth` (18.0 MHz at fs,
+125 C, 1.35 V, the response peaking), `stability` (100 % at Io = 2 uA at every corner) and
+`bias_i103` (0.734, because the bench's copy of M103 then had 10 um fingers where the layout drew
+5 um).
 
 ## Measured on the schematic
 
