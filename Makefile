@@ -5,9 +5,9 @@ BUILD := build
 CONFIG := signoff/cccii_p.toml
 SOURCES := $(shell find crocus -name '*.py')
 
-.PHONY: all cells gds netlist test ringcheck signoff clean
+.PHONY: all cells gds netlist lef veriloga test ringcheck signoff datasheet clean
 
-all: cells
+all: cells lef veriloga
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,9 +35,24 @@ test: $(VENV)/installed
 ringcheck: $(BUILD)/cells.txt
 	$(PY) -m crocus.checks.rings $(BUILD)/gds
 
+lef: $(BUILD)/lef/cccii_p.lef
+
+$(BUILD)/lef/cccii_p.lef: $(BUILD)/cells.txt
+	$(PY) -m crocus.export.lef $(BUILD)/gds/cccii_p.gds $@
+
+veriloga: $(BUILD)/veriloga/cccii_p.osdi
+
+$(BUILD)/veriloga/cccii_p.osdi: veriloga/cccii_p.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # the ring check is the project's own, so it runs ahead of every sign-off
-signoff: cells ringcheck
+signoff: cells lef veriloga ringcheck
 	signoff run $(CONFIG)
+
+# written from the last whole sign-off run
+datasheet: $(VENV)/installed
+	$(PY) scripts/datasheet.py
 
 clean:
 	rm -rf $(BUILD) $(VENV) *.egg-info

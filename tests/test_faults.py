@@ -9,7 +9,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 def test_faults_are_planted():
     assert [path.name for path in PATCHES] == ["cut_guard_ring.patch", "half_z_mirror.patch",
-                                              "open_cascode_feedback.patch"]
+                                              "open_cascode_feedback.patch", "veriloga_iz_reversed.patch",
+                                              "veriloga_rx_doubled.patch"]
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=[path.stem for path in PATCHES])
