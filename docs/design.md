@@ -300,7 +300,7 @@ run on the netlist with resistance.
 
 ## Measured after extraction
 
-`signoff run signoff/cccii_p.toml` on the sources of commit COMMIT (2026-12-25, 30 min 27 s on
+`signoff run signoff/cccii_p.toml` on the sources of commit 1f8865d (2026-12-25, 30 min 27 s on
 eight cores) judged every row on the extracted netlist of the layout at the 45 points. drc, lvs and
 pex passed on `cccii_p`, `cccii_p_k2` and the 21 cells of the library, the LEF passed and equals the
 one built, and the three faults were caught, `cut_guard_ring` by the ring check on the conveyor's n
