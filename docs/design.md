@@ -38,7 +38,7 @@ compensated by 0.2 pF MIM capacitors from gate to drain of M101 and M103.
 When M103 leaks more than Io (fs and ff at 125 C, pfet 0.35 um) A3 drives `g3` above `y` until its
 output reaches its own tail, and `d3` then rises above `vrn` until the drain-induced leakage of
 M103 falls to Io. Because `inn` follows `d3` and not `vrn`, M104 still sees the drain voltage of
-M103 and Iq stays within 2.5 % of Io there (`docs/headroom.md`).
+M103 and Iq stays within 2.5 % of Io there (Operating points of cccii_p).
 
 ### Drain levels
 
@@ -161,7 +161,7 @@ allow, within the 170 uA that leaves 30 uA under the specification's limit.
 
 `python -m crocus.cccii.operating docs/headroom.md` runs 225 ngspice operating points of the
 schematic: the 45 points at Io = 2, 20 and 50 uA, and at Io = 20 uA with Ix = -20 and +20 uA, which
-moves Iq of each side by 10 uA. The table in `docs/headroom.md` gives I101, I103 and Iq against
+moves Iq of each side by 10 uA. The table that it writes, Operating points of cccii_p, gives I101, I103 and Iq against
 their designed values, the systematic offset, the supply current, the least saturation margin with
 its device, and the DC gain of the two output cascode amplifiers.
 
@@ -190,7 +190,7 @@ not, and no device of the signal path is:
 - AQ's tail in 2 rows and AN's pair device in 1.
 
 With Iq moved by 10 uA either way the z mirrors keep 7 mV of saturation margin at the least (ss,
--40 C, 1.35 V, Ix = -20 uA). The supply current by branch is in `docs/headroom.md`.
+-40 C, 1.35 V, Ix = -20 uA). The supply current by branch is in Operating points of cccii_p.
 
 ## Rx and Rz
 
