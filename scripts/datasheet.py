@@ -398,6 +398,11 @@ def plot_rx(rx, path):
     axes.set_xlabel("Io (uA)")
     axes.set_ylabel("Rx (kOhm)")
     axes.set_title(f"Rx against Io, {CORNER}, {TEMPERATURE} C, {SUPPLY} V", fontsize=10)
+    save(plt, figure_, axes, path)
+
+
+def save(plt, figure_, axes, path):
+    """Grid, the writer's mark in the corner and in the PNG's description, and the file."""
     axes.grid(True, which="both", linewidth=0.3)
     figure_.text(0.99, 0.01, f"drawn by {WRITER}", ha="right", va="bottom", fontsize=6)
     figure_.tight_layout()
@@ -420,11 +425,7 @@ def plot_iz(sweep, path):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Iz/Ix| (dB)")
     axes.set_title(f"|Iz/Ix|, Io = {IZ_BIAS[:-1]} uA, {CORNER}, {TEMPERATURE} C, {SUPPLY} V", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    figure_.text(0.99, 0.01, f"drawn by {WRITER}", ha="right", va="bottom", fontsize=6)
-    figure_.tight_layout()
-    figure_.savefig(path, metadata={"Description": f"drawn by {WRITER}"})
-    plt.close(figure_)
+    save(plt, figure_, axes, path)
 
 
 def page(run, commit, rx_plot="datasheet_rx.png", iz_plot="datasheet_iz.png"):
@@ -432,7 +433,7 @@ def page(run, commit, rx_plot="datasheet_rx.png", iz_plot="datasheet_iz.png"):
         f"# {CELL} datasheet",
         "",
         f"Written by `{WRITER}` from the sign-off run of {commit} on {run.date}, whose verdict was "
-        f"{run.verdict}. Edits by hand are lost when the script is run again.",
+        f"{run.verdict}. The script rewrites the whole page on each run.",
         "",
         f"`{CELL}` is a CCCII+ current-controlled conveyor on SKY130 for a single supply of 1.35 to 1.95 V "
         "and -40 to 125 C. Pin x follows pin y through a resistance Rx set by the bias current Io, "

@@ -1,8 +1,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// The parameter values were printed by scripts/fit_veriloga.py from the schematic at tt, 27 C,
-// vdd = 1.5 V and copied here by hand. The model has no corner, temperature or supply dependence.
+// The parameter values are those that scripts/fit_veriloga.py prints from the schematic at tt,
+// 27 C, vdd = 1.5 V, and tests/test_veriloga.py holds them equal. The model has no corner, temperature or supply dependence.
 
 module cccii_p(vdd, vss, y, x, z, ib);
     inout vdd, vss, y, x, z, ib;

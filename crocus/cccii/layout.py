@@ -25,8 +25,8 @@ ISOLATED_SPACE = 11 * PLACE_Y
 BUS_CLEARANCE = MET2_PITCH
 # rails and bias nets, which may run beside any signal on the bus
 QUIET = {"vdd", "vss", "ib", "pb", "rna", "rpa", "pbc", "pbd", "vrp", "vrn"}
-# nets that reach the bus although drawn in one row: bodies and capacitor plates
-NETS_TO_BUS = {"vdd", "vss", "y", "vrp"} | {net for _, top, bottom in schematic.CAPACITORS for net in (top, bottom)}
+# nets that reach the bus although drawn in one row, besides the bodies of the rows: capacitor plates
+PLATES = {net for _, top, bottom in schematic.CAPACITORS for net in (top, bottom)}
 # room between the rows and the capacitor column
 CAPACITOR_SPACE = 4 * PLACE_Y
 
@@ -345,9 +345,10 @@ def draw(sizes=None, parts=None):
 
     # where each net meets the bus: straps, ring sides, pins and capacitor wires
     landing = {}
+    bused = {*schematic.PORTS, *PLATES, "vdd"} | {block.body for block in blocks}
     for block in blocks:
         for net, straps in block.row.tracks.items():
-            if len(straps) > 1 or net in schematic.PORTS or net in NETS_TO_BUS or _elsewhere(net, block, blocks):
+            if len(straps) > 1 or net in bused or _elsewhere(net, block, blocks):
                 for _, y, _ in straps:
                     landing.setdefault(net, []).append(("via", y + block.offset))
         for y in ring_lines(block.box):

@@ -1,6 +1,6 @@
 # cccii_p datasheet
 
-Written by `scripts/datasheet.py` from the sign-off run of 9164151 on 2026-12-25, whose verdict was OPEN. Edits by hand are lost when the script is run again.
+Written by `scripts/datasheet.py` from the sign-off run of 9164151 on 2026-12-25, whose verdict was OPEN. The script rewrites the whole page on each run.
 
 `cccii_p` is a CCCII+ current-controlled conveyor on SKY130 for a single supply of 1.35 to 1.95 V and -40 to 125 C. Pin x follows pin y through a resistance Rx set by the bias current Io, and pin z delivers a copy of the current into x.
 

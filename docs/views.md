@@ -169,8 +169,8 @@ parameters. Rx, Rz, the supply current and V(ib) are taken with the recipes of t
 `zout` and `supply`, alpha and the bandwidth by the benches `iz_dc` and `iz_ac` themselves. The
 capacitances are read from the admittance of each port with the other ports held, at 1 GHz for `y`
 and `x` and at 1 kHz for `z`. The power laws are least-squares fits in log-log, and alpha and the
-capacitances are the means over the five currents. The values in the model were copied from its
-output by hand.
+capacitances are the means over the five currents. The values in the model are those of its output, and
+the check below holds them equal.
 
 ```
 .venv/bin/python scripts/fit_veriloga.py
