@@ -86,9 +86,10 @@ def test_supply_branches_add_up_to_the_designed_total():
     branches = sizing.branch_currents(20e-6, 20e-6)
     assert branches["ib reference"] == pytest.approx(20e-6)
     assert branches["loop source (M101)"] == pytest.approx(20e-6)
-    # ib 20, pfet reference 10, loop source 20, x and z 20 each, drain levels 20, and amplifiers 42.5:
-    # seven tails of Io/4 but AR's of Io/8, and the two second stages of Io/4
-    assert sum(branches.values()) == pytest.approx(152.5e-6)
+    # ib 20, pfet reference 10, loop source 20, x and z 20 each, drain levels 20, amplifiers 42.5
+    # (seven tails of Io/4 but AR's of Io/8, and the two second stages of Io/4) and start-up 0.5
+    assert branches["start-up"] == pytest.approx(0.5e-6)
+    assert sum(branches.values()) == pytest.approx(153e-6)
 
 
 # tables

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from crocus import spice
-from crocus.cccii import schematic, sizing
+from crocus.cccii import operating, schematic, sizing
 
 # the supply ramps from zero, every node starting at zero, and is read once it has settled
 RAMP_US, END_US = 10, 60
@@ -11,6 +11,11 @@ POINTS = [("tt", 27, 1.5), ("ss", -40, 1.35), ("ff", 125, 1.95), ("sf", -40, 1.3
 CURRENTS = (2e-6, 20e-6)
 # the stuck state that the block can power up into draws about a quarter of its designed current
 LEAST_SHARE = 0.8
+# in operation the start-up switch MSW keeps its gate sd at or above its source pb, and MSK, which
+# only MSW feeds, carries at most this share of Io. At fs, 125 C and Io = 2 uA pb sits only 54 mV
+# under vdd, and sd 47 mV above pb, so the leakage is the bound that matters there.
+SWITCH_OFF_V = 0.0
+LEAKAGE_SHARE = 0.01
 
 
 def deck(netlist, corner, temp, vdd, io):
@@ -34,6 +39,21 @@ def started(figures, io):
     return []
 
 
+def switch_off(point, io):
+    """Problems of the start-up in operation: MSW must stay off and MSK carry no more than leakage."""
+    try:
+        gap = point["nodes"]["sd"] - point["nodes"]["pb"]
+        current = abs(point["MSK"]["id"])
+    except KeyError as missing:
+        return [f"the operating point has no {missing}"]
+    problems = []
+    if not gap >= SWITCH_OFF_V:
+        problems.append(f"sd is {gap:.3f} V above pb, under {SWITCH_OFF_V:g} V")
+    if not current <= LEAKAGE_SHARE * io:
+        problems.append(f"MSK carries {current * 1e9:.1f} nA, over {LEAKAGE_SHARE:g} of Io")
+    return problems
+
+
 def power_up(netlist, corner, temp, vdd, io):
     log = spice.run(deck(netlist, corner, temp, vdd, io), f"startup_{corner}")
     return spice.figures(log, ["idd"])
@@ -50,13 +70,28 @@ def test_block_powers_up(netlist, corner, temp, vdd, io):
     assert started(power_up(netlist, corner, temp, vdd, io), io) == []
 
 
-def test_miller_reference_capacitor_powers_up_stuck(tmp_path, monkeypatch):
+def miller_reference(monkeypatch, switch=True):
+    """The conveyor with CR across MB3 (pb to pbd), which powered up stuck before the start-up devices."""
     capacitors = [("CR", "pb", "pbd") if name == "CR" else (name, top, bottom)
                   for name, top, bottom in schematic.CAPACITORS]
     monkeypatch.setattr(schematic, "CAPACITORS", capacitors)
+    if not switch:
+        parts = [device for device in schematic.devices() if device.name != "MSW"]
+        monkeypatch.setattr(schematic, "devices", lambda: parts)
+
+
+def test_miller_reference_capacitor_without_start_up_powers_up_stuck(tmp_path, monkeypatch):
+    miller_reference(monkeypatch, switch=False)
     stuck = schematic.write(tmp_path / "cccii_p.spice")
 
     assert started(power_up(stuck, "tt", 27, 1.5, 20e-6), 20e-6)
+
+
+def test_start_up_frees_the_miller_reference_capacitor(tmp_path, monkeypatch):
+    miller_reference(monkeypatch)
+    freed = schematic.write(tmp_path / "cccii_p.spice")
+
+    assert started(power_up(freed, "tt", 27, 1.5, 20e-6), 20e-6) == []
 
 
 def test_share_just_under_and_over_the_bound():
@@ -69,3 +104,26 @@ def test_share_just_under_and_over_the_bound():
 @pytest.mark.parametrize("figures", [{}, {"idd": float("nan")}], ids=["missing", "nan"])
 def test_missing_or_garbled_current_fails(figures):
     assert started(figures, 20e-6) == ["the deck printed no supply current"]
+
+
+@pytest.mark.parametrize("io", (2e-6, 50e-6), ids=["2u", "50u"])
+@pytest.mark.parametrize("corner, temp, vdd", POINTS, ids=[f"{c}_{t}_{v}" for c, t, v in POINTS])
+def test_start_up_is_off_in_operation(corner, temp, vdd, io):
+    assert switch_off(operating.simulate(corner, temp, vdd, io), io) == []
+
+
+def case(gap, current):
+    return {"nodes": {"sd": 1.0 + gap, "pb": 1.0}, "MSK": {"id": current}}
+
+
+def test_switch_just_past_each_bound():
+    assert switch_off(case(0.01, 1e-9), 2e-6) == []
+    assert switch_off(case(-0.01, 1e-9), 2e-6)
+    assert switch_off(case(0.5, 19e-9), 2e-6) == []
+    assert switch_off(case(0.5, -21e-9), 2e-6)
+
+
+@pytest.mark.parametrize("point", [{}, {"nodes": {"pb": 1.0}, "MSK": {"id": 0}}, case(float("nan"), 0),
+                                   case(0.5, float("nan"))], ids=["empty", "no_sd", "nan_gap", "nan_current"])
+def test_missing_or_garbled_operating_point_fails(point):
+    assert switch_off(point, 2e-6)

@@ -11,7 +11,7 @@ from crocus import spice
 from crocus.cccii import schematic, sizing
 
 PARAMETERS = ("id", "gm", "gmbs", "gds", "vds", "vdsat")
-NODES = ("g1", "d1", "g3", "d3", "inp", "inn", "xp", "xn", "vrp", "vrn")
+NODES = ("g1", "d1", "g3", "d3", "inp", "inn", "xp", "xn", "vrp", "vrn", "pb", "sd")
 CURRENTS = (2e-6, 20e-6, 50e-6)
 # x currents that move Iq of each side by 10 uA at Io = 20 uA
 SWING = 20e-6
@@ -84,7 +84,7 @@ def amplifier_gain(point, name):
 
 
 def summary(point, io):
-    devices = [device.name for device in schematic.devices()]
+    devices = [device.name for device in schematic.devices() if device.name not in schematic.START_UP_SWITCHES]
     stacks = [name for name in devices if name.startswith("MZ")]
     device, least = least_margin(point, devices)
     return {"i101": abs(point["M101"]["id"]) / io, "i103": abs(point["M103"]["id"]) / io,
@@ -96,7 +96,8 @@ def summary(point, io):
 def branches(point):
     """Current from vdd by branch, in uA, with the names of sizing.branch_currents."""
     groups = {"pfet reference": ["MB3"], "loop source (M101)": ["MB4"], "x branch (M102, M104)": ["MZP1"],
-              "z output": ["MZP2"], "drain levels": ["MRP1", "MRP4", "MRN2", "MRN3"]}
+              "z output": ["MZP2"], "drain levels": ["MRP1", "MRP4", "MRN2", "MRN3"],
+              "start-up": ["MSD", "MSW"]}
     amplifiers = [f"{name}{part}" for name, kind in sizing.AMPLIFIERS.items()
                   for part in (("T",) if kind["tail"] == sizing.PFET_PAIR["tail"] else ("LA", "LB"))] + ["AQS", "AMI"]
     groups["amplifiers"] = amplifiers
@@ -122,7 +123,8 @@ def report(results):
     lines = ["# Operating points of cccii_p", "",
              "Written by `python -m crocus.cccii.operating docs/headroom.md` from ngspice operating points of the",
              "schematic, Ix = 0, y and z at vdd/2. Currents are ratios to their designed values, the margin is",
-             "the least |Vds| - |Vdsat| of any device, and the gains are those of the output cascode amplifiers.",
+             "the least |Vds| - |Vdsat| of any device but the start-up switches, which are off or in triode in",
+             "operation, and the gains are those of the output cascode amplifiers.",
              "", "| Corner | Temp (C) | vdd (V) | Io (uA) | I101 | I103 | Iq | Vx - Vy (mV) | Supply (uA) |"
              " Least margin (mV) | Device | Gain p | Gain n |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, temp, vdd, io, ix), point in results:

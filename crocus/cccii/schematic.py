@@ -87,6 +87,17 @@ def devices():
     parts += amplifier("AQ", "n", "xp", "inp", "oq", "ib")
     parts += amplifier("AM", "p", "xn", "inn", "om", "pb")
 
+    # start-up: with pb at vdd every pfet copy is off, MRN2 starves rna, the cascode MB2C turns off,
+    # pbd floats above d1 and AR holds pb at vdd. MSD is a copy of the pfet reference against a sink
+    # of a tenth of its current, so sd is high whenever the reference conducts; when it does not,
+    # sd falls and MSW pulls pb down through MSK. In operation sd is above pb and MSW is off.
+    parts += [
+        Device("MSD", "p", "sd", "pb", "vdd", "vdd"),
+        Device("MSDK", "n", "sd", "ib", "vss", "vss"),
+        Device("MSW", "p", "su", "sd", "pb", "vdd"),
+        Device("MSK", "n", "su", "ib", "vss", "vss"),
+    ]
+
     # second stages of the output cascode amplifiers, so that the cascode gates can reach either rail
     parts += [
         Device("AQS", "p", "vcp", "oq", "vdd", "vdd"),
@@ -97,10 +108,15 @@ def devices():
     return parts
 
 
-# compensation: miller capacitors across the loop devices, mirror inputs and second stages, and the
-# load of the pfet reference's gate
+# start-up devices that are off (MSW, MSK) or in triode (MSD) while the block operates
+START_UP_SWITCHES = ("MSD", "MSW", "MSK")
+
+# compensation: miller capacitors across the loop devices, mirror inputs and second stages, the load
+# of the pfet reference's gate, and a small miller capacitor across the reference MB3, whose drain pbd
+# is the second high-impedance node of the loop through AR (its top plate there, so that the bottom
+# plate's capacitance to the substrate loads pb, which CR loads already)
 CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN", "vgn", "inn"),
-              ("CQ", "oq", "vcp"), ("CM", "om", "vcn"), ("CR", "pb", "vdd")]
+              ("CQ", "oq", "vcp"), ("CM", "om", "vcn"), ("CR", "pb", "vdd"), ("CB", "pbd", "pb")]
 
 
 def lines(sizes=None):

@@ -26,11 +26,16 @@ SIZES = {
     "MZP1": (80, 2, 8), "MZP2": (80, 2, 8), "MZP3": (40, 0.5, 8),
     "MZN1": (40, 2, 4), "MZN2": (40, 2, 4), "MZN3": (20, 0.5, 4),
 
+    # start-up: a copy of the pfet reference that could carry Io/4 against a sink of Io/40, and a
+    # switch with its sink of Io/4
+    "MSD": (20, 1, 2), "MSDK": (1, 8, 2), "MSW": (2, 4, 2), "MSK": (2.5, 2, 2),
+
     # second stages of the output cascode amplifiers
     "AQS": (8, 1, 2), "AQI": (2.5, 2, 2), "AMS": (4, 1, 2), "AMI": (20, 1, 2),
 
     # capacitors, W and L of the MIM plate
     "C1": (10, 10), "C3": (10, 10), "CP": (12, 12), "CN": (7, 7), "CQ": (12, 12), "CM": (10, 10), "CR": (25, 25),
+    "CB": (10, 10),
 }
 
 # amplifiers with an nfet pair (tail Io/4 from ib) and with a pfet pair (tail Io/4 from the pfet reference)
@@ -102,6 +107,8 @@ def branch_currents(io, iq, sizes=SIZES):
         "drain levels": nfet_copy("MRP2") + pfet_copy("MRP4") + pfet_copy("MRN2") + nfet_copy("MRN4"),
         "amplifiers": sum(nfet_copy(f"{name}T") for name in NFET_AMPLIFIERS)
         + sum(pfet_copy(f"{name}T") for name in PFET_AMPLIFIERS) + nfet_copy("AQI") + pfet_copy("AMI"),
+        # MSD could carry Io/4 but is held to its sink; MSK carries only leakage while MSW is off
+        "start-up": nfet_copy("MSDK"),
     }
 
 

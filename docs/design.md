@@ -98,7 +98,7 @@ The mirror devices have four times the area of the first sizing (40/1 and 20/1) 
 
 Each amplifier loop is compensated by a MIM capacitor from its output to the node that its output
 drives, which splits the two poles of the loop. The loop of AR, whose output `pb` carries the gates
-of every pfet copy, is compensated by its load instead.
+of every pfet copy, is compensated by a load on `pb` and a small capacitor across MB3.
 
 | Capacitor | Across | Size | Loop |
 |---|---|---|---|
@@ -106,6 +106,7 @@ of every pfet copy, is compensated by its load instead.
 | CP, CN | `vgp` to `inp`, `vgn` to `inn` | 12 x 12, 7 x 7 um | AP, AN |
 | CQ, CM | output of the first stage to the cascode gate | 12 x 12, 10 x 10 um | AQ, AM |
 | CR | `pb` to `vdd` | 25 x 25 um | AR |
+| CB | `pbd` to `pb`, top plate on `pbd` | 10 x 10 um | AR |
 
 The first layout had CP, CN, CQ and CM at 5 x 5 um, CR at 10 x 10 um and the tail of AR at Io/4,
 and its extracted netlist rang at Io = 2 uA at every corner. Loop gains taken by double injection on
@@ -113,23 +114,95 @@ that netlist showed why. At tt, 27 C, 1.35 V and 2 uA the loops AR, AQ and AP cr
 to 4.3 MHz with -5 to -10 degrees of margin, and locked into one mode. The schematic had the same
 three loops at only 19 to 32 degrees. AR's own input `pbd` is a high-impedance drain, so both of its
 poles are low. CP was small against the 0.74 pF of the MZP1 and MZP2 gates on `vgp`, and the wiring
-on `oq` and `vcp` lowered the second pole of AQ and AM. These loop gains were taken once, with the
-capacitors of the extracted netlist edited, and are not a bench of the project.
+on `oq` and `vcp` lowered the second pole of AQ and AM. Those loop gains were taken with the
+capacitors of the extracted netlist edited by hand, before the project had a loop bench.
 
 Moving CR across MB3, from `pb` to `pbd`, gave AR the most margin, but the conveyor then powered up
 into a second dc state, with `pb` at `vdd`, every pfet copy off, the diode `rna` at 0.34 V and MB2C
 off, so that nothing pulled `pbd` down. A supply ramp of 10 us at Io = 20 uA ended there at tt,
 27 C and at ss, -40 C, and the sign-off's transient fallback of the dc search found it for the `rx`
-and `offset` benches at ss, -40 C. With CR to `vdd` the same ramp ends in the working state. AR
-therefore keeps CR to `vdd`, at 25 x 25 um, and its tail runs at Io/8 (ART 1.25/2). The `step`
-bench of the extracted netlist then rang at most 2.1 % at Io = 2 uA over the five corners at -40 C
-and 1.35 V, 125 C and 1.35 V, and 27 C and 1.95 V. `tests/test_startup.py` ramps the supply of the schematic from zero over 10 us at
-the five corners (tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and
-supply) with Io = 2 and 20 uA, and requires 0.8 of the designed supply current after 60 us. The
-block starts at each of them, and the same test with CR across MB3 finds the stuck state. The
-second dc state is still a solution of the circuit, and nothing in the block forces it out. A
-start-up circuit that does is still to be designed, and the sign-off's benches do not power the
-block up.
+and `offset` benches at ss, -40 C. CR therefore went to `vdd`, at 25 x 25 um, and AR's tail to Io/8
+(ART 1.25/2).
+
+That left AR with too little margin after extraction. The sign-off of commit 1f8865d missed
+`stability` at one point, tt, 125 C, 1.95 V and Io = 2 uA, at 6.3 %, and the design notes of that
+run read the miss as a slow drift of Vx. It was not: the response of Vx to the step of Vz, 48 uV
+in all, rang at 2.18 MHz and fell to about 0.58 of its swing each cycle, a damping of about 0.09,
+and the bench reads a response under 0.1 mV against that floor. The node voltages of that run,
+fitted to a sine of 2.18 MHz from 0.4 to 2.05 us after the step, had the largest ringing on `pbd` (250 uV),
+`AR_t` and `AR_m` (110 uV each), so the mode is AR's.
+
+`crocus.cccii.loops` now measures every amplifier loop of a netlist, schematic or extracted, at
+one point (see its own text for the method):
+
+```
+.venv/bin/python -m crocus.cccii.loops NETLIST tt 125 1.95 2e-6
+```
+
+At tt, 125 C, 1.95 V and Io = 2 uA it gave, on the extracted netlist of commit 1f8865d, AR 11.6
+degrees at 2.20 MHz, A1 42.6 degrees, and 55 to 78 degrees for the other five loops. The unity-gain
+frequency agrees with the ringing of the `step` bench at that point (2.18 MHz), and a margin of
+about 11 degrees with its damping of 0.09. The schematic of the same commit gave AR 34.7 degrees.
+Without the wiring capacitance of `pbd` (26.7 fF in the extraction) the margin was 21.6 degrees,
+and 100 fF more on `pbd` took it to 0, so the pole of `pbd` is the one that extraction lowered.
+
+These changes to the extracted netlist of commit 1f8865d were tried first, each by hand at that one
+point (capacitors and resistors added to the netlist, margin of AR):
+
+| Change | AR unity gain (MHz) | AR margin (degrees) |
+|---|---|---|
+| none | 2.24 | 10.9 |
+| AR's tail at Io/16 | 1.68 | 18.1 |
+| AR's tail at Io/4 | 2.99 | 5.1 |
+| CR twice as large | 1.78 | 21.9 |
+| CR four times as large | 1.19 | 38.9 |
+| 60 kOhm in series with CR | 2.82 | 29.3 |
+| 100 fF from `pb` to `pbd` | 1.33 | 26.8 |
+| 200 fF from `pb` to `pbd` | 0.94 | 38.5 |
+
+The margins of this table were read at the first point past unity gain of a sweep of 40 points a
+decade; for the netlist without change that read 10.9 degrees where the tool gives 11.6. A
+capacitor across MB3 splits the poles of `pb` and `pbd` at a sixth of CR's area. 200 fF of it,
+added to the same netlist, brought the largest ring of the `step` bench at Io = 2 uA, 125 C and
+1.95 V from 6.3 % to at most 0.15 % at tt, ss, ff and sf. That is CB, 10 x 10 um, drawn. On the
+schematic and the extracted netlist of the layout with CB and the start-up devices below,
+`crocus.cccii.loops` gives at the same point:
+
+| Loop | Schematic: unity gain (MHz) | margin (degrees) | Extracted: unity gain (MHz) | margin (degrees) |
+|---|---|---|---|---|
+| AR | 0.94 | 47.1 | 0.85 | 40.7 |
+| A1 | 1.91 | 67.3 | 1.68 | 60.8 |
+| A3 | 3.09 | 83.0 | 2.65 | 77.9 |
+| AP | 1.35 | 71.0 | 1.25 | 68.5 |
+| AN | 3.45 | 65.1 | 3.09 | 55.6 |
+| AQ | 1.22 | 64.4 | 1.13 | 60.7 |
+| AM | 2.16 | 68.1 | 1.98 | 62.3 |
+
+The return ratio of AR and A1 is negative at low frequency. On the schematic at that point AR's
+is -42.40 in the ac run at 1 Hz and -42.40 from a dc sweep of the injected source
+(`tests/test_loops.py`), so the sign is not an artefact of the ac run; which path through the
+block turns it was not traced. Their margins are the angle between the return ratio and -1 at
+unity gain all the same, and the transient of the `step` bench is what the sign-off judges.
+
+### Start-up
+
+CB across MB3 brought back the second dc state of the power-up: with it, the supply ramp of
+`tests/test_startup.py` ended stuck at ss and sf, -40 C, 1.35 V, at Io = 2 and 20 uA. In that state
+`pb` sits at `vdd`, MB3 and MRN2 are off, `rna` falls and turns the cascode MB2C off, `pbd` floats
+up to 1.15 V, above `d1` at 0.68 V, and AR holds `pb` at `vdd` (ss, -40 C, 1.35 V, 20 uA, 59 us
+after the start of the ramp).
+
+The start-up devices sense that the pfet reference carries no current. MSD (20/1) is a copy of MB3
+that could carry Io/4, against the sink MSDK (1/8, Io/40): its drain `sd` is near `vdd` whenever
+the reference conducts, and falls to `vss` when it does not. MSW (2/4), source on `pb` and gate on
+`sd`, then pulls `pb` down through MSK (2.5/2, Io/4) until MB3 conducts and `sd` rises again. In
+operation `sd` sits above `pb` and MSW is off, so the start-up devices draw Io/40 through MSD, and
+MSK only the leakage of MSW. `tests/test_startup.py` ramps the supply of the schematic from zero over 10 us at the
+five corners (tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and supply)
+with Io = 2 and 20 uA, and requires 0.8 of the designed supply current after 60 us. The block
+starts at each of them. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers up
+stuck without MSW and starts with it. The sign-off's benches do not power the block up, and the start-up is checked only on the
+schematic at those ten points.
 
 ## Hand sizing
 

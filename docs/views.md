@@ -181,24 +181,24 @@ the check below holds them equal.
 | `rx0` | 17047 | Ohm | Rx at Io = 1 uA |
 | `rx_exp` | 0.91846 | | exponent of Rx |
 | `alpha` | 1.0001 | | current gain from `x` to `z` |
-| `fp0` | 7.6577 | MHz | pole of the current gain at Io = 1 uA |
-| `fp_exp` | 0.53995 | | exponent of the pole |
+| `fp0` | 7.6562 | MHz | pole of the current gain at Io = 1 uA |
+| `fp_exp` | 0.53997 | | exponent of the pole |
 | `rz0` | 57.017 | GOhm | Rz at Io = 1 uA |
 | `rz_exp` | 1.0062 | | exponent of Rz |
-| `cy`, `cx`, `cz` | 237, 137, 26.8 | fF | capacitance of `y`, `x` and `z` to `vss` |
+| `cy`, `cx`, `cz` | 238, 137, 26.8 | fF | capacitance of `y`, `x` and `z` to `vss` |
 | `vib_ref` | 0.40403 | V | V(ib) at Io = 1 uA |
 | `vib_slope` | 80.268 | mV | rise of V(ib) for a factor of e in Io |
-| `idd0`, `idd_gain` | 2.0206 uA, 6.1338 | | supply current of the block besides Io |
+| `idd0`, `idd_gain` | 2.0489 uA, 6.1573 | | supply current of the block besides Io |
 
 The schematic's figures and the fitted laws at the five currents are
 
 | Io (uA) | Rx (kOhm) | Rx law | Bandwidth (MHz) | fp law | Rz (MOhm) | Rz law | V(ib) (V) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
 | 2 | 9.101 | 9.019 | 9.88 | 11.13 | 23762 | 28387 | 0.478 | 13.0 |
-| 5 | 3.869 | 3.888 | 19.26 | 18.26 | 12237 | 11291 | 0.526 | 32.1 |
-| 10 | 2.041 | 2.057 | 29.70 | 26.55 | 6660 | 5622 | 0.572 | 63.8 |
-| 20 | 1.081 | 1.088 | 42.13 | 38.60 | 3171 | 2799 | 0.630 | 127.1 |
-| 50 | 0.474 | 0.469 | 55.37 | 63.31 | 914 | 1113 | 0.739 | 307.8 |
+| 5 | 3.869 | 3.888 | 19.26 | 18.26 | 12237 | 11291 | 0.526 | 32.2 |
+| 10 | 2.041 | 2.057 | 29.70 | 26.55 | 6660 | 5622 | 0.572 | 64.1 |
+| 20 | 1.081 | 1.088 | 42.11 | 38.59 | 3171 | 2799 | 0.630 | 127.6 |
+| 50 | 0.474 | 0.469 | 55.38 | 63.30 | 914 | 1113 | 0.739 | 309.0 |
 
 Rz is the real part of the admittance of `z` at 1 kHz, and the bandwidth is that of the `iz_ac`
 bench, load included. The supply current excludes Io. The model must be fitted again whenever the
@@ -231,7 +231,7 @@ to the compensation of the conveyor as now sized gave
 | Rx at Io = 50 uA | 0.4737 kOhm | 0.4690 kOhm | within 25 % |
 | alpha (dc) | 0.99994 | 1.0001 | within 2 %, same sign |
 | Rz at 1 kHz, Io = 20 uA | 2769 MOhm | 2531 MOhm | within a factor of 1.5 |
-| Bandwidth, Io = 20 uA | 42.13 MHz | 38.49 MHz | within 30 % |
+| Bandwidth, Io = 20 uA | 42.11 MHz | 38.49 MHz | within 30 % |
 
 The power law of Rx misses the schematic by under 1 %, so the 25 % limit still catches a factor of
 2 either way. The limits of Rz and the bandwidth cover the misses of their laws in the table above.
