@@ -77,69 +77,69 @@ MACRO cccii_p
       RECT 34.900 2.545 35.070 5.285 ;
       RECT 14.650 6.315 37.080 6.485 ;
       RECT 1.900 7.280 40.500 7.450 ;
-      RECT 1.900 9.750 31.640 9.920 ;
-      RECT 1.900 9.920 2.070 15.280 ;
-      RECT 31.470 9.920 31.640 15.450 ;
-      RECT 12.470 10.715 30.140 10.885 ;
+      RECT 1.900 9.750 26.910 9.920 ;
+      RECT 1.900 9.920 2.070 14.880 ;
+      RECT 26.740 9.920 26.910 15.050 ;
+      RECT 12.400 10.715 25.650 10.885 ;
       RECT 12.100 11.115 12.270 12.810 ;
       RECT 14.380 11.115 14.550 12.810 ;
       RECT 18.940 11.115 19.110 12.810 ;
       RECT 23.500 11.115 23.670 12.810 ;
-      RECT 28.060 11.115 28.230 12.810 ;
-      RECT 30.340 11.115 30.510 12.810 ;
+      RECT 25.780 11.115 25.950 12.810 ;
       RECT 16.660 11.800 16.830 13.285 ;
       RECT 21.220 11.800 21.390 13.685 ;
-      RECT 25.780 11.800 25.950 14.085 ;
-      RECT 14.680 14.315 27.930 14.485 ;
-      RECT 1.900 15.280 31.470 15.450 ;
-      RECT 1.900 17.750 17.880 17.920 ;
-      RECT 1.900 17.920 2.070 26.080 ;
-      RECT 17.710 17.920 17.880 26.250 ;
-      RECT 12.490 18.715 16.560 18.885 ;
-      RECT 12.100 19.115 12.270 24.555 ;
-      RECT 12.880 19.115 13.050 24.555 ;
-      RECT 14.440 19.115 14.610 24.555 ;
-      RECT 16.000 19.115 16.170 24.555 ;
-      RECT 16.780 19.115 16.950 24.555 ;
-      RECT 13.660 19.805 13.830 24.885 ;
-      RECT 15.220 19.805 15.390 24.885 ;
-      RECT 13.170 25.115 15.880 25.285 ;
-      RECT 1.900 26.080 17.710 26.250 ;
-      RECT 1.900 28.550 17.880 28.720 ;
-      RECT 1.900 28.720 2.070 36.880 ;
-      RECT 17.710 28.720 17.880 37.050 ;
-      RECT 12.490 29.515 16.560 29.685 ;
-      RECT 12.100 29.915 12.270 35.355 ;
-      RECT 12.880 29.915 13.050 35.355 ;
-      RECT 14.440 29.915 14.610 35.355 ;
-      RECT 16.000 29.915 16.170 35.355 ;
-      RECT 16.780 29.915 16.950 35.355 ;
-      RECT 13.660 30.605 13.830 35.685 ;
-      RECT 15.220 30.605 15.390 35.685 ;
-      RECT 13.170 35.915 15.880 36.085 ;
-      RECT 1.900 36.880 17.710 37.050 ;
-      RECT 1.900 39.350 22.180 39.520 ;
-      RECT 1.900 39.520 2.070 43.280 ;
-      RECT 22.010 39.520 22.180 43.450 ;
-      RECT 12.330 40.315 21.160 40.485 ;
-      RECT 12.100 40.715 12.270 41.695 ;
-      RECT 14.380 40.715 14.550 41.695 ;
-      RECT 18.940 40.715 19.110 41.695 ;
-      RECT 21.220 40.715 21.390 41.695 ;
-      RECT 16.660 41.365 16.830 42.085 ;
-      RECT 14.710 42.315 18.780 42.485 ;
-      RECT 1.900 43.280 22.010 43.450 ;
-      RECT 1.900 45.750 46.260 45.920 ;
-      RECT 1.900 45.920 2.070 49.680 ;
-      RECT 46.090 45.920 46.260 49.850 ;
-      RECT 12.430 46.715 45.060 46.885 ;
-      RECT 12.100 47.115 12.270 48.095 ;
-      RECT 20.380 47.115 20.550 48.095 ;
-      RECT 36.940 47.115 37.110 48.095 ;
-      RECT 45.220 47.115 45.390 48.095 ;
-      RECT 28.660 47.765 28.830 48.485 ;
-      RECT 20.760 48.715 36.730 48.885 ;
-      RECT 1.900 49.680 46.090 49.850 ;
+      RECT 14.610 13.915 23.440 14.085 ;
+      RECT 1.900 14.880 26.740 15.050 ;
+      RECT 1.900 17.350 17.880 17.520 ;
+      RECT 1.900 17.520 2.070 25.680 ;
+      RECT 17.710 17.520 17.880 25.850 ;
+      RECT 12.490 18.315 16.560 18.485 ;
+      RECT 12.100 18.715 12.270 24.155 ;
+      RECT 12.880 18.715 13.050 24.155 ;
+      RECT 14.440 18.715 14.610 24.155 ;
+      RECT 16.000 18.715 16.170 24.155 ;
+      RECT 16.780 18.715 16.950 24.155 ;
+      RECT 13.660 19.405 13.830 24.485 ;
+      RECT 15.220 19.405 15.390 24.485 ;
+      RECT 13.170 24.715 15.880 24.885 ;
+      RECT 1.900 25.680 17.710 25.850 ;
+      RECT 1.900 28.150 17.880 28.320 ;
+      RECT 1.900 28.320 2.070 36.480 ;
+      RECT 17.710 28.320 17.880 36.650 ;
+      RECT 12.490 29.115 16.560 29.285 ;
+      RECT 12.100 29.515 12.270 34.955 ;
+      RECT 12.880 29.515 13.050 34.955 ;
+      RECT 14.440 29.515 14.610 34.955 ;
+      RECT 16.000 29.515 16.170 34.955 ;
+      RECT 16.780 29.515 16.950 34.955 ;
+      RECT 13.660 30.205 13.830 35.285 ;
+      RECT 15.220 30.205 15.390 35.285 ;
+      RECT 13.170 35.515 15.880 35.685 ;
+      RECT 1.900 36.480 17.710 36.650 ;
+      RECT 1.900 38.950 22.180 39.120 ;
+      RECT 1.900 39.120 2.070 42.880 ;
+      RECT 22.010 39.120 22.180 43.050 ;
+      RECT 12.330 39.915 21.160 40.085 ;
+      RECT 12.100 40.315 12.270 41.295 ;
+      RECT 14.380 40.315 14.550 41.295 ;
+      RECT 18.940 40.315 19.110 41.295 ;
+      RECT 21.220 40.315 21.390 41.295 ;
+      RECT 16.660 40.965 16.830 41.685 ;
+      RECT 14.710 41.915 18.780 42.085 ;
+      RECT 1.900 42.880 22.010 43.050 ;
+      RECT 1.900 45.350 63.030 45.520 ;
+      RECT 1.900 45.520 2.070 49.680 ;
+      RECT 62.860 45.520 63.030 49.850 ;
+      RECT 12.380 46.315 61.670 46.485 ;
+      RECT 12.100 46.715 12.270 47.695 ;
+      RECT 20.380 46.715 20.550 47.695 ;
+      RECT 36.940 46.715 37.110 47.695 ;
+      RECT 53.500 46.715 53.670 47.695 ;
+      RECT 61.780 46.715 61.950 47.695 ;
+      RECT 28.660 47.365 28.830 48.085 ;
+      RECT 45.220 47.365 45.390 48.485 ;
+      RECT 20.710 48.715 53.340 48.885 ;
+      RECT 1.900 49.680 62.860 49.850 ;
       RECT 1.900 52.150 22.180 52.320 ;
       RECT 1.900 52.320 2.070 56.080 ;
       RECT 22.010 52.320 22.180 56.250 ;
@@ -663,48 +663,48 @@ MACRO cccii_p
       RECT 9.880 5.870 26.025 6.130 ;
       RECT 10.720 6.270 36.990 6.530 ;
       RECT 1.855 7.235 40.455 7.495 ;
-      RECT 1.855 9.705 31.685 9.965 ;
-      RECT 1.855 9.965 2.115 15.235 ;
-      RECT 31.425 9.965 31.685 15.495 ;
-      RECT 11.140 10.670 30.090 10.930 ;
-      RECT 11.140 11.070 30.570 11.330 ;
+      RECT 1.855 9.705 26.955 9.965 ;
+      RECT 1.855 9.965 2.115 14.835 ;
+      RECT 26.695 9.965 26.955 15.095 ;
+      RECT 11.140 10.670 25.650 10.930 ;
+      RECT 11.140 11.070 26.010 11.330 ;
       RECT 9.460 13.070 16.905 13.330 ;
       RECT 9.040 13.470 21.465 13.730 ;
-      RECT 8.620 13.870 26.025 14.130 ;
-      RECT 10.720 14.270 27.930 14.530 ;
-      RECT 1.855 15.235 31.425 15.495 ;
-      RECT 1.855 17.705 17.925 17.965 ;
-      RECT 1.855 17.965 2.115 26.035 ;
-      RECT 17.665 17.965 17.925 26.295 ;
-      RECT 9.880 18.670 16.470 18.930 ;
-      RECT 9.880 19.070 17.010 19.330 ;
-      RECT 9.880 24.670 15.450 24.930 ;
-      RECT 8.200 25.070 15.930 25.330 ;
-      RECT 1.855 26.035 17.665 26.295 ;
-      RECT 1.855 28.505 17.925 28.765 ;
-      RECT 1.855 28.765 2.115 36.835 ;
-      RECT 17.665 28.765 17.925 37.095 ;
-      RECT 9.040 29.470 16.470 29.730 ;
-      RECT 9.040 29.870 17.010 30.130 ;
-      RECT 7.780 35.470 15.450 35.730 ;
-      RECT 8.200 35.870 15.930 36.130 ;
-      RECT 1.855 36.835 17.665 37.095 ;
-      RECT 1.855 39.305 22.225 39.565 ;
-      RECT 1.855 39.565 2.115 43.235 ;
-      RECT 21.965 39.565 22.225 43.495 ;
-      RECT 11.140 40.270 21.210 40.530 ;
-      RECT 11.140 40.670 21.450 40.930 ;
-      RECT 8.200 41.870 16.905 42.130 ;
-      RECT 8.200 42.270 18.690 42.530 ;
-      RECT 1.855 43.235 21.965 43.495 ;
-      RECT 1.855 45.705 46.305 45.965 ;
-      RECT 1.855 45.965 2.115 49.635 ;
-      RECT 46.045 45.965 46.305 49.895 ;
-      RECT 11.140 46.670 45.090 46.930 ;
-      RECT 11.140 47.070 45.450 47.330 ;
-      RECT 7.360 48.270 28.905 48.530 ;
-      RECT 10.720 48.670 36.630 48.930 ;
-      RECT 1.855 49.635 46.045 49.895 ;
+      RECT 10.720 13.870 23.490 14.130 ;
+      RECT 1.855 14.835 26.695 15.095 ;
+      RECT 1.855 17.305 17.925 17.565 ;
+      RECT 1.855 17.565 2.115 25.635 ;
+      RECT 17.665 17.565 17.925 25.895 ;
+      RECT 9.880 18.270 16.470 18.530 ;
+      RECT 9.880 18.670 17.010 18.930 ;
+      RECT 9.880 24.270 15.450 24.530 ;
+      RECT 8.620 24.670 15.930 24.930 ;
+      RECT 1.855 25.635 17.665 25.895 ;
+      RECT 1.855 28.105 17.925 28.365 ;
+      RECT 1.855 28.365 2.115 36.435 ;
+      RECT 17.665 28.365 17.925 36.695 ;
+      RECT 9.040 29.070 16.470 29.330 ;
+      RECT 9.040 29.470 17.010 29.730 ;
+      RECT 8.200 35.070 15.450 35.330 ;
+      RECT 8.620 35.470 15.930 35.730 ;
+      RECT 1.855 36.435 17.665 36.695 ;
+      RECT 1.855 38.905 22.225 39.165 ;
+      RECT 1.855 39.165 2.115 42.835 ;
+      RECT 21.965 39.165 22.225 43.095 ;
+      RECT 11.140 39.870 21.210 40.130 ;
+      RECT 11.140 40.270 21.450 40.530 ;
+      RECT 8.620 41.470 16.905 41.730 ;
+      RECT 8.620 41.870 18.690 42.130 ;
+      RECT 1.855 42.835 21.965 43.095 ;
+      RECT 1.855 45.305 63.075 45.565 ;
+      RECT 1.855 45.565 2.115 49.635 ;
+      RECT 62.815 45.565 63.075 49.895 ;
+      RECT 11.140 46.270 61.650 46.530 ;
+      RECT 11.140 46.670 62.010 46.930 ;
+      RECT 7.780 47.870 28.905 48.130 ;
+      RECT 7.360 48.270 45.465 48.530 ;
+      RECT 10.720 48.670 53.370 48.930 ;
+      RECT 1.855 49.635 62.815 49.895 ;
       RECT 1.855 52.105 22.225 52.365 ;
       RECT 1.855 52.365 2.115 56.035 ;
       RECT 21.965 52.365 22.225 56.295 ;
@@ -725,7 +725,7 @@ MACRO cccii_p
       RECT 1.855 65.305 20.935 65.565 ;
       RECT 1.855 65.565 2.115 70.035 ;
       RECT 20.675 65.565 20.935 70.295 ;
-      RECT 7.780 65.870 17.450 66.130 ;
+      RECT 8.200 65.870 17.450 66.130 ;
       RECT 6.100 68.270 20.010 68.530 ;
       RECT 6.940 68.670 16.185 68.930 ;
       RECT 6.100 69.070 19.590 69.330 ;
@@ -733,20 +733,20 @@ MACRO cccii_p
       RECT 1.855 72.505 38.995 72.765 ;
       RECT 1.855 72.765 2.115 87.235 ;
       RECT 38.735 72.765 38.995 87.495 ;
-      RECT 7.780 73.470 37.550 73.730 ;
-      RECT 7.780 73.870 37.930 74.130 ;
+      RECT 8.200 73.470 37.550 73.730 ;
+      RECT 8.200 73.870 37.930 74.130 ;
       RECT 6.100 84.270 14.905 84.530 ;
       RECT 6.520 84.670 30.250 84.930 ;
       RECT 9.880 85.070 27.690 85.330 ;
-      RECT 8.200 85.470 32.825 85.730 ;
-      RECT 7.360 85.870 35.385 86.130 ;
+      RECT 8.620 85.470 32.825 85.730 ;
+      RECT 7.780 85.870 35.385 86.130 ;
       RECT 6.940 86.270 36.110 86.530 ;
       RECT 1.855 87.235 38.735 87.495 ;
       RECT 1.855 89.705 18.355 89.965 ;
       RECT 1.855 89.965 2.115 95.235 ;
       RECT 18.095 89.965 18.355 95.495 ;
-      RECT 7.780 90.670 17.050 90.930 ;
-      RECT 7.780 91.070 17.450 91.330 ;
+      RECT 8.200 90.670 17.050 90.930 ;
+      RECT 8.200 91.070 17.450 91.330 ;
       RECT 9.460 93.470 14.905 93.730 ;
       RECT 9.460 94.270 15.790 94.530 ;
       RECT 1.855 95.235 18.095 95.495 ;
@@ -761,10 +761,10 @@ MACRO cccii_p
       RECT 1.855 108.505 30.395 108.765 ;
       RECT 1.855 108.765 2.115 112.835 ;
       RECT 30.135 108.765 30.395 113.095 ;
-      RECT 6.940 109.470 28.990 109.730 ;
-      RECT 6.940 109.870 29.450 110.130 ;
-      RECT 8.620 111.470 20.905 111.730 ;
-      RECT 7.360 111.870 24.850 112.130 ;
+      RECT 9.880 109.470 28.990 109.730 ;
+      RECT 9.880 109.870 29.450 110.130 ;
+      RECT 7.360 111.470 20.905 111.730 ;
+      RECT 7.780 111.870 24.850 112.130 ;
       RECT 1.855 112.835 30.135 113.095 ;
       RECT 0.565 115.305 37.275 115.565 ;
       RECT 0.565 115.565 0.825 142.035 ;
@@ -775,7 +775,7 @@ MACRO cccii_p
       RECT 9.460 117.470 16.470 117.730 ;
       RECT 9.460 117.870 17.010 118.130 ;
       RECT 8.620 123.470 15.450 123.730 ;
-      RECT 7.360 123.870 15.930 124.130 ;
+      RECT 7.780 123.870 15.930 124.130 ;
       RECT 1.855 124.835 17.665 125.095 ;
       RECT 1.855 127.305 35.985 127.565 ;
       RECT 1.855 127.565 2.115 140.835 ;
@@ -784,7 +784,7 @@ MACRO cccii_p
       RECT 11.140 128.670 35.130 128.930 ;
       RECT 5.680 139.070 30.570 139.330 ;
       RECT 9.460 139.470 26.010 139.730 ;
-      RECT 8.200 139.870 32.370 140.130 ;
+      RECT 7.360 139.870 32.370 140.130 ;
       RECT 1.855 140.835 35.725 141.095 ;
       RECT 0.565 142.035 37.015 142.295 ;
       RECT 1.855 144.505 18.355 144.765 ;
@@ -792,31 +792,31 @@ MACRO cccii_p
       RECT 18.095 144.765 18.355 150.295 ;
       RECT 11.140 145.470 17.050 145.730 ;
       RECT 11.140 145.870 17.450 146.130 ;
-      RECT 7.360 148.270 14.905 148.530 ;
+      RECT 7.780 148.270 14.905 148.530 ;
       RECT 5.260 149.070 15.790 149.330 ;
       RECT 1.855 150.035 18.095 150.295 ;
       RECT 1.855 152.505 18.355 152.765 ;
       RECT 1.855 152.765 2.115 166.035 ;
       RECT 18.095 152.765 18.355 166.295 ;
-      RECT 7.780 153.470 17.050 153.730 ;
-      RECT 7.780 153.870 17.450 154.130 ;
-      RECT 7.360 164.270 14.905 164.530 ;
+      RECT 8.200 153.470 17.050 153.730 ;
+      RECT 8.200 153.870 17.450 154.130 ;
+      RECT 7.780 164.270 14.905 164.530 ;
       RECT 6.940 165.070 15.790 165.330 ;
       RECT 1.855 166.035 18.095 166.295 ;
       RECT 1.855 168.505 26.955 168.765 ;
       RECT 1.855 168.765 2.115 173.235 ;
       RECT 26.695 168.765 26.955 173.495 ;
       RECT 11.140 169.070 21.450 169.330 ;
-      RECT 7.360 171.470 26.010 171.730 ;
+      RECT 7.780 171.470 26.010 171.730 ;
       RECT 5.260 171.870 19.185 172.130 ;
-      RECT 7.360 172.270 25.650 172.530 ;
+      RECT 7.780 172.270 25.650 172.530 ;
       RECT 1.855 173.235 26.695 173.495 ;
       RECT 1.855 175.705 20.935 175.965 ;
       RECT 1.855 175.965 2.115 179.235 ;
       RECT 20.675 175.965 20.935 179.495 ;
       RECT 11.140 176.270 17.450 176.530 ;
       RECT 4.840 177.470 20.010 177.730 ;
-      RECT 8.200 177.870 16.185 178.130 ;
+      RECT 7.360 177.870 16.185 178.130 ;
       RECT 4.840 178.270 19.590 178.530 ;
       RECT 1.855 179.235 20.675 179.495 ;
       RECT 1.855 181.705 20.935 181.965 ;
@@ -830,8 +830,8 @@ MACRO cccii_p
       RECT 1.855 187.705 23.515 187.965 ;
       RECT 1.855 187.965 2.115 201.635 ;
       RECT 23.255 187.965 23.515 201.895 ;
-      RECT 7.780 188.670 22.130 188.930 ;
-      RECT 7.780 189.070 22.570 189.330 ;
+      RECT 8.200 188.670 22.130 188.930 ;
+      RECT 8.200 189.070 22.570 189.330 ;
       RECT 3.580 199.470 14.905 199.730 ;
       RECT 3.160 199.870 17.465 200.130 ;
       RECT 2.740 200.270 20.025 200.530 ;
@@ -842,7 +842,7 @@ MACRO cccii_p
       RECT 17.665 204.365 17.925 209.895 ;
       RECT 5.680 205.070 16.470 205.330 ;
       RECT 3.580 205.470 14.625 205.730 ;
-      RECT 7.360 207.870 12.345 208.130 ;
+      RECT 7.780 207.870 12.345 208.130 ;
       RECT 5.260 208.270 16.905 208.530 ;
       RECT 9.460 208.670 14.190 208.930 ;
       RECT 1.855 209.635 17.665 209.895 ;
@@ -852,7 +852,7 @@ MACRO cccii_p
       RECT 10.300 213.070 14.430 213.330 ;
       RECT 3.160 213.470 13.625 213.730 ;
       RECT 4.840 215.070 12.345 215.330 ;
-      RECT 8.200 215.470 14.905 215.730 ;
+      RECT 7.360 215.470 14.905 215.730 ;
       RECT 5.680 215.870 13.150 216.130 ;
       RECT 1.855 216.835 15.515 217.095 ;
       RECT 1.855 219.305 15.775 219.565 ;
@@ -867,9 +867,9 @@ MACRO cccii_p
       RECT 1.855 226.505 52.755 226.765 ;
       RECT 1.855 226.765 2.115 235.635 ;
       RECT 52.495 226.765 52.755 235.895 ;
-      RECT 7.360 227.470 51.480 227.730 ;
+      RECT 7.780 227.470 51.480 227.730 ;
       RECT 4.840 227.870 49.140 228.130 ;
-      RECT 7.360 228.270 51.750 228.530 ;
+      RECT 7.780 228.270 51.750 228.530 ;
       RECT 10.300 233.870 50.490 234.130 ;
       RECT 5.680 234.270 48.510 234.530 ;
       RECT 4.000 234.670 50.760 234.930 ;
@@ -880,9 +880,9 @@ MACRO cccii_p
       RECT 1.855 242.105 58.775 242.365 ;
       RECT 1.855 242.365 2.115 251.235 ;
       RECT 58.515 242.365 58.775 251.495 ;
-      RECT 7.360 243.070 57.690 243.330 ;
+      RECT 7.780 243.070 57.690 243.330 ;
       RECT 4.840 243.470 54.990 243.730 ;
-      RECT 7.360 243.870 58.050 244.130 ;
+      RECT 7.780 243.870 58.050 244.130 ;
       RECT 6.520 249.470 56.490 249.730 ;
       RECT 10.300 249.870 54.210 250.130 ;
       RECT 9.460 250.270 56.970 250.530 ;
@@ -892,7 +892,7 @@ MACRO cccii_p
       RECT 1.855 257.965 2.115 262.035 ;
       RECT 21.535 257.965 21.795 262.295 ;
       RECT 6.100 258.670 20.370 258.930 ;
-      RECT 7.360 259.070 16.625 259.330 ;
+      RECT 7.780 259.070 16.625 259.330 ;
       RECT 5.680 260.270 12.345 260.530 ;
       RECT 9.460 260.670 20.905 260.930 ;
       RECT 6.520 261.070 16.090 261.330 ;
@@ -902,33 +902,33 @@ MACRO cccii_p
       RECT 31.425 264.765 31.685 270.295 ;
       RECT 11.140 265.470 30.090 265.730 ;
       RECT 11.140 265.870 30.570 266.130 ;
-      RECT 7.360 267.870 16.905 268.130 ;
-      RECT 4.840 268.270 21.465 268.530 ;
-      RECT 7.360 268.670 26.025 268.930 ;
+      RECT 7.780 267.870 16.905 268.130 ;
+      RECT 7.360 268.270 21.465 268.530 ;
+      RECT 4.840 268.670 26.025 268.930 ;
       RECT 10.720 269.070 27.930 269.330 ;
       RECT 1.855 270.035 31.425 270.295 ;
       RECT 1.855 272.505 21.795 272.765 ;
       RECT 1.855 272.765 2.115 276.835 ;
       RECT 21.535 272.765 21.795 277.095 ;
       RECT 6.520 273.470 20.370 273.730 ;
-      RECT 4.840 273.870 16.625 274.130 ;
-      RECT 6.520 275.070 12.345 275.330 ;
-      RECT 4.840 275.470 20.905 275.730 ;
+      RECT 7.360 273.870 16.625 274.130 ;
+      RECT 7.780 275.070 12.345 275.330 ;
+      RECT 6.940 275.470 20.905 275.730 ;
       RECT 10.300 275.870 16.090 276.130 ;
       RECT 1.855 276.835 21.535 277.095 ;
       RECT 1.855 279.305 29.965 279.565 ;
       RECT 1.855 279.565 2.115 284.035 ;
       RECT 29.705 279.565 29.965 284.295 ;
       RECT 10.300 280.270 28.530 280.530 ;
-      RECT 7.360 280.670 20.625 280.930 ;
-      RECT 7.360 282.270 12.345 282.530 ;
+      RECT 4.840 280.670 20.625 280.930 ;
+      RECT 4.840 282.270 12.345 282.530 ;
       RECT 4.000 282.670 28.905 282.930 ;
       RECT 3.160 283.070 20.250 283.330 ;
       RECT 1.855 284.035 29.705 284.295 ;
       RECT 1.855 286.505 20.935 286.765 ;
       RECT 1.855 286.765 2.115 293.235 ;
       RECT 20.675 286.765 20.935 293.495 ;
-      RECT 7.780 287.070 17.450 287.330 ;
+      RECT 8.200 287.070 17.450 287.330 ;
       RECT 5.680 291.470 20.010 291.730 ;
       RECT 9.460 291.870 16.185 292.130 ;
       RECT 5.680 292.270 19.590 292.530 ;
@@ -936,18 +936,18 @@ MACRO cccii_p
       RECT 1.855 295.705 20.935 295.965 ;
       RECT 1.855 295.965 2.115 300.435 ;
       RECT 20.675 295.965 20.935 300.695 ;
-      RECT 7.780 296.270 17.450 296.530 ;
-      RECT 6.520 298.670 20.010 298.930 ;
-      RECT 4.840 299.070 16.185 299.330 ;
-      RECT 6.520 299.470 19.590 299.730 ;
+      RECT 8.200 296.270 17.450 296.530 ;
+      RECT 7.780 298.670 20.010 298.930 ;
+      RECT 6.940 299.070 16.185 299.330 ;
+      RECT 7.780 299.470 19.590 299.730 ;
       RECT 1.855 300.435 20.675 300.695 ;
       RECT 1.855 302.905 26.955 303.165 ;
       RECT 1.855 303.165 2.115 309.635 ;
       RECT 26.695 303.165 26.955 309.895 ;
-      RECT 7.780 303.470 21.450 303.730 ;
-      RECT 7.360 307.870 26.010 308.130 ;
+      RECT 8.200 303.470 21.450 303.730 ;
+      RECT 4.840 307.870 26.010 308.130 ;
       RECT 4.000 308.270 19.185 308.530 ;
-      RECT 7.360 308.670 25.650 308.930 ;
+      RECT 4.840 308.670 25.650 308.930 ;
       RECT 1.855 309.635 26.695 309.895 ;
       RECT 1.855 312.105 22.225 312.365 ;
       RECT 1.855 312.365 2.115 316.835 ;
@@ -960,8 +960,8 @@ MACRO cccii_p
       RECT 1.855 319.305 18.355 319.565 ;
       RECT 1.855 319.565 2.115 326.835 ;
       RECT 18.095 319.565 18.355 327.095 ;
-      RECT 7.780 320.270 17.050 320.530 ;
-      RECT 7.780 320.670 17.450 320.930 ;
+      RECT 8.200 320.270 17.050 320.530 ;
+      RECT 8.200 320.670 17.450 320.930 ;
       RECT 9.460 325.070 14.905 325.330 ;
       RECT 4.000 325.870 15.790 326.130 ;
       RECT 1.855 326.835 18.095 327.095 ;
@@ -971,11 +971,11 @@ MACRO cccii_p
       RECT 1.855 330.905 54.475 331.165 ;
       RECT 1.855 331.165 2.115 344.435 ;
       RECT 54.215 331.165 54.475 344.695 ;
-      RECT 7.780 331.870 52.830 332.130 ;
-      RECT 7.780 332.270 53.370 332.530 ;
+      RECT 8.200 331.870 52.830 332.130 ;
+      RECT 8.200 332.270 53.370 332.530 ;
       RECT 10.300 342.670 48.810 342.930 ;
       RECT 3.160 343.070 44.250 343.330 ;
-      RECT 4.840 343.470 50.670 343.730 ;
+      RECT 6.940 343.470 50.670 343.730 ;
       RECT 1.855 344.435 54.215 344.695 ;
       RECT 1.855 346.905 20.935 347.165 ;
       RECT 1.855 347.165 2.115 355.235 ;
@@ -990,14 +990,14 @@ MACRO cccii_p
       RECT 11.160 0.450 11.440 317.150 ;
       RECT 10.740 5.015 11.020 316.185 ;
       RECT 10.320 5.415 10.600 234.185 ;
-      RECT 9.900 5.815 10.180 19.385 ;
+      RECT 9.900 5.815 10.180 18.985 ;
       RECT 9.480 13.015 9.760 105.385 ;
       RECT 9.060 13.415 9.340 220.585 ;
-      RECT 8.640 13.815 8.920 111.785 ;
-      RECT 9.900 24.615 10.180 89.785 ;
-      RECT 8.220 25.015 8.500 85.785 ;
-      RECT 7.800 35.415 8.080 357.150 ;
-      RECT 7.380 48.215 7.660 112.185 ;
+      RECT 9.900 24.215 10.180 110.185 ;
+      RECT 8.640 24.615 8.920 85.785 ;
+      RECT 8.220 35.015 8.500 357.150 ;
+      RECT 7.800 47.815 8.080 112.185 ;
+      RECT 7.380 48.215 7.660 111.785 ;
       RECT 6.960 54.615 7.240 60.185 ;
       RECT 6.540 59.415 6.820 273.785 ;
       RECT 6.120 61.015 6.400 69.385 ;
@@ -1005,11 +1005,11 @@ MACRO cccii_p
       RECT 6.120 84.215 6.400 258.985 ;
       RECT 9.480 117.415 9.760 208.985 ;
       RECT 8.640 123.415 8.920 354.185 ;
-      RECT 7.380 123.815 7.660 164.585 ;
+      RECT 7.800 123.815 8.080 164.585 ;
       RECT 5.700 139.015 5.980 234.585 ;
-      RECT 8.220 139.815 8.500 215.785 ;
+      RECT 7.380 139.815 7.660 215.785 ;
       RECT 5.280 149.015 5.560 208.585 ;
-      RECT 7.380 171.415 7.660 208.185 ;
+      RECT 7.800 171.415 8.080 208.185 ;
       RECT 4.860 177.415 5.140 215.385 ;
       RECT 4.440 183.415 4.720 222.585 ;
       RECT 4.020 183.815 4.300 234.985 ;
@@ -1017,53 +1017,53 @@ MACRO cccii_p
       RECT 3.180 199.815 3.460 213.785 ;
       RECT 2.760 200.215 3.040 220.985 ;
       RECT 9.480 216.615 9.760 292.185 ;
-      RECT 7.380 226.450 7.660 251.550 ;
+      RECT 7.800 226.450 8.080 251.550 ;
       RECT 4.860 227.815 5.140 243.785 ;
       RECT 10.320 249.815 10.600 342.985 ;
-      RECT 7.380 259.015 7.660 268.185 ;
+      RECT 7.800 259.015 8.080 268.185 ;
       RECT 5.700 260.215 5.980 292.585 ;
-      RECT 4.860 268.215 5.140 274.185 ;
-      RECT 7.380 268.615 7.660 280.985 ;
-      RECT 6.540 275.015 6.820 299.785 ;
-      RECT 4.860 275.415 5.140 343.785 ;
-      RECT 7.380 282.215 7.660 308.985 ;
+      RECT 7.380 268.215 7.660 274.185 ;
+      RECT 4.860 268.615 5.140 280.985 ;
+      RECT 7.800 275.015 8.080 299.785 ;
+      RECT 6.960 275.415 7.240 343.785 ;
+      RECT 4.860 282.215 5.140 308.985 ;
       RECT 4.020 282.615 4.300 326.185 ;
       RECT 3.180 283.015 3.460 348.585 ;
       RECT 9.480 314.215 9.760 354.585 ;
     LAYER met3 ;
-      RECT 42.190 88.260 54.000 98.540 ;
-      RECT 6.935 88.635 42.190 88.965 ;
-      RECT 9.875 89.435 41.790 89.765 ;
+      RECT 21.550 94.260 33.360 104.540 ;
+      RECT 6.935 94.635 21.550 94.965 ;
+      RECT 9.875 95.435 21.150 95.765 ;
       RECT 30.095 156.660 41.905 166.940 ;
-      RECT 7.355 157.035 30.095 157.365 ;
+      RECT 7.775 157.035 30.095 157.365 ;
       RECT 5.255 157.835 29.695 158.165 ;
       RECT 0.920 158.635 11.465 158.965 ;
       RECT 0.920 160.635 11.045 160.965 ;
       RECT 30.095 168.260 56.905 193.540 ;
-      RECT 7.775 168.635 30.095 168.965 ;
+      RECT 8.195 168.635 30.095 168.965 ;
       RECT 6.935 169.435 29.695 169.765 ;
       RECT 26.710 195.060 38.520 205.340 ;
       RECT 10.295 195.435 26.710 195.765 ;
-      RECT 0.920 196.235 8.105 196.565 ;
+      RECT 0.920 196.235 8.525 196.565 ;
       RECT 3.995 197.035 26.310 197.365 ;
       RECT 21.120 206.660 29.930 213.940 ;
       RECT 5.675 207.035 21.120 207.365 ;
-      RECT 8.195 207.835 20.720 208.165 ;
+      RECT 7.355 207.835 20.720 208.165 ;
       RECT 55.950 215.460 67.760 225.740 ;
       RECT 6.515 215.835 55.950 216.165 ;
       RECT 9.455 216.635 55.550 216.965 ;
       RECT 0.920 235.835 5.165 236.165 ;
-      RECT 0.920 239.035 7.685 239.365 ;
+      RECT 0.920 239.035 8.105 239.365 ;
       RECT 0.920 239.835 8.945 240.165 ;
       RECT 30.150 297.060 43.960 309.340 ;
       RECT 10.295 297.435 30.150 297.765 ;
-      RECT 4.835 298.235 29.750 298.565 ;
+      RECT 6.935 298.235 29.750 298.565 ;
       RECT 25.365 313.860 39.175 326.140 ;
       RECT 9.455 314.235 25.365 314.565 ;
       RECT 3.995 315.035 24.965 315.365 ;
     LAYER met4 ;
-      RECT 44.095 88.635 53.625 98.165 ;
-      RECT 41.435 89.435 44.095 89.765 ;
+      RECT 23.455 94.635 32.985 104.165 ;
+      RECT 20.795 95.435 23.455 95.765 ;
       RECT 32.000 157.035 41.530 166.565 ;
       RECT 29.340 157.835 32.000 158.165 ;
       RECT 31.900 168.535 56.630 193.265 ;

@@ -11,9 +11,8 @@ POINTS = [("tt", 27, 1.5), ("ss", -40, 1.35), ("ff", 125, 1.95), ("sf", -40, 1.3
 CURRENTS = (2e-6, 20e-6)
 # the stuck state that the block can power up into draws about a quarter of its designed current
 LEAST_SHARE = 0.8
-# in operation the start-up switch MSW keeps its gate sd at or above its source pb, and MSK, which
-# only MSW feeds, carries at most this share of Io. At fs, 125 C and Io = 2 uA pb sits only 54 mV
-# under vdd, and sd 47 mV above pb, so the leakage is the bound that matters there.
+# in operation the start-up switch MSW keeps its gate sd at or above its source pbd, and MSK, which
+# only MSW feeds, carries at most this share of Io
 SWITCH_OFF_V = 0.0
 LEAKAGE_SHARE = 0.01
 
@@ -42,13 +41,13 @@ def started(figures, io):
 def switch_off(point, io):
     """Problems of the start-up in operation: MSW must stay off and MSK carry no more than leakage."""
     try:
-        gap = point["nodes"]["sd"] - point["nodes"]["pb"]
+        gap = point["nodes"]["sd"] - point["nodes"]["pbd"]
         current = abs(point["MSK"]["id"])
     except KeyError as missing:
         return [f"the operating point has no {missing}"]
     problems = []
     if not gap >= SWITCH_OFF_V:
-        problems.append(f"sd is {gap:.3f} V above pb, under {SWITCH_OFF_V:g} V")
+        problems.append(f"sd is {gap:.3f} V above pbd, under {SWITCH_OFF_V:g} V")
     if not current <= LEAKAGE_SHARE * io:
         problems.append(f"MSK carries {current * 1e9:.1f} nA, over {LEAKAGE_SHARE:g} of Io")
     return problems
@@ -113,7 +112,7 @@ def test_start_up_is_off_in_operation(corner, temp, vdd, io):
 
 
 def case(gap, current):
-    return {"nodes": {"sd": 1.0 + gap, "pb": 1.0}, "MSK": {"id": current}}
+    return {"nodes": {"sd": 1.0 + gap, "pbd": 1.0}, "MSK": {"id": current}}
 
 
 def test_switch_just_past_each_bound():
@@ -123,7 +122,7 @@ def test_switch_just_past_each_bound():
     assert switch_off(case(0.5, -21e-9), 2e-6)
 
 
-@pytest.mark.parametrize("point", [{}, {"nodes": {"pb": 1.0}, "MSK": {"id": 0}}, case(float("nan"), 0),
+@pytest.mark.parametrize("point", [{}, {"nodes": {"pbd": 1.0}, "MSK": {"id": 0}}, case(float("nan"), 0),
                                    case(0.5, float("nan"))], ids=["empty", "no_sd", "nan_gap", "nan_current"])
 def test_missing_or_garbled_operating_point_fails(point):
     assert switch_off(point, 2e-6)

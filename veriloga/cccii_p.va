@@ -15,8 +15,8 @@ module cccii_p(vdd, vss, y, x, z, ib);
 
     // current gain and its pole, fp0 (io / 1 uA) ** fp_exp
     parameter real alpha = 1.0001;
-    parameter real fp0 = 7.6562e6 from (0:inf);
-    parameter real fp_exp = 0.53997 from [0:2];
+    parameter real fp0 = 7.6564e6 from (0:inf);
+    parameter real fp_exp = 0.53996 from [0:2];
 
     // z output resistance, rz0 (io / 1 uA) ** -rz_exp
     parameter real rz0 = 5.7017e10 from (0:inf);
@@ -32,7 +32,7 @@ module cccii_p(vdd, vss, y, x, z, ib);
     parameter real vib_slope = 0.080268 from (0:inf);
 
     // supply current, idd0 + idd_gain io
-    parameter real idd0 = 2.0489e-6 from [0:inf);
+    parameter real idd0 = 2.0488e-6 from [0:inf);
     parameter real idd_gain = 6.1573 from [0:inf);
 
     // a floor on io keeps rx and rz finite while the bias node is still far from its solution

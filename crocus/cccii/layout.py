@@ -48,11 +48,11 @@ class Plan:
 # side stay short
 FLOORPLAN = [
     Plan("bias_n", "mirror", "n", 2.5, ("MB0", "MB1", "MB2")),
-    Plan("bias_sinks", "row", "n", 1.25, ("MRP2", "MRN4", "MSK")),
+    Plan("bias_sinks", "row", "n", 1.25, ("MRP2", "MRN4")),
     Plan("bias_cascode", "row", "n", 5, ("MB2C",)),
     Plan("rna_follower", "row", "n", 5, ("MRN3",)),
     Plan("rna_diode", "row", "n", 0.5, ("MRN1",)),
-    Plan("start_sink", "row", "n", 0.5, ("MSDK",)),
+    Plan("start_sinks", "row", "n", 0.5, ("MSDK", "MSK")),
     Plan("ar_tail", "row", "n", 0.625, ("ART",)),
     Plan("ar_pair", "pair", "n", 0.5, ("ARA", "ARB")),
     Plan("ar_load", "mirror", "p", 2, ("ARLA", "ARLB")),

@@ -90,11 +90,12 @@ def devices():
     # start-up: with pb at vdd every pfet copy is off, MRN2 starves rna, the cascode MB2C turns off,
     # pbd floats above d1 and AR holds pb at vdd. MSD is a copy of the pfet reference against a sink
     # of a tenth of its current, so sd is high whenever the reference conducts; when it does not,
-    # sd falls and MSW pulls pb down through MSK. In operation sd is above pb and MSW is off.
+    # sd falls and MSW pulls pbd down through MSK, under d1, so that AR pulls pb down. In operation
+    # sd is near vdd, above pbd, and MSW is off.
     parts += [
         Device("MSD", "p", "sd", "pb", "vdd", "vdd"),
         Device("MSDK", "n", "sd", "ib", "vss", "vss"),
-        Device("MSW", "p", "su", "sd", "pb", "vdd"),
+        Device("MSW", "p", "su", "sd", "pbd", "vdd"),
         Device("MSK", "n", "su", "ib", "vss", "vss"),
     ]
 

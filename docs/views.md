@@ -181,14 +181,14 @@ the check below holds them equal.
 | `rx0` | 17047 | Ohm | Rx at Io = 1 uA |
 | `rx_exp` | 0.91846 | | exponent of Rx |
 | `alpha` | 1.0001 | | current gain from `x` to `z` |
-| `fp0` | 7.6562 | MHz | pole of the current gain at Io = 1 uA |
-| `fp_exp` | 0.53997 | | exponent of the pole |
+| `fp0` | 7.6564 | MHz | pole of the current gain at Io = 1 uA |
+| `fp_exp` | 0.53996 | | exponent of the pole |
 | `rz0` | 57.017 | GOhm | Rz at Io = 1 uA |
 | `rz_exp` | 1.0062 | | exponent of Rz |
 | `cy`, `cx`, `cz` | 238, 137, 26.8 | fF | capacitance of `y`, `x` and `z` to `vss` |
 | `vib_ref` | 0.40403 | V | V(ib) at Io = 1 uA |
 | `vib_slope` | 80.268 | mV | rise of V(ib) for a factor of e in Io |
-| `idd0`, `idd_gain` | 2.0489 uA, 6.1573 | | supply current of the block besides Io |
+| `idd0`, `idd_gain` | 2.0488 uA, 6.1573 | | supply current of the block besides Io |
 
 The schematic's figures and the fitted laws at the five currents are
 
@@ -196,7 +196,7 @@ The schematic's figures and the fitted laws at the five currents are
 |---|---|---|---|---|---|---|---|---|
 | 2 | 9.101 | 9.019 | 9.88 | 11.13 | 23762 | 28387 | 0.478 | 13.0 |
 | 5 | 3.869 | 3.888 | 19.26 | 18.26 | 12237 | 11291 | 0.526 | 32.2 |
-| 10 | 2.041 | 2.057 | 29.70 | 26.55 | 6660 | 5622 | 0.572 | 64.1 |
+| 10 | 2.041 | 2.057 | 29.70 | 26.54 | 6660 | 5622 | 0.572 | 64.1 |
 | 20 | 1.081 | 1.088 | 42.11 | 38.59 | 3171 | 2799 | 0.630 | 127.6 |
 | 50 | 0.474 | 0.469 | 55.38 | 63.30 | 914 | 1113 | 0.739 | 309.0 |
 
