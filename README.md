@@ -7,8 +7,8 @@ transistors (lvt, native and lvt in an isolated p-well), the guard rings, the th
 the common-centroid pair, the MIM capacitor and the guard-ring check, and the conveyor `cccii_p` as a
 sized schematic and a layout drawn from the primitives, with its testbenches, hand model,
 operating-point table, LEF, Verilog-A model, xschem symbol and datasheet (`docs/datasheet.md`).
-Every binding row of its specification but `stability` is met on the extracted netlist at the 45 points (see
-`signoff/pending`). The design is described in `docs/design.md`, and the views handed over in
+Every binding row of its specification is met on the extracted netlist at the 45 points; the stretch
+row `linear_range` is missed. The design is described in `docs/design.md`, and the views handed over in
 `docs/views.md`.
 
 ## Set-up
@@ -38,10 +38,10 @@ The project needs these tools on `PATH`:
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`.
 
-The row `stability` of the conveyor is missed after extraction at one point, so no run can end in
-`SIGNOFF PASS` today. It stands in `signoff/pending` with its worst figure, the run ends in `SIGNOFF
-OPEN` as long as nothing else fails and no row of the list is left with nothing failing under it,
-and `.ci/run` prints the rows of the list after the verdict. The lock check compares the
+The later blocks of the specification (`cccii_n`, `dxcccii`, `buffer` and the inductor bench) are not
+built, so no run can end in `SIGNOFF PASS` today. They stand in `signoff/pending`, the run ends in
+`SIGNOFF OPEN` as long as nothing else fails and no row of the list is left with nothing failing
+under it, and `.ci/run` prints the rows of the list after the verdict. The lock check compares the
 project's copies of the locked files with `../shared/lock` only where `../shared` exists beside the
 checkout, and is not applicable in a checkout without it.
 
@@ -94,7 +94,7 @@ that holds a transistor.
 | `crocus/export/` | GDS writer on klayout.db, and the LEF writer of the conveyor |
 | `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
-| `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, and a runner of the benches outside the sign-off |
+| `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, loop gains (`loops.py`), and a runner of the benches outside the sign-off |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
 | `benches/` | the nine testbenches of the conveyor, run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
@@ -119,6 +119,7 @@ check reads. GDS, extraction output and logs are never committed.
 | `.venv/bin/python -m crocus.cccii.operating docs/headroom.md` | 225 ngspice operating points of the schematic, written as the table of `docs/headroom.md` |
 | `.venv/bin/python -m crocus.cccii.model` | Rx against Io from the tables, and Rx and Rz from the operating point |
 | `signoff sim signoff/cccii_p.toml BENCH --schematic --corner tt` | one bench at the points of its rows |
+| `.venv/bin/python -m crocus.cccii.loops NETLIST tt 125 1.95 2e-6` | loop gain, unity-gain frequency and margin of each of the seven amplifier loops at one point, on the schematic or an extracted netlist |
 | `.venv/bin/python scripts/fit_veriloga.py` | measures the schematic at tt, 27 C, 1.5 V and prints the parameters of the Verilog-A model |
 | `make datasheet` | the one-page datasheet `docs/datasheet.md` and its plots, from the whole sign-off run in `build/signoff/cccii_p` |
 

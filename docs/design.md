@@ -170,13 +170,13 @@ schematic and the extracted netlist of the layout with CB and the start-up devic
 
 | Loop | Schematic: unity gain (MHz) | margin (degrees) | Extracted: unity gain (MHz) | margin (degrees) |
 |---|---|---|---|---|
-| AR | 0.94 | 47.1 | 0.85 | 40.7 |
-| A1 | 1.91 | 67.3 | 1.68 | 60.8 |
-| A3 | 3.09 | 83.0 | 2.65 | 77.9 |
-| AP | 1.35 | 71.0 | 1.25 | 68.5 |
-| AN | 3.45 | 65.1 | 3.09 | 55.6 |
-| AQ | 1.22 | 64.4 | 1.13 | 60.7 |
-| AM | 2.16 | 68.1 | 1.98 | 62.3 |
+| AR | 0.94 | 47.1 | 0.82 | 37.5 |
+| A1 | 1.91 | 67.3 | 1.65 | 61.4 |
+| A3 | 3.09 | 83.0 | 2.65 | 77.8 |
+| AP | 1.35 | 71.0 | 1.25 | 68.3 |
+| AN | 3.45 | 65.1 | 3.09 | 56.4 |
+| AQ | 1.22 | 64.4 | 1.12 | 60.5 |
+| AM | 2.16 | 68.1 | 1.97 | 62.9 |
 
 The return ratio of AR and A1 is negative at low frequency. On the schematic at that point AR's
 is -42.40 in the ac run at 1 Hz and -42.40 from a dc sweep of the injected source
@@ -190,19 +190,33 @@ CB across MB3 brought back the second dc state of the power-up: with it, the sup
 `tests/test_startup.py` ended stuck at ss and sf, -40 C, 1.35 V, at Io = 2 and 20 uA. In that state
 `pb` sits at `vdd`, MB3 and MRN2 are off, `rna` falls and turns the cascode MB2C off, `pbd` floats
 up to 1.15 V, above `d1` at 0.68 V, and AR holds `pb` at `vdd` (ss, -40 C, 1.35 V, 20 uA, 59 us
-after the start of the ramp).
+after the start of the ramp, with a first start-up switch on `pbd`'s gate that did not act).
 
 The start-up devices sense that the pfet reference carries no current. MSD (20/1) is a copy of MB3
 that could carry Io/4, against the sink MSDK (1/8, Io/40): its drain `sd` is near `vdd` whenever
-the reference conducts, and falls to `vss` when it does not. MSW (2/4), source on `pb` and gate on
-`sd`, then pulls `pb` down through MSK (2.5/2, Io/4) until MB3 conducts and `sd` rises again. In
-operation `sd` sits above `pb` and MSW is off, so the start-up devices draw Io/40 through MSD, and
-MSK only the leakage of MSW. `tests/test_startup.py` ramps the supply of the schematic from zero over 10 us at the
-five corners (tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and supply)
-with Io = 2 and 20 uA, and requires 0.8 of the designed supply current after 60 us. The block
-starts at each of them. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers up
-stuck without MSW and starts with it. The sign-off's benches do not power the block up, and the start-up is checked only on the
-schematic at those ten points.
+the reference conducts, and falls to `vss` when it does not. MSW (2/4), gate on `sd`, then pulls
+`pbd` down through MSK (1/8, Io/40). `pbd` is a high-impedance drain and only MB3's leakage holds it
+up, so a small sink takes it under `d1`, AR pulls `pb` down and the reference starts. In operation
+`sd` sits above `pbd` and MSW is off, so the start-up devices draw Io/40 through MSD, and MSK only
+the leakage of MSW.
+
+A first version pulled `pb` itself down, through MSW's source on `pb` and an Io/4 sink, since AR
+holds `pb` up with its whole tail current in the stuck state. It started the block too, but ngspice
+then found the operating point only through its transient fallback at 8 of the 135 points of the
+operating-point table (at -40 C), whose answer there put the supply current up to 5 uA off. With
+the switch on `pbd`, all 135 converge before that fallback (134 of them through gmin stepping, as
+all 135 did before the start-up devices). At fs, 125 C, 1.35 V and Io = 2 uA, where `pb` sits only
+54 mV under `vdd`, MSK carries 8.4 pA; the switch on `pb` (2/4) leaked 3.8 nA there, and at 2/1,
+40 nA.
+
+`tests/test_startup.py` ramps the supply of the schematic from zero over 10 us at the five corners
+(tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and supply) with Io = 2 and
+20 uA, and requires 0.8 of the designed supply current after 60 us. The block starts at each of
+them. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers up stuck without MSW and
+starts with it. At the same ten points and Io = 2 and 50 uA the operating point keeps `sd` above
+`pbd` (by 0.115 V at least, ss, -40 C, 1.35 V, 50 uA) and MSK's current under 1 % of Io (at most
+4.2e-6 of Io, fs, 125 C, 1.35 V, 2 uA). The sign-off's benches do not power the block up, and the
+start-up is checked only on the schematic at those points.
 
 ## Hand sizing
 
@@ -227,7 +241,7 @@ drain levels, each with 50 mV to spare. Its output at the commit that adds this 
 
 The n cascode misses its 50 mV allowance by 1 mV (ss) and 4 mV (sf) at 125 C, 1.35 V and
 Io = 50 uA. It is still saturated there, and the operating points below show it so. The supply
-budget of the sizing is 152.5 uA with Iq = Io and 165.7 uA with Iq at the 1.33 Io that the bias rows
+budget of the sizing is 153.0 uA with Iq = Io and 166.2 uA with Iq at the 1.33 Io that the bias rows
 allow, within the 170 uA that leaves 30 uA under the specification's limit.
 
 ## Operating points
@@ -245,12 +259,12 @@ its device, and the DC gain of the two output cascode amplifiers.
 | Iq / Io | 0.891 (ss, -40 C, 1.35 V, 2 uA) | 1.005 (fs, 125 C, 1.95 V, 2 uA) |
 | Vx - Vy at Io = 20 uA | -1.18 mV (fs, 125 C, 1.35 V) | -0.18 mV (tt, -40 C, 1.35 V) |
 | Vx - Vy at Io = 2 and 50 uA | -2.49 mV (fs, 125 C, 1.95 V, 2 uA) | -0.04 mV (sf, -40 C, 1.35 V, 50 uA) |
-| Supply at Io = 20 uA | 143.3 uA (ss, -40 C, 1.35 V) | 152.7 uA (ff, 125 C, 1.95 V) |
+| Supply at Io = 20 uA | 143.8 uA (ss, -40 C, 1.35 V) | 153.3 uA (sf, 125 C, 1.95 V) |
 | Gain of AQ | 55 (sf, -40 C, 1.35 V, 50 uA) | 1796 (ff, -40 C, 1.95 V, 20 uA) |
 | Gain of AM | 101 (fs, 125 C, 1.35 V, 50 uA) | 1462 (sf, -40 C, 1.95 V, 2 uA) |
 
 These figures are those of the table as written for the sizes of the layout (the fingers as drawn,
-AR's tail at Io/8). The systematic offset stays within the 3 mV budget at every point and every Io.
+AR's tail at Io/8, CB and the start-up devices). The systematic offset stays within the 3 mV budget at every point and every Io.
 
 Not every device is saturated at every point. In 72 of the 135 rows one device of an amplifier is
 not, and no device of the signal path is:
@@ -307,9 +321,11 @@ rings reach their body net through a via where its bus column crosses the ring's
 | n bias | MB0, MB1, MB2 | 2.5 | common centroid |
 | n sinks of the drain levels | MRP2, MRN4 | 1.25 | a unit each |
 | bias cascode, rna follower, rna diode | MB2C; MRN3; MRN1 | 5; 5; 0.5 | |
+| start-up sinks | MSDK, MSK | 0.5 | a unit each |
 | AR: tail, pair, load | ART; ARA, ARB; ARLA, ARLB | 0.625; 0.5; 2 | load common centroid |
-| p bias | MB3, MB4, MRP4, MRN2 | 10 | MB3 and MB4 centred, the rest at the sides |
+| p bias | MB3, MB4, MRP4, MRN2, MSD | 10 | MB3 and MB4 centred, the rest at the sides |
 | rpa diode and follower | MRP1; MRP3 (own n-well at `vrp`) | 2; 5 | |
+| start-up switch | MSW | 1 | |
 | n z mirror in an outer ring | MZN3 below MZN1, MZN2 | 5; 10 | common centroid |
 | AM second stage and its source | AMS; AMI | 2; 10 | |
 | n loads of AM, AN, A3 | AMLA/B, ANLA/B, A3LA/B | 2, 1, 1 | common centroid |
@@ -332,7 +348,7 @@ on the row's centre. The loop pairs break their diffusion wherever the source ch
 x. The amplifier input pairs are of the least width that the kit draws at their length, so each
 device is one finger and the two centroids lie one gate pitch apart. Each end of a row has a
 dummy finger with its gate, drain and source on the net of the end column, which LVS drops. The
-seven MIM capacitors (layout primitives manual, section cap_mim) stand right of the rows beside
+eight MIM capacitors (layout primitives manual, section cap_mim) stand right of the rows beside
 them, their bottom plates joined to the bus by met3 wires and their top plates by met4 and a via3
 onto a met3 wire. Nets whose spans on the bus do not meet share a met2 track, and each net takes the
 track where it runs beside other signals least, with the rails and bias nets as neighbours of any.
@@ -373,45 +389,62 @@ run on the netlist with resistance.
 
 ## Measured after extraction
 
-`signoff run signoff/cccii_p.toml` on the sources of commit 1f8865d (2026-12-25, 30 min 27 s on
-eight cores) judged every row on the extracted netlist of the layout at the 45 points. drc, lvs and
-pex passed on `cccii_p`, `cccii_p_k2` and the 21 cells of the library, the LEF passed and equals the
-one built, and the three faults were caught, `cut_guard_ring` by the ring check on the conveyor's n
-z mirror. Every binding row but `stability` is met. The schematic column is the run of commit
-a215e0e, before the fingers of the sizing were set to those drawn and before the compensation was
-changed (see Compensation).
+`make signoff` on the sources of commit 1ac449a (2026-12-25, 48 min 37 s on six cores beside other
+runs, with the pending list and these notes edited in the working tree) judged every row on the
+extracted netlist of the layout at the 45 points. drc, lvs and pex passed on `cccii_p`,
+`cccii_p_k2` and the 21 cells of the library, the LEF passed and equals the one built, and the
+three faults were caught, `cut_guard_ring` by the ring check on the conveyor's n z mirror. Every
+binding row is met; the run failed only because the pending list still held `stability`, under
+which nothing failed any more, and that row has been removed. The column before it is the run of
+commit 1f8865d, before CB and the start-up devices (see Compensation and Start-up), and the
+schematic column is the run of commit a215e0e, before the fingers of the sizing were set to those
+drawn and before the compensation was changed.
 
-| Row | Limit | Worst after extraction | At | Worst on the schematic (a215e0e) |
-|---|---|---|---|---|
-| `rx_ratio` | at least 3 | 17.38 | fs, 125 C, 1.35 V | 17.63 |
-| `current_gain` | 0.95 to 1.05 | 1.0035 | tt, 27 C, 1.35 V | 0.9976 |
-| `rz` | at least 5 MOhm | 98.1 MOhm | sf, -40 C, 1.35 V | 82.3 MOhm |
-| `bandwidth` | at least 20 MHz | 26.1 MHz | fs, 125 C, 1.35 V | 29.4 MHz |
-| `offset` | -10 to +10 mV, 3 sigma | -6.01 mV | fs, 125 C, 1.35 V | 6.12 mV |
-| `supply_current` | at most 200 uA | 152.8 uA | sf, 125 C, 1.95 V | 155.2 uA |
-| `current_gain_io_ends` | 0.95 to 1.05 | 1.0023 | ss, -40 C, 1.35 V, 50 uA | 0.9973 |
-| `offset_io_ends` | -10 to +10 mV | -2.48 mV | fs, 125 C, 1.95 V, 2 uA | -2.06 mV |
-| `bias_i101` | 0.75 to 1.33 | 0.866 | ss, -40 C, 1.35 V, 2 uA | 0.877 |
-| `bias_i103` | 0.75 to 1.33 | 0.892 | ff, -40 C, 1.35 V, 2 uA | 0.893 |
-| `bias_iq` | 0.75 to 1.33 | 0.872 | ss, -40 C, 1.35 V, 2 uA | 0.880 |
-| `current_gain_mismatch` | 0.95 to 1.05, 3 sigma | 0.957 | ss, -40 C, 1.35 V | 0.962 to 1.042 |
-| `stability` | at most 5 % | 6.3 %, missed at 1 point | tt, 125 C, 1.95 V, 2 uA | 0.78 % |
-| `voltage_gain` (stretch) | at least 0.97 | 0.9951 | sf, -40 C, 1.35 V | 0.9985 |
-| `linear_range` (stretch) | at least 60 % | 10.9 %, missed | sf, -40 C, 1.35 V | 11.4 % |
-| `rx_io20` (datasheet) | | 0.932 to 1.294 kOhm | | 0.918 to 1.285 kOhm |
-| `area` (datasheet) | | 23,344 um2 | | |
+| Row | Limit | Worst after extraction (1ac449a) | At | After extraction (1f8865d) | Schematic (a215e0e) |
+|---|---|---|---|---|---|
+| `rx_ratio` | at least 3 | 17.38 | fs, 125 C, 1.35 V | 17.38 | 17.63 |
+| `current_gain` | 0.95 to 1.05 | 1.0057 | ff, -40 C, 1.35 V | 1.0035 | 0.9976 |
+| `rz` | at least 5 MOhm | 98.1 MOhm | sf, -40 C, 1.35 V | 98.1 MOhm | 82.3 MOhm |
+| `bandwidth` | at least 20 MHz | 26.45 MHz | fs, 125 C, 1.35 V | 26.1 MHz | 29.4 MHz |
+| `offset` | -10 to +10 mV, 3 sigma | -6.21 mV | fs, 125 C, 1.35 V | -6.01 mV | 6.12 mV |
+| `supply_current` | at most 200 uA | 153.3 uA | sf, 125 C, 1.95 V | 152.8 uA | 155.2 uA |
+| `current_gain_io_ends` | 0.95 to 1.05 | 1.0023 | ss, -40 C, 1.35 V, 50 uA | 1.0023 | 0.9973 |
+| `offset_io_ends` | -10 to +10 mV | -2.48 mV | fs, 125 C, 1.95 V, 2 uA | -2.48 mV | -2.06 mV |
+| `bias_i101` | 0.75 to 1.33 | 0.866 | ss, -40 C, 1.35 V, 2 uA | 0.866 | 0.877 |
+| `bias_i103` | 0.75 to 1.33 | 0.892 | ff, -40 C, 1.35 V, 2 uA | 0.892 | 0.893 |
+| `bias_iq` | 0.75 to 1.33 | 0.872 | ss, -40 C, 1.35 V, 2 uA | 0.872 | 0.880 |
+| `current_gain_mismatch` | 0.95 to 1.05, 3 sigma | 0.953 | ss, -40 C, 1.35 V | 0.957 | 0.962 to 1.042 |
+| `stability` | at most 5 % | 0.30 % | sf, 125 C, 1.35 V, 2 uA | 6.3 %, missed at 1 point | 0.78 % |
+| `voltage_gain` (stretch) | at least 0.97 | 0.9951 | sf, -40 C, 1.35 V | 0.9951 | 0.9985 |
+| `linear_range` (stretch) | at least 60 % | 10.9 %, missed | sf, -40 C, 1.35 V | 10.9 %, missed | 11.4 % |
+| `rx_io20` (datasheet) | | 0.932 to 1.294 kOhm | | 0.932 to 1.294 kOhm | 0.918 to 1.285 kOhm |
+| `area` (datasheet) | | 24,295 um2 | | 23,344 um2 | |
 
-Extraction moved the bandwidth most, from 29.4 to 26.1 MHz at its worst point, and Rz and the
-supply current least. The one miss of `stability` is not ringing. At that point Vx drifts by 6.3 uV
-over the tail of the window after the 10 mV step of Vz, and the bench takes a response of Vx under
-0.1 mV against that floor, so 6.3 uV reads as 6.3 %. The drift was not traced further. The
-slowest loop at that point is AR, whose tail runs at 0.25 uA at Io = 2 uA. The other 559 responses of the row are at most
-4.6 %.
+CB brought the worst ring of the `step` bench from 6.3 % to 0.30 %, and at tt, 125 C, 1.95 V and
+2 uA, the point of the old miss, the six responses are now at most 0.17 %. Against the run of
+1f8865d the bandwidth rose by 1.3 %, the 3 sigma offset grew from -6.01 to -6.21 mV, the worst
+current gain moved from 1.0035 to 1.0057, the supply current rose by the start-up's Io/40, and the
+lower end of `current_gain_mismatch` fell from 0.957 to 0.953, which keeps 0.3 % of margin; its 40
+samples at that point converged without the transient fallback. The area grew by the two rows of
+the start-up devices and by CB.
+
+`signoff` notes that some operating points converged only through ngspice's transient fallback:
+in the logs of this run, 103 of the 1,935 runs of `iz_dc` (at ff, fs, tt and ss, none at ss,
+-40 C, 1.35 V), 63 of 1,890 of `offset`, 14 of 45 of `rx`, 39 of 45 of `vx_vy`, 1 of 135 of `bias`
+and 2 of 135 of `step`. See Convergence.
+
+The one miss of `stability` in the run of 1f8865d was read in the notes of that run as a slow drift
+of Vx; it was a ringing of AR's loop at 2.18 MHz (see Compensation).
 
 The first extracted run, before the compensation was changed, missed `bandwidth` (18.0 MHz at fs,
 125 C, 1.35 V, the response peaking), `stability` (100 % at Io = 2 uA at every corner) and
 `bias_i103` (0.734, because the bench's copy of M103 then had 10 um fingers where the layout drew
 5 um).
+
+The `step` bench was also run once by hand on the netlist with resistance (48,570 resistors) of the
+layout of commit 1ac449a at tt, 125 C, 1.95 V and Io = 2 uA: 40 min 2 s on one core, its operating
+point found by the transient fallback, its six responses at most 0.12 %, against at most 0.17 % on
+the netlist with capacitance only.
 
 ## Measured on the schematic
 
