@@ -3,10 +3,10 @@
 Each amplifier's input device A takes the net that its loop feeds back (pbd, d1, inp, xp, d3, inn,
 xn). The loop is broken at that one gate: the gate moves to a net of its own, and a voltage source
 of 0 V dc and 1 V ac joins it to the fed-back net inside the block, so that the operating point is
-that of the closed block. The gate of one device loads the fed-back net far less than the drains
-that drive it, so the return ratio is T = -V(net) / V(gate). The margin is the angle between T and
--1 where |T| falls through 1. The sign of T at 1 Hz is printed with it: positive, as for a loop
-alone, or negative, as AR and A1 gave in every run so far.
+that of the closed block. The gate of one device is a small capacitive load on the fed-back net,
+and the return ratio is taken as T = -V(net) / V(gate). The margin is the angle between T and -1
+where |T| falls through 1. The sign of T at 1 Hz is printed with it: positive, as for a loop alone,
+or negative, as AR and A1 gave in the runs of the design notes.
 
 The netlist may be the schematic or Magic's extraction: the device is found by its nets, gate,
 drain and source, in either order of drain and source.

@@ -97,7 +97,7 @@ def branches(point):
     """Current from vdd by branch, in uA, with the names of sizing.branch_currents."""
     groups = {"pfet reference": ["MB3"], "loop source (M101)": ["MB4"], "x branch (M102, M104)": ["MZP1"],
               "z output": ["MZP2"], "drain levels": ["MRP1", "MRP4", "MRN2", "MRN3"],
-              "start-up": ["MSD", "MSW"]}
+              "start-up": ["MSD"]}
     amplifiers = [f"{name}{part}" for name, kind in sizing.AMPLIFIERS.items()
                   for part in (("T",) if kind["tail"] == sizing.PFET_PAIR["tail"] else ("LA", "LB"))] + ["AQS", "AMI"]
     groups["amplifiers"] = amplifiers
