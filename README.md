@@ -38,10 +38,11 @@ The project needs these tools on `PATH`:
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`.
 
-The later blocks of the specification (`cccii_n`, `dxcccii`, `buffer` and the inductor bench) are not
-built, so no run can end in `SIGNOFF PASS` today. They stand in `signoff/pending`, the run ends in
-`SIGNOFF OPEN` as long as nothing else fails and no row of the list is left with nothing failing
-under it, and `.ci/run` prints the rows of the list after the verdict. The lock check compares the
+The sign-off of `cccii_p` ended in `SIGNOFF PASS` in the `.ci/run` of commit a1dc8b4. The later
+blocks of the specification (`cccii_n`, `dxcccii`, `buffer` and the inductor bench) are not built.
+Their rows in `signoff/pending` name designs that the sign-off of `cccii_p` does not judge, `.ci/run`
+prints them after the verdict, and no release is cut while the list holds a row. A row under which
+something of `cccii_p` fails turns the verdict into `SIGNOFF OPEN`. The lock check compares the
 project's copies of the locked files with `../shared/lock` only where `../shared` exists beside the
 checkout, and is not applicable in a checkout without it.
 

@@ -389,18 +389,18 @@ run on the netlist with resistance.
 
 ## Measured after extraction
 
-`make signoff` on the sources of commit 1ac449a (2026-12-25, 48 min 37 s on six cores beside other
-runs, with the pending list and these notes edited in the working tree) judged every row on the
-extracted netlist of the layout at the 45 points. drc, lvs and pex passed on `cccii_p`,
+`.ci/run` on a fresh clone of commit a1dc8b4 (2026-12-25, 39 min 30 s on eight cores, of which the
+`spec` check took 34 min 10 s) judged every row on the extracted netlist of the layout at the 45
+points and ended in `SIGNOFF PASS` for `cccii_p`. drc, lvs and pex passed on `cccii_p`,
 `cccii_p_k2` and the 21 cells of the library, the LEF passed and equals the one built, and the
 three faults were caught, `cut_guard_ring` by the ring check on the conveyor's n z mirror. Every
-binding row is met; the run failed only because the pending list still held `stability`, under
-which nothing failed any more, and that row has been removed. The column before it is the run of
+binding row is met. An earlier `make signoff` on the sources of commit 1ac449a, whose circuit and
+layout are those of a1dc8b4, gave the same figure in every row. The column before it is the run of
 commit 1f8865d, before CB and the start-up devices (see Compensation and Start-up), and the
 schematic column is the run of commit a215e0e, before the fingers of the sizing were set to those
 drawn and before the compensation was changed.
 
-| Row | Limit | Worst after extraction (1ac449a) | At | After extraction (1f8865d) | Schematic (a215e0e) |
+| Row | Limit | Worst after extraction (a1dc8b4) | At | After extraction (1f8865d) | Schematic (a215e0e) |
 |---|---|---|---|---|---|
 | `rx_ratio` | at least 3 | 17.38 | fs, 125 C, 1.35 V | 17.38 | 17.63 |
 | `current_gain` | 0.95 to 1.05 | 1.0057 | ff, -40 C, 1.35 V | 1.0035 | 0.9976 |
@@ -429,7 +429,7 @@ samples at that point converged without the transient fallback. The area grew by
 the start-up devices and by CB.
 
 `signoff` notes that some operating points converged only through ngspice's transient fallback:
-in the logs of this run, 103 of the 1,935 runs of `iz_dc` (at ff, fs, tt and ss, none at ss,
+in the logs of the run of a1dc8b4 (the same as in that of 1ac449a), 103 of the 1,935 runs of `iz_dc` (at ff, fs, tt and ss, none at ss,
 -40 C, 1.35 V), 63 of 1,890 of `offset`, 14 of 45 of `rx`, 39 of 45 of `vx_vy`, 1 of 135 of `bias`
 and 2 of 135 of `step`. See Convergence.
 
