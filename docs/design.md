@@ -178,6 +178,19 @@ schematic and the extracted netlist of the layout with CB and the start-up devic
 | AQ | 1.22 | 64.4 | 1.12 | 60.5 |
 | AM | 2.16 | 68.1 | 1.97 | 62.9 |
 
+The same tool on the extracted netlist of the `.ci/run` of commit a1dc8b4, at the 45 points and
+Io = 2 and 50 uA (630 runs), found every loop's least margin at Io = 2 uA:
+
+| Loop | Least margin (degrees) | At | Unity gain there (MHz) |
+|---|---|---|---|
+| AR | 34.7 | ff, 27 C, 1.95 V | 1.01 |
+| A1 | 60.7 | ff, 125 C, 1.95 V | 1.77 |
+| A3 | 70.2 | tt, -40 C, 1.95 V | 3.37 |
+| AP | 66.8 | ff, 27 C, 1.95 V | 1.55 |
+| AN | 50.6 | fs, -40 C, 1.95 V | 4.51 |
+| AQ | 57.1 | sf, -40 C, 1.95 V | 1.54 |
+| AM | 62.1 | fs, 125 C, 1.95 V | 1.78 |
+
 The return ratio of AR and A1 is negative at low frequency. On the schematic at that point AR's
 is -42.40 in the ac run at 1 Hz and -42.40 from a dc sweep of the injected source
 (`tests/test_loops.py`), so the sign is not an artefact of the ac run; which path through the
