@@ -115,7 +115,7 @@ to 4.3 MHz with -5 to -10 degrees of margin, and locked into one mode. The schem
 three loops at only 19 to 32 degrees. AR's own input `pbd` is a high-impedance drain, so both of its
 poles are low. CP was small against the 0.74 pF of the MZP1 and MZP2 gates on `vgp`, and the wiring
 on `oq` and `vcp` lowered the second pole of AQ and AM. Those loop gains were taken with the
-capacitors of the extracted netlist edited by hand, before the project had a loop bench.
+capacitors of the extracted netlist edited by hand, before the project had its loop tool.
 
 Moving CR across MB3, from `pb` to `pbd`, gave AR the most margin, but the conveyor then powered up
 into a second dc state, with `pb` at `vdd`, every pfet copy off, the diode `rna` at 0.34 V and MB2C
@@ -203,7 +203,7 @@ CB across MB3 brought back the second dc state of the power-up: with it, the sup
 `tests/test_startup.py` ended stuck at ss and sf, -40 C, 1.35 V, at Io = 2 and 20 uA. In that state
 `pb` sits at `vdd`, MB3 and MRN2 are off, `rna` falls and turns the cascode MB2C off, `pbd` floats
 up to 1.15 V, above `d1` at 0.68 V, and AR holds `pb` at `vdd` (ss, -40 C, 1.35 V, 20 uA, 59 us
-after the start of the ramp, with a first start-up switch on `pbd`'s gate that did not act).
+after the start of the ramp, with a first start-up switch, gated by `pbd`, that did not act).
 
 The start-up devices sense that the pfet reference carries no current. MSD (20/1) is a copy of MB3
 that could carry Io/4, against the sink MSDK (1/8, Io/40): its drain `sd` is near `vdd` whenever
@@ -226,10 +226,11 @@ all 135 did before the start-up devices). At fs, 125 C, 1.35 V and Io = 2 uA, wh
 (tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and supply) with Io = 2 and
 20 uA, and requires 0.8 of the designed supply current after 60 us. The block starts at each of
 them. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers up stuck without MSW and
-starts with it. At the same ten points and Io = 2 and 50 uA the operating point keeps `sd` above
-`pbd` (by 0.115 V at least, ss, -40 C, 1.35 V, 50 uA) and MSK's current under 1 % of Io (at most
-4.2e-6 of Io, fs, 125 C, 1.35 V, 2 uA). The sign-off's benches do not power the block up, and the
-start-up is checked only on the schematic at those points.
+starts with it. The same test requires, at those five corners and Io = 2 and 50 uA, that the
+operating point keeps `sd` at or above `pbd` and MSK's current under 1 % of Io. A run by hand over
+the 45 points at Io = 2 and 50 uA found `sd` at least 0.115 V above `pbd` (ss, -40 C, 1.35 V,
+50 uA) and MSK at most 4.2e-6 of Io (fs, 125 C, 1.35 V, 2 uA). The sign-off's benches do not
+power the block up, and the start-up is checked only on the schematic.
 
 ## Hand sizing
 
