@@ -17,13 +17,17 @@ SWITCH_OFF_V = 0.0
 LEAKAGE_SHARE = 0.01
 
 
-def deck(netlist, corner, temp, vdd, io):
+def deck(netlist, corner, temp, vdd, io, ramp_us=RAMP_US, bias_us=0):
+    """A supply ramp of ramp_us from zero, Io switched on at bias_us, and the supply current read at the end."""
+    end_us = max(END_US, 2 * ramp_us)
+    step = f"{end_us / 1200:g}u"
+    bias = f"pwl(0 0 {bias_us}u 0 {bias_us + 1}u {io})" if bias_us else f"{io}"
     return "\n".join([
         "* cccii_p powered up from zero", *spice.header(corner, temp, vdd), f".include {netlist}",
-        f"vsup vdd 0 pwl(0 0 {RAMP_US}u {vdd})", f"vy y 0 pwl(0 0 {RAMP_US}u {vdd / 2})",
-        f"vz z 0 pwl(0 0 {RAMP_US}u {vdd / 2})", f"iib vdd ib {io}", "xdut vdd 0 y x z ib cccii_p",
-        "rx x y 1g", ".control", f"tran 50n {END_US}u 0 50n uic",
-        f"meas tran idd find i(vsup) at={END_US - 1}u", "print idd", ".endc", ".end"])
+        f"vsup vdd 0 pwl(0 0 {ramp_us}u {vdd})", f"vy y 0 pwl(0 0 {ramp_us}u {vdd / 2})",
+        f"vz z 0 pwl(0 0 {ramp_us}u {vdd / 2})", f"iib vdd ib {bias}", "xdut vdd 0 y x z ib cccii_p",
+        "rx x y 1g", ".control", f"tran {step} {end_us}u 0 {step} uic",
+        f"meas tran idd find i(vsup) at={end_us - 1}u", "print idd", ".endc", ".end"])
 
 
 def started(figures, io):
@@ -53,8 +57,8 @@ def switch_off(point, io):
     return problems
 
 
-def power_up(netlist, corner, temp, vdd, io):
-    log = spice.run(deck(netlist, corner, temp, vdd, io), f"startup_{corner}")
+def power_up(netlist, corner, temp, vdd, io, **timing):
+    log = spice.run(deck(netlist, corner, temp, vdd, io, **timing), f"startup_{corner}")
     return spice.figures(log, ["idd"])
 
 
@@ -67,6 +71,26 @@ def netlist(tmp_path_factory):
 @pytest.mark.parametrize("corner, temp, vdd", POINTS, ids=[f"{c}_{t}_{v}" for c, t, v in POINTS])
 def test_block_powers_up(netlist, corner, temp, vdd, io):
     assert started(power_up(netlist, corner, temp, vdd, io), io) == []
+
+
+# a supply that rises in 1 us or in 200 us, and a bias current that arrives 20 us after the supply
+# began to rise
+TIMINGS = [{"ramp_us": 1}, {"ramp_us": 200}, {"bias_us": 20}]
+
+
+@pytest.mark.parametrize("timing", TIMINGS, ids=["ramp_1us", "ramp_200us", "bias_late"])
+@pytest.mark.parametrize("io", CURRENTS, ids=["2u", "20u"])
+@pytest.mark.parametrize("corner, temp, vdd", POINTS, ids=[f"{c}_{t}_{v}" for c, t, v in POINTS])
+def test_block_powers_up_at_other_timings(netlist, corner, temp, vdd, io, timing):
+    assert started(power_up(netlist, corner, temp, vdd, io, **timing), io) == []
+
+
+def test_deck_takes_its_timings():
+    text = deck("dut.spice", "tt", 27, 1.5, 2e-06, ramp_us=200, bias_us=20)
+    assert "vsup vdd 0 pwl(0 0 200u 1.5)" in text
+    assert "iib vdd ib pwl(0 0 20u 0 21u 2e-06)" in text
+    assert "tran 0.333333u 400u 0 0.333333u uic" in text and "at=399u" in text
+    assert "iib vdd ib 2e-06" in deck("dut.spice", "tt", 27, 1.5, 2e-06)
 
 
 def miller_reference(monkeypatch, switch=True):

@@ -225,12 +225,16 @@ all 135 did before the start-up devices). At fs, 125 C, 1.35 V and Io = 2 uA, wh
 `tests/test_startup.py` ramps the supply of the schematic from zero over 10 us at the five corners
 (tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and supply) with Io = 2 and
 20 uA, and requires 0.8 of the designed supply current after 60 us. The block starts at each of
-them. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers up stuck without MSW and
-starts with it. The same test requires, at those five corners and Io = 2 and 50 uA, that the
+them, and so it does with a ramp of 1 us, with a ramp of 200 us, and with Io switched on 20 us
+after the supply began to rise. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers
+up stuck without MSW and starts with it. The same test requires, at those five corners and Io = 2 and 50 uA, that the
 operating point keeps `sd` at or above `pbd` and MSK's current under 1 % of Io. A run by hand over
 the 45 points at Io = 2 and 50 uA found `sd` at least 0.115 V above `pbd` (ss, -40 C, 1.35 V,
 50 uA) and MSK at most 4.2e-6 of Io (fs, 125 C, 1.35 V, 2 uA). The sign-off's benches do not
-power the block up, and the start-up is checked only on the schematic.
+power the block up. The four power-ups of the test (ramps of 10, 1 and 200 us, and the late Io) were
+also run by hand on the extracted netlist of the `.ci/run` of commit a1dc8b4 at the same five
+corners and Io = 2 and 20 uA, and the block started in all 40, drawing 14.2 to 16.0 uA at 2 uA and
+143.8 to 153.3 uA at 20 uA.
 
 ## Hand sizing
 
