@@ -22,7 +22,7 @@ import sys
 from pathlib import Path
 
 from crocus import spice
-from crocus.cccii import schematic
+from crocus.cccii import operating, schematic
 
 START_HZ, STOP_HZ = 1, 1e9
 FIGURES = ("t_low", "ph_low", "fu", "ph_fu")
@@ -69,8 +69,7 @@ def deck(netlist, name, corner, temp, vdd, io):
     a, b = f"v(xdut.{net})", f"v(xdut.{net}_brk)"
     return "\n".join([
         f"* loop gain of {name} in cccii_p", *spice.header(corner, temp, vdd), f".include {netlist}",
-        "vsup vdd 0 {vdd}", f"iib vdd ib {io}", "vy y 0 {vdd/2}", "vz z 0 {vdd/2}", "ix 0 x 0",
-        "xdut vdd 0 y x z ib cccii_p", ".control", f"ac dec 40 {START_HZ} {STOP_HZ}",
+        *operating.bias_point(io), ".control", f"ac dec 40 {START_HZ} {STOP_HZ}",
         f"let t = -{a}/{b}", "let tmag = mag(t)", "let tph = 180/pi*cph(t)",
         f"meas ac t_low find tmag at={START_HZ}", f"meas ac ph_low find tph at={START_HZ}",
         "meas ac fu when tmag=1 fall=1", "meas ac ph_fu find tph at=fu",

@@ -21,11 +21,15 @@ def vector(device, parameter):
     return f"{device.name.lower()}_{parameter}"
 
 
+def bias_point(io, ix=0.0):
+    """The block biased as in every operating point of the project: Io into ib, y and z at vdd/2, Ix into x."""
+    return ["vsup vdd 0 {vdd}", f"iib vdd ib {io:g}", "vy y 0 {vdd/2}", "vz z 0 {vdd/2}", f"ix 0 x {ix:g}",
+            "xdut vdd 0 y x z ib cccii_p"]
+
+
 def deck(corner, temp, vdd, io, ix, netlist):
     lines = [f"* cccii_p operating point, {corner}, {temp} C, {vdd} V, io {io:g}, ix {ix:g}",
-             *spice.header(corner, temp, vdd), f".include {netlist}",
-             "vsup vdd 0 {vdd}", f"iib vdd ib {io:g}", "vy y 0 {vdd/2}", "vz z 0 {vdd/2}",
-             f"ix 0 x {ix:g}", "xdut vdd 0 y x z ib cccii_p", ".control", "op"]
+             *spice.header(corner, temp, vdd), f".include {netlist}", *bias_point(io, ix), ".control", "op"]
     for device in schematic.devices():
         model = schematic.MODELS[device.kind]
         for parameter in PARAMETERS:

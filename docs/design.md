@@ -115,7 +115,7 @@ to 4.3 MHz with -5 to -10 degrees of margin, and locked into one mode. The schem
 three loops at only 19 to 32 degrees. AR's own input `pbd` is a high-impedance drain, so both of its
 poles are low. CP was small against the 0.74 pF of the MZP1 and MZP2 gates on `vgp`, and the wiring
 on `oq` and `vcp` lowered the second pole of AQ and AM. Those loop gains were taken with the
-capacitors of the extracted netlist edited by hand, before the project had its loop tool.
+capacitors of the extracted netlist edited in a scratch copy, before the project had its loop tool.
 
 Moving CR across MB3, from `pb` to `pbd`, gave AR the most margin, but the conveyor then powered up
 into a second dc state, with `pb` at `vdd`, every pfet copy off, the diode `rna` at 0.34 V and MB2C
@@ -146,7 +146,7 @@ about 11 degrees with its damping of 0.09. The schematic of the same commit gave
 Without the wiring capacitance of `pbd` (26.7 fF in the extraction) the margin was 21.6 degrees,
 and 100 fF more on `pbd` took it to 0, so the pole of `pbd` is the one that extraction lowered.
 
-These changes to the extracted netlist of commit 1f8865d were tried first, each by hand at that one
+These changes to the extracted netlist of commit 1f8865d were tried first, each in a scratch copy at that one
 point (capacitors and resistors added to the netlist, margin of AR):
 
 | Change | AR unity gain (MHz) | AR margin (degrees) |
@@ -228,11 +228,11 @@ all 135 did before the start-up devices). At fs, 125 C, 1.35 V and Io = 2 uA, wh
 them, and so it does with a ramp of 1 us, with a ramp of 200 us, and with Io switched on 20 us
 after the supply began to rise. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers
 up stuck without MSW and starts with it. The same test requires, at those five corners and Io = 2 and 50 uA, that the
-operating point keeps `sd` at or above `pbd` and MSK's current under 1 % of Io. A run by hand over
+operating point keeps `sd` at or above `pbd` and MSK's current under 1 % of Io. A scratch run over
 the 45 points at Io = 2 and 50 uA found `sd` at least 0.115 V above `pbd` (ss, -40 C, 1.35 V,
 50 uA) and MSK at most 4.2e-6 of Io (fs, 125 C, 1.35 V, 2 uA). The sign-off's benches do not
 power the block up. The four power-ups of the test (ramps of 10, 1 and 200 us, and the late Io) were
-also run by hand on the extracted netlist of the `.ci/run` of commit a1dc8b4 at the same five
+also run, outside the tests, on the extracted netlist of the `.ci/run` of commit a1dc8b4 at the same five
 corners and Io = 2 and 20 uA, and the block started in all 40, drawing 14.2 to 16.0 uA at 2 uA and
 143.8 to 153.3 uA at 20 uA.
 
@@ -459,7 +459,7 @@ The first extracted run, before the compensation was changed, missed `bandwidth`
 `bias_i103` (0.734, because the bench's copy of M103 then had 10 um fingers where the layout drew
 5 um).
 
-The `step` bench was also run once by hand on the netlist with resistance (48,570 resistors) of the
+The `step` bench was also run once, outside the sign-off, on the netlist with resistance (48,570 resistors) of the
 layout of commit 1ac449a at tt, 125 C, 1.95 V and Io = 2 uA: 40 min 2 s on one core, its operating
 point found by the transient fallback, its six responses at most 0.12 %, against at most 0.17 % on
 the netlist with capacitance only.
