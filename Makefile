@@ -5,9 +5,9 @@ BUILD := build
 CONFIG := signoff/cccii_p.toml
 SOURCES := $(shell find crocus -name '*.py')
 
-.PHONY: all cells gds netlist lef veriloga test ringcheck signoff datasheet clean
+.PHONY: all cells gds netlist lef veriloga extracted test ringcheck signoff datasheet clean
 
-all: cells lef veriloga
+all: cells lef veriloga extracted
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,7 +29,8 @@ $(BUILD)/cells.txt: $(VENV)/installed $(SOURCES)
 
 cells gds netlist: $(BUILD)/cells.txt
 
-test: $(VENV)/installed
+# the comparison of the two extractions needs both netlists with resistance
+test: $(VENV)/installed $(BUILD)/pex/cccii_p.rc.spice
 	$(PY) -m pytest tests
 
 ringcheck: $(BUILD)/cells.txt
@@ -40,6 +41,28 @@ lef: $(BUILD)/lef/cccii_p.lef
 $(BUILD)/lef/cccii_p.lef: $(BUILD)/cells.txt
 	$(PY) -m crocus.export.lef $(BUILD)/gds/cccii_p.gds $@
 
+# Magic's netlists come from signoff extract on configurations of their own, since the sign-off's
+# names the project's netlist as the conveyor's extraction. The reduction with resistance is
+# compared with Magic's by the tests; the sign-off judges the extraction with capacitance only,
+# fingers merged (Design of the CCCII+ conveyor, section Extraction).
+extracted: $(BUILD)/pex/cccii_p.rc.spice $(BUILD)/pex/cccii_p.c.spice
+
+$(BUILD)/pex/cccii_p.rc.spice: $(BUILD)/cells.txt
+	mkdir -p $(@D)
+	printf '%s\n' 'kind = "analog"' 'kit = "sky130"' '[library]' 'cells = ["cccii_p"]' \
+		'layout = "$(BUILD)/gds/{cell}.gds"' 'schematic = "$(BUILD)/netlist/{cell}.spice"' 'parasitics = "rc"' \
+		> $(@D)/magic_rc.toml
+	signoff extract $(@D)/magic_rc.toml cccii_p
+	cp $(BUILD)/extracted/cccii_p.spice $(@D)/cccii_p.magic.spice
+	$(PY) -m crocus.extraction --keep-fingers vgn,vgp $(@D)/cccii_p.magic.spice $@
+
+# after the one with resistance, because both pass through build/extracted
+$(BUILD)/pex/cccii_p.c.spice: $(BUILD)/pex/cccii_p.rc.spice
+	sed 's/"rc"/"c"/' $(@D)/magic_rc.toml > $(@D)/magic_c.toml
+	signoff extract $(@D)/magic_c.toml cccii_p
+	cp $(BUILD)/extracted/cccii_p.spice $(@D)/cccii_p.magic_c.spice
+	$(PY) -m crocus.extraction --capacitance-only $(@D)/cccii_p.magic_c.spice $@
+
 veriloga: $(BUILD)/veriloga/cccii_p.osdi
 
 $(BUILD)/veriloga/cccii_p.osdi: veriloga/cccii_p.va
@@ -47,7 +70,7 @@ $(BUILD)/veriloga/cccii_p.osdi: veriloga/cccii_p.va
 	openvaf $< -o $@
 
 # the ring check is the project's own, so it runs ahead of every sign-off
-signoff: cells lef veriloga ringcheck
+signoff: cells lef veriloga extracted ringcheck
 	signoff run $(CONFIG)
 
 # written from the last whole sign-off run

@@ -58,24 +58,24 @@ def expand_section(library, section):
     raise ValueError(f"no section {section} in {library}")
 
 
-def header(corner, temp, vdd=None, library=None):
+def header(corner, temp, vdd=None, library=None, options=OPTIONS):
     lines = expand_section(library or library_path(), corner)
-    lines += [f".options num_threads=1 {OPTIONS}", f".temp {temp}"]
+    lines += [f".options num_threads=1 {options}", f".temp {temp}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     return lines
 
 
-def run(text, name="deck"):
+def run(text, name="deck", timeout=TIMEOUT):
     """Output of one batch run; a non-zero exit, an error line or a time-out raises SimulationError."""
     with tempfile.TemporaryDirectory(prefix="crocus_spice_") as folder:
         Path(folder, f"{name}.sp").write_text(text)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                    capture_output=True, text=True, timeout=TIMEOUT)
+                                    capture_output=True, text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice ran past {TIMEOUT} s") from None
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
     log = result.stdout + result.stderr
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode or errors:

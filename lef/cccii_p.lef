@@ -234,9 +234,9 @@ MACRO cccii_p
       RECT 20.660 110.475 20.830 111.685 ;
       RECT 16.670 111.915 24.820 112.085 ;
       RECT 1.900 112.880 30.180 113.050 ;
-      RECT 0.610 115.350 37.230 115.520 ;
+      RECT 0.610 115.350 39.380 115.520 ;
       RECT 0.610 115.520 0.780 142.080 ;
-      RECT 37.060 115.520 37.230 142.250 ;
+      RECT 39.210 115.520 39.380 142.250 ;
       RECT 1.900 116.550 17.880 116.720 ;
       RECT 1.900 116.720 2.070 124.880 ;
       RECT 17.710 116.720 17.880 125.050 ;
@@ -250,24 +250,27 @@ MACRO cccii_p
       RECT 15.220 118.605 15.390 123.685 ;
       RECT 13.170 123.915 15.880 124.085 ;
       RECT 1.900 124.880 17.710 125.050 ;
-      RECT 1.900 127.350 35.940 127.520 ;
+      RECT 1.900 127.350 38.090 127.520 ;
       RECT 1.900 127.520 2.070 140.880 ;
-      RECT 35.770 127.520 35.940 141.050 ;
-      RECT 12.370 128.315 34.800 128.485 ;
+      RECT 37.920 127.520 38.090 141.050 ;
+      RECT 12.430 128.315 36.900 128.485 ;
       RECT 12.100 128.715 12.270 139.205 ;
       RECT 14.380 128.715 14.550 139.205 ;
       RECT 18.940 128.715 19.110 139.205 ;
-      RECT 23.500 128.715 23.670 139.205 ;
-      RECT 28.060 128.715 28.230 139.205 ;
-      RECT 32.620 128.715 32.790 139.205 ;
-      RECT 34.900 128.715 35.070 139.205 ;
+      RECT 19.660 128.715 19.830 139.205 ;
+      RECT 24.220 128.715 24.390 139.205 ;
+      RECT 24.940 128.715 25.110 139.205 ;
+      RECT 29.500 128.715 29.670 139.205 ;
+      RECT 30.220 128.715 30.390 139.205 ;
+      RECT 34.780 128.715 34.950 139.205 ;
+      RECT 37.060 128.715 37.230 139.205 ;
       RECT 16.660 129.355 16.830 139.285 ;
-      RECT 21.220 129.355 21.390 139.685 ;
-      RECT 25.780 129.355 25.950 139.685 ;
-      RECT 30.340 129.355 30.510 139.285 ;
-      RECT 14.750 139.915 32.420 140.085 ;
-      RECT 1.900 140.880 35.770 141.050 ;
-      RECT 0.610 142.080 37.060 142.250 ;
+      RECT 21.940 129.355 22.110 139.685 ;
+      RECT 27.220 129.355 27.390 139.685 ;
+      RECT 32.500 129.355 32.670 139.285 ;
+      RECT 14.640 139.915 34.690 140.085 ;
+      RECT 1.900 140.880 37.920 141.050 ;
+      RECT 0.610 142.080 39.210 142.250 ;
       RECT 1.900 144.550 18.310 144.720 ;
       RECT 1.900 144.720 2.070 150.080 ;
       RECT 18.140 144.720 18.310 150.250 ;
@@ -606,34 +609,41 @@ MACRO cccii_p
       RECT 14.660 321.415 14.830 325.285 ;
       RECT 13.730 325.915 15.760 326.085 ;
       RECT 1.900 326.880 18.140 327.050 ;
-      RECT 0.610 329.350 55.720 329.520 ;
+      RECT 0.610 329.350 60.450 329.520 ;
       RECT 0.610 329.520 0.780 356.880 ;
-      RECT 55.550 329.520 55.720 357.050 ;
-      RECT 1.900 330.950 54.430 331.120 ;
+      RECT 60.280 329.520 60.450 357.050 ;
+      RECT 1.900 330.950 59.160 331.120 ;
       RECT 1.900 331.120 2.070 344.480 ;
-      RECT 54.260 331.120 54.430 344.650 ;
-      RECT 12.480 331.915 52.930 332.085 ;
+      RECT 58.990 331.120 59.160 344.650 ;
+      RECT 12.450 331.915 58.000 332.085 ;
       RECT 12.100 332.315 12.270 342.805 ;
       RECT 14.380 332.315 14.550 342.805 ;
       RECT 18.940 332.315 19.110 342.805 ;
-      RECT 23.500 332.315 23.670 342.805 ;
-      RECT 28.060 332.315 28.230 342.805 ;
-      RECT 32.620 332.315 32.790 342.805 ;
-      RECT 37.180 332.315 37.350 342.805 ;
-      RECT 41.740 332.315 41.910 342.805 ;
-      RECT 46.300 332.315 46.470 342.805 ;
-      RECT 50.860 332.315 51.030 342.805 ;
-      RECT 53.140 332.315 53.310 342.805 ;
+      RECT 19.660 332.315 19.830 342.805 ;
+      RECT 24.220 332.315 24.390 342.805 ;
+      RECT 24.940 332.315 25.110 342.805 ;
+      RECT 29.500 332.315 29.670 342.805 ;
+      RECT 30.220 332.315 30.390 342.805 ;
+      RECT 34.780 332.315 34.950 342.805 ;
+      RECT 35.500 332.315 35.670 342.805 ;
+      RECT 40.060 332.315 40.230 342.805 ;
+      RECT 40.780 332.315 40.950 342.805 ;
+      RECT 45.340 332.315 45.510 342.805 ;
+      RECT 46.060 332.315 46.230 342.805 ;
+      RECT 50.620 332.315 50.790 342.805 ;
+      RECT 51.340 332.315 51.510 342.805 ;
+      RECT 55.900 332.315 56.070 342.805 ;
+      RECT 58.180 332.315 58.350 342.805 ;
       RECT 16.660 332.955 16.830 342.885 ;
-      RECT 21.220 332.955 21.390 343.285 ;
-      RECT 25.780 332.955 25.950 342.885 ;
-      RECT 30.340 332.955 30.510 343.285 ;
-      RECT 34.900 332.955 35.070 343.285 ;
-      RECT 39.460 332.955 39.630 342.885 ;
-      RECT 44.020 332.955 44.190 343.285 ;
-      RECT 48.580 332.955 48.750 342.885 ;
-      RECT 14.690 343.515 50.720 343.685 ;
-      RECT 1.900 344.480 54.260 344.650 ;
+      RECT 21.940 332.955 22.110 343.285 ;
+      RECT 27.220 332.955 27.390 342.885 ;
+      RECT 32.500 332.955 32.670 343.285 ;
+      RECT 37.780 332.955 37.950 343.285 ;
+      RECT 43.060 332.955 43.230 342.885 ;
+      RECT 48.340 332.955 48.510 343.285 ;
+      RECT 53.620 332.955 53.790 342.885 ;
+      RECT 14.660 343.515 55.790 343.685 ;
+      RECT 1.900 344.480 58.990 344.650 ;
       RECT 1.900 346.950 20.890 347.120 ;
       RECT 1.900 347.120 2.070 355.280 ;
       RECT 20.720 347.120 20.890 355.450 ;
@@ -651,7 +661,7 @@ MACRO cccii_p
       RECT 18.340 349.005 18.510 354.085 ;
       RECT 13.200 354.315 18.970 354.485 ;
       RECT 1.900 355.280 20.720 355.450 ;
-      RECT 0.610 356.880 55.550 357.050 ;
+      RECT 0.610 356.880 60.280 357.050 ;
     LAYER met1 ;
       RECT 1.855 0.505 40.715 0.765 ;
       RECT 1.855 0.765 2.115 7.235 ;
@@ -766,9 +776,9 @@ MACRO cccii_p
       RECT 7.360 111.470 20.905 111.730 ;
       RECT 7.780 111.870 24.850 112.130 ;
       RECT 1.855 112.835 30.135 113.095 ;
-      RECT 0.565 115.305 37.275 115.565 ;
+      RECT 0.565 115.305 39.425 115.565 ;
       RECT 0.565 115.565 0.825 142.035 ;
-      RECT 37.015 115.565 37.275 142.295 ;
+      RECT 39.165 115.565 39.425 142.295 ;
       RECT 1.855 116.505 17.925 116.765 ;
       RECT 1.855 116.765 2.115 124.835 ;
       RECT 17.665 116.765 17.925 125.095 ;
@@ -777,16 +787,16 @@ MACRO cccii_p
       RECT 8.620 123.470 15.450 123.730 ;
       RECT 7.780 123.870 15.930 124.130 ;
       RECT 1.855 124.835 17.665 125.095 ;
-      RECT 1.855 127.305 35.985 127.565 ;
+      RECT 1.855 127.305 38.135 127.565 ;
       RECT 1.855 127.565 2.115 140.835 ;
-      RECT 35.725 127.565 35.985 141.095 ;
-      RECT 11.140 128.270 34.710 128.530 ;
-      RECT 11.140 128.670 35.130 128.930 ;
-      RECT 5.680 139.070 30.570 139.330 ;
-      RECT 9.460 139.470 26.010 139.730 ;
-      RECT 7.360 139.870 32.370 140.130 ;
-      RECT 1.855 140.835 35.725 141.095 ;
-      RECT 0.565 142.035 37.015 142.295 ;
+      RECT 37.875 127.565 38.135 141.095 ;
+      RECT 11.140 128.270 36.870 128.530 ;
+      RECT 11.140 128.670 37.290 128.930 ;
+      RECT 5.680 139.070 32.730 139.330 ;
+      RECT 9.460 139.470 27.450 139.730 ;
+      RECT 7.360 139.870 34.710 140.130 ;
+      RECT 1.855 140.835 37.875 141.095 ;
+      RECT 0.565 142.035 39.165 142.295 ;
       RECT 1.855 144.505 18.355 144.765 ;
       RECT 1.855 144.765 2.115 150.035 ;
       RECT 18.095 144.765 18.355 150.295 ;
@@ -965,18 +975,18 @@ MACRO cccii_p
       RECT 9.460 325.070 14.905 325.330 ;
       RECT 4.000 325.870 15.790 326.130 ;
       RECT 1.855 326.835 18.095 327.095 ;
-      RECT 0.565 329.305 55.765 329.565 ;
+      RECT 0.565 329.305 60.495 329.565 ;
       RECT 0.565 329.565 0.825 356.835 ;
-      RECT 55.505 329.565 55.765 357.095 ;
-      RECT 1.855 330.905 54.475 331.165 ;
+      RECT 60.235 329.565 60.495 357.095 ;
+      RECT 1.855 330.905 59.205 331.165 ;
       RECT 1.855 331.165 2.115 344.435 ;
-      RECT 54.215 331.165 54.475 344.695 ;
-      RECT 8.200 331.870 52.830 332.130 ;
-      RECT 8.200 332.270 53.370 332.530 ;
-      RECT 10.300 342.670 48.810 342.930 ;
-      RECT 3.160 343.070 44.250 343.330 ;
-      RECT 6.940 343.470 50.670 343.730 ;
-      RECT 1.855 344.435 54.215 344.695 ;
+      RECT 58.945 331.165 59.205 344.695 ;
+      RECT 8.200 331.870 58.050 332.130 ;
+      RECT 8.200 332.270 58.410 332.530 ;
+      RECT 10.300 342.670 53.850 342.930 ;
+      RECT 3.160 343.070 48.570 343.330 ;
+      RECT 6.940 343.470 55.710 343.730 ;
+      RECT 1.855 344.435 58.945 344.695 ;
       RECT 1.855 346.905 20.935 347.165 ;
       RECT 1.855 347.165 2.115 355.235 ;
       RECT 20.675 347.165 20.935 355.495 ;
@@ -985,7 +995,7 @@ MACRO cccii_p
       RECT 8.620 353.870 18.570 354.130 ;
       RECT 9.460 354.270 18.930 354.530 ;
       RECT 1.855 355.235 20.675 355.495 ;
-      RECT 0.565 356.835 55.505 357.095 ;
+      RECT 0.565 356.835 60.235 357.095 ;
     LAYER met2 ;
       RECT 11.160 0.450 11.440 317.150 ;
       RECT 10.740 5.015 11.020 316.185 ;

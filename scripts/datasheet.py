@@ -428,7 +428,20 @@ def plot_iz(sweep, path):
     save(plt, figure_, axes, path)
 
 
-def page(run, commit, rx_plot="datasheet_rx.png", iz_plot="datasheet_iz.png"):
+def extraction_of(netlist):
+    """Words naming the extraction that the run simulated, read from its netlist."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise DatasheetError(f"no extracted netlist {netlist}; the sign-off run did not finish")
+    words = [line.split()[0].lower() for line in netlist.read_text().splitlines() if line.strip()]
+    if ".subckt" not in words:
+        raise DatasheetError(f"{netlist} holds no .subckt")
+    if any(word.startswith("r") for word in words):
+        return "the extraction with resistance and capacitance"
+    return "the extraction with capacitance only"
+
+
+def page(run, commit, extraction, rx_plot="datasheet_rx.png", iz_plot="datasheet_iz.png"):
     lines = [
         f"# {CELL} datasheet",
         "",
@@ -448,7 +461,7 @@ def page(run, commit, rx_plot="datasheet_rx.png", iz_plot="datasheet_iz.png"):
         "## Specification",
         "",
         "Each figure is the worst of its row over the five process corners, 1.35, 1.5 and 1.95 V and "
-        "-40, 27 and 125 C, on the extracted netlist, at Io = 20 uA unless its point names another. "
+        f"-40, 27 and 125 C, on {extraction} of the layout, at Io = 20 uA unless its point names another. "
         "A stretch row gates nothing, and a measured row gives its span.",
         "",
         "| Parameter | Row | Limit | Worst | Where | Status |",
@@ -462,7 +475,7 @@ def page(run, commit, rx_plot="datasheet_rx.png", iz_plot="datasheet_iz.png"):
         "",
         "## Rx and current gain",
         "",
-        "Both plots are simulations of the extracted netlist at tt, 27 C and 1.5 V. Rx is the impedance at x "
+        f"Both plots are simulations of {extraction} at tt, 27 C and 1.5 V. Rx is the impedance at x "
         "at 10 kHz, and Iz/Ix is taken with z loaded by 0.5 pF to ground and 1 kOhm to vdd/2.",
         "",
         f"![Rx against Io]({rx_plot}) ![Iz/Ix against frequency]({iz_plot})",
@@ -488,7 +501,9 @@ def main(argv=None):
     try:
         run = read_run(arguments.run, arguments.limits)
         commit = revision()
-        rx, sweep = characterise(arguments.run / "netlists" / f"{CELL}.spice")
+        netlist = arguments.run / "netlists" / f"{CELL}.spice"
+        extraction = extraction_of(netlist)
+        rx, sweep = characterise(netlist)
     except (RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -499,7 +514,7 @@ def main(argv=None):
     rx_plot, iz_plot = folder / f"{stem}_rx.png", folder / f"{stem}_iz.png"
     plot_rx(rx, rx_plot)
     plot_iz(sweep, iz_plot)
-    arguments.page.write_text(page(run, commit, rx_plot.name, iz_plot.name))
+    arguments.page.write_text(page(run, commit, extraction, rx_plot.name, iz_plot.name))
     for path in (arguments.page, rx_plot, iz_plot):
         print(f"wrote {path}")
     return 0

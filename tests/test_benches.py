@@ -71,7 +71,8 @@ def test_deck_form(name):
     text = read_deck(name)
     assert not text.splitlines()[0].startswith("."), "the first line must be the title"
     assert re.search(r"(?im)^\.param\b.*\bio\s*=", text), "no default of the parameter io"
-    assert re.search(r"(?im)^v\w*\s+vdd\s+0\s+\{vdd\}", text), "the supply does not follow {vdd}"
+    # a power-up ramps the supply to {vdd}
+    assert re.search(r"(?im)^v\w*\s+vdd\s+0\s+(\{vdd\}|pwl\(.*\{vdd\}\))\s*$", text), "the supply does not follow {vdd}"
     assert re.search(rf"(?im)^x\w*(\s+\S+){{6}}\s+{CELL}\s*$", text), f"no instance of {CELL} with six ports"
     control_block(text)
 

@@ -8,6 +8,7 @@ from layout_nets import device_lines, gate_list
 from layout_reading import layer_region, read
 from crocus.cccii import layout, schematic, sizing
 from crocus.checks import rings
+from crocus.primitives.row import unit_row
 from crocus.tech import LayoutError, rule
 
 # rows whose devices share one gate net and must share one centroid
@@ -200,3 +201,40 @@ def test_pins_on_met3_at_the_left_edge(built):
 
     assert set(labels) == set(schematic.PORTS)
     assert all(x - left < 1000 for x in labels.values())
+
+
+# source columns of the z mirrors
+
+def fingers_on_sources(segments, source):
+    """Active fingers beside each source column that serves one at least, over every segment of a row."""
+    counts = []
+    for segment in segments:
+        for n, net in enumerate(segment.columns):
+            if net == source:
+                beside = segment.fingers[max(n - 1, 0):n + 1]
+                counts.append(sum(finger.device != "dummy" for finger in beside))
+    return [count for count in counts if count]
+
+
+def test_units_apart_give_every_source_column_one_finger():
+    segments = unit_row(["MA", "MB", "MB", "MA"], {"MA": "s", "MB": "s"}, {"MA": "da", "MB": "db"},
+                        {"MA": "g", "MB": "g"}, apart=True)
+
+    assert len(segments) == 4
+    assert fingers_on_sources(segments, "s") == [1] * 8
+
+
+def test_shared_sources_give_the_end_units_lighter_columns():
+    segments = unit_row(["MA", "MB", "MB", "MA"], {"MA": "s", "MB": "s"}, {"MA": "da", "MB": "db"},
+                        {"MA": "g", "MB": "g"})
+
+    assert fingers_on_sources(segments, "s") == [1, 2, 2, 2, 1]
+
+
+@pytest.mark.parametrize("group", ["z_n", "z_p"])
+def test_z_mirror_units_keep_their_sources_apart(group):
+    plan = next(plan for plan in layout.FLOORPLAN if plan.name == group)
+    parts = [device for device in schematic.devices() if device.name in plan.devices]
+    row = layout.units_row(plan, parts, sizing.SIZES, parts[0].body)
+
+    assert set(fingers_on_sources(row.segments, parts[0].source)) == {1}

@@ -113,7 +113,7 @@ def test_measured_row_shows_its_span(judged):
 
 def test_every_row_is_on_the_page(tmp_path):
     run = datasheet.read_run(make_run(tmp_path), CASES / "limits.toml")
-    text = datasheet.page(run, "abc1234")
+    text = datasheet.page(run, "abc1234", "the extraction with resistance and capacitance")
     for name in ("rx_ratio", "supply_current", "current_gain", "bandwidth", "offset", "rx_io20", "rz"):
         assert f"`{name}`" in text
     assert re.search(r"`bandwidth` .*\| 18 MHz \|.*\*\*missed\*\*", text)
@@ -128,7 +128,7 @@ def test_page_names_the_commit_and_the_date(tmp_path):
     judged = datasheet.read_run(run, CASES / "limits.toml")
     assert judged.date == "2031-02-03"
     assert judged.verdict == "OPEN"
-    text = datasheet.page(judged, "abc1234 with uncommitted changes")
+    text = datasheet.page(judged, "abc1234 with uncommitted changes", "the extraction with capacitance only")
     head = "\n".join(text.splitlines()[:3])
     assert "scripts/datasheet.py" in head
     assert "abc1234 with uncommitted changes on 2031-02-03" in head
@@ -261,3 +261,26 @@ def test_one_real_rx_run_on_the_schematic(tmp_path):
     log = spice.run(datasheet.rx_deck(netlist, 20), "datasheet_rx20")
     rx = spice.figures(log, ["rx_kohm"])["rx_kohm"]
     assert 0.7 < rx < 1.5, f"Rx at 20 uA on the schematic is {rx:.3f} kOhm"
+
+
+def test_extraction_with_resistance_is_named(tmp_path):
+    netlist = tmp_path / "cccii_p.spice"
+    netlist.write_text(".subckt cccii_p vdd vss\nXM1 vdd vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n"
+                       "Rw0 vdd vdd__1 2.5\nCw0 vdd vss 1f\n.ends cccii_p\n")
+    assert datasheet.extraction_of(netlist) == "the extraction with resistance and capacitance"
+
+
+def test_extraction_with_capacitance_only_is_named(tmp_path):
+    netlist = tmp_path / "cccii_p.spice"
+    netlist.write_text(".subckt cccii_p vdd vss\nXM1 vdd vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n"
+                       "Cw0 vdd vss 1f\n.ends cccii_p\n")
+    assert datasheet.extraction_of(netlist) == "the extraction with capacitance only"
+
+
+@pytest.mark.parametrize("text", [None, "", "Rw0 a b 1\n"])
+def test_extraction_of_a_missing_or_garbled_netlist_fails(tmp_path, text):
+    netlist = tmp_path / "cccii_p.spice"
+    if text is not None:
+        netlist.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.extraction_of(netlist)

@@ -11,14 +11,14 @@ BENCHES = Path(__file__).resolve().parent.parent.parent / "benches"
 PRINTED = re.compile(r"^\s*print\s+([\w ]+)$", re.I | re.M)
 
 
-def deck(name, corner, temp, vdd, netlist, io=None, seed=None):
+def deck(name, corner, temp, vdd, netlist, io=None, seed=None, options=spice.OPTIONS):
     """The bench with the models, temperature, supply, cell and, for a mismatch sample, its seed."""
     path = BENCHES / f"{name}.sp"
     if not path.is_file():
         raise FileNotFoundError(f"no bench {path}")
     title, *body = path.read_text().splitlines()
     section = f"{corner}_mm" if seed is not None else corner
-    lines = [title, *spice.header(section, temp, vdd)]
+    lines = [title, *spice.header(section, temp, vdd, options=options)]
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines.append(f".include {netlist}")
@@ -33,9 +33,18 @@ def printed(name):
     return sorted({word for line in PRINTED.findall((BENCHES / f"{name}.sp").read_text()) for word in line.split()})
 
 
-def run(name, corner="tt", temp=27, vdd=1.5, io=None, seed=None, sizes=None):
-    """Figures printed by one run of a bench, as a dict; a failed run raises."""
+def run(name, corner="tt", temp=27, vdd=1.5, io=None, seed=None, sizes=None, netlist=None, timeout=spice.TIMEOUT):
+    """Figures printed by one run of a bench, as a dict; a failed run raises.
+
+    Without netlist the bench runs on the schematic. An extracted netlist is solved with KLU,
+    because SPARSE takes minutes on thousands of resistors.
+    """
     with tempfile.TemporaryDirectory(prefix="crocus_bench_") as folder:
-        netlist = schematic.write(Path(folder, "cccii_p.spice"), sizes)
-        log = spice.run(deck(name, corner, temp, vdd, netlist, io, seed), name)
+        if netlist is None:
+            text = deck(name, corner, temp, vdd, schematic.write(Path(folder, "cccii_p.spice"), sizes), io, seed)
+        else:
+            if not Path(netlist).is_file():
+                raise FileNotFoundError(f"no netlist {netlist}")
+            text = deck(name, corner, temp, vdd, Path(netlist).resolve(), io, seed, options=f"{spice.OPTIONS} klu")
+        log = spice.run(text, name, timeout)
     return spice.figures(log, printed(name))

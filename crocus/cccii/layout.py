@@ -33,7 +33,11 @@ CAPACITOR_SPACE = 4 * PLACE_Y
 
 @dataclass
 class Plan:
-    """One row: its devices, the finger width in um, and the kind of group that the ring check reads."""
+    """One row: its devices, the finger width in um, and the kind of group that the ring check reads.
+
+    apart gives every unit a diffusion of its own, for the z mirrors, whose shared source columns
+    left the end units of the input device a smaller drop than the rest.
+    """
     name: str
     kind: str
     polarity: str
@@ -41,6 +45,7 @@ class Plan:
     devices: tuple
     isolated: bool = False
     outer: str = None
+    apart: bool = False
 
 
 # rows from the bottom up: bias, the n z mirror with its amplifiers, the loop, the p z mirror with its
@@ -61,7 +66,7 @@ FLOORPLAN = [
     Plan("rpa_follower", "row", "p", 5, ("MRP3",)),
     Plan("start_switch", "row", "p", 1, ("MSW",)),
     Plan("z_n_cascode", "row", "n", 5, ("MZN3",), outer="z_n_stack"),
-    Plan("z_n", "mirror", "n", 10, ("MZN1", "MZN2"), outer="z_n_stack"),
+    Plan("z_n", "mirror", "n", 10, ("MZN1", "MZN2"), outer="z_n_stack", apart=True),
     Plan("am_second", "row", "n", 2, ("AMS",)),
     Plan("am_source", "row", "p", 10, ("AMI",)),
     Plan("am_load", "mirror", "n", 2, ("AMLA", "AMLB")),
@@ -82,7 +87,7 @@ FLOORPLAN = [
     Plan("aq_load", "mirror", "p", 4, ("AQLA", "AQLB")),
     Plan("aq_sink", "row", "n", 1.25, ("AQI",)),
     Plan("aq_second", "row", "p", 4, ("AQS",)),
-    Plan("z_p", "mirror", "p", 10, ("MZP1", "MZP2"), outer="z_p_stack"),
+    Plan("z_p", "mirror", "p", 10, ("MZP1", "MZP2"), outer="z_p_stack", apart=True),
     Plan("z_p_cascode", "row", "p", 5, ("MZP3",), outer="z_p_stack"),
 ]
 
@@ -101,8 +106,8 @@ def fingers(device, finger, sizes):
 def units_row(plan, parts, sizes, body):
     """A row of units of two fingers around their drains, common-centroid for a mirror, in floorplan order otherwise.
 
-    Neighbouring units share a source column where their sources agree, and the end dummies
-    have their gates on the body, so that they stay off.
+    Neighbouring units share a source column where their sources agree, unless the plan keeps
+    them apart, and the end dummies have their gates on the body, so that they stay off.
     """
     counts, length = {}, None
     for device in parts:
@@ -127,7 +132,7 @@ def units_row(plan, parts, sizes, body):
     drains = {device.name: device.drain for device in parts}
     gate_of = {device.name: device.gate for device in parts}
     # each end dummy is shorted, its gate on the net of its sides, so that LVS drops it
-    segments = unit_row(order, sources, drains, gate_of, ends)
+    segments = unit_row(order, sources, drains, gate_of, ends, apart=plan.apart)
     tie = {segments[0].columns[0], segments[-1].columns[-1]}
     if len(tie) > 1:
         raise LayoutError(f"row {plan.name} ends on the nets {sorted(tie)}, which its dummies cannot both take")

@@ -108,13 +108,14 @@ def centroid_order(counts):
     return ends, half + centre + half[::-1]
 
 
-def unit_row(sequence, sources, drains, gate_of, ends=None, dummy_gate=None):
+def unit_row(sequence, sources, drains, gate_of, ends=None, dummy_gate=None, apart=False):
     """Segments of units in the given order, with a dummy finger at each end of the row.
 
     Each unit is two fingers around its drain. Where ends names a device, a single finger of it
     stands at each row end with its drain outwards. Neighbours share a column where it is one net,
     and a new segment starts where it is not. The dummies have both sides on the net of the end
-    column and their gate on dummy_gate (the source of the first device unless given).
+    column and their gate on dummy_gate (the source of the first device unless given). With apart,
+    every unit has its diffusion to itself, so that no source column serves two fingers.
     """
     pieces = [(name, [sources[name], drains[name], sources[name]]) for name in sequence]
     if ends:
@@ -123,7 +124,7 @@ def unit_row(sequence, sources, drains, gate_of, ends=None, dummy_gate=None):
         raise LayoutError("a row needs at least one unit")
     segments = []
     for name, columns in pieces:
-        if not segments or segments[-1][0][-1] != columns[0]:
+        if not segments or apart or segments[-1][0][-1] != columns[0]:
             segments.append(([columns[0]], []))
         segments[-1][0].extend(columns[1:])
         segments[-1][1].extend(Finger(gate_of[name], name) for _ in columns[1:])

@@ -7,8 +7,11 @@ transistors (lvt, native and lvt in an isolated p-well), the guard rings, the th
 the common-centroid pair, the MIM capacitor and the guard-ring check, and the conveyor `cccii_p` as a
 sized schematic and a layout drawn from the primitives, with its testbenches, hand model,
 operating-point table, LEF, Verilog-A model, xschem symbol and datasheet (`docs/datasheet.md`).
-Every binding row of its specification is met on the extracted netlist at the 45 points; the stretch
-row `linear_range` is missed. The design is described in `docs/design.md`, and the views handed over in
+The sign-off judges every row at the 45 points on Magic's extraction of the layout with capacitance
+only, fingers merged. The specification asks for the extraction with resistance and capacitance,
+on which two rows are still missed (`current_gain_mismatch` and `stability`), so that item stays
+open in `signoff/pending`. The stretch row `linear_range` is missed. The design is described in
+`docs/design.md` (the extractions in its section Extraction), and the views handed over in
 `docs/views.md`.
 
 ## Set-up
@@ -38,7 +41,9 @@ The project needs these tools on `PATH`:
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`.
 
-The sign-off of `cccii_p` ended in `SIGNOFF PASS` in the `.ci/run` of commit a1dc8b4. The later
+The sign-off of `cccii_p` ended in `SIGNOFF PASS` in the `.ci/run` of commit a1dc8b4, on the
+extraction with capacitance only. Since the specification was locked again, with the row `startup`
+and the open items of the resistance extraction, the verdict is `SIGNOFF OPEN`. The later
 blocks of the specification (`cccii_n`, `dxcccii`, `buffer` and the inductor bench) are not built.
 Their rows in `signoff/pending` name designs that the sign-off of `cccii_p` does not judge, `.ci/run`
 prints them after the verdict, and no release is cut while the list holds a row. A row under which
@@ -97,7 +102,8 @@ that holds a transistor.
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
 | `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, loop gains (`loops.py`), and a runner of the benches outside the sign-off |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
-| `benches/` | the nine testbenches of the conveyor, run by `signoff` |
+| `crocus/extraction.py` | the reduction of Magic's netlists that the sign-off simulates (`make extracted`) |
+| `benches/` | the ten testbenches of the conveyor, run by `signoff` |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `scripts/` | device probes, the gm/Id tables (`scripts/device_tables.py`), the layout picture (`scripts/layout_picture.py`), the fit of the Verilog-A model (`scripts/fit_veriloga.py`) and the datasheet (`scripts/datasheet.py`) |
 | `lef/` | the LEF abstract of `cccii_p`, written by `crocus/export/lef.py` (`make lef`) and held equal to the build by the sign-off |
@@ -110,7 +116,9 @@ that holds a transistor.
 `make cells` writes `build/gds/CELL.gds`, its placement record `build/gds/CELL.place.json` and
 `build/netlist/CELL.spice` for every top cell. For the conveyors `cccii_p` and `cccii_p_k2` the
 netlist is the schematic, and `build/netlist/CELL.layout.spice` holds the drawn fingers that the ring
-check reads. GDS, extraction output and logs are never committed.
+check reads. `make extracted` writes Magic's netlists of `cccii_p` with resistance and with
+capacitance only into `build/pex/`, each beside its reduction (`cccii_p.rc.spice`,
+`cccii_p.c.spice`). GDS, extraction output and logs are never committed.
 
 ## The conveyor
 
@@ -122,6 +130,8 @@ check reads. GDS, extraction output and logs are never committed.
 | `signoff sim signoff/cccii_p.toml BENCH --schematic --corner tt` | one bench at the points of its rows |
 | `.venv/bin/python -m crocus.cccii.loops NETLIST tt 125 1.95 2e-6` | loop gain, unity-gain frequency and margin of each of the seven amplifier loops at one point, on the schematic or an extracted netlist |
 | `.venv/bin/python scripts/fit_veriloga.py` | measures the schematic at tt, 27 C, 1.5 V and prints the parameters of the Verilog-A model |
+| `.venv/bin/python -m crocus.cccii.compare` | the dc benches and the `step` bench on Magic's netlist with resistance, on its reduction and on two reductions that lump `x` or `vss` |
+| `.venv/bin/python scripts/profile_benches.py LABEL=NETLIST ...` | processor time of one run of each bench on each netlist |
 | `make datasheet` | the one-page datasheet `docs/datasheet.md` and its plots, from the whole sign-off run in `build/signoff/cccii_p` |
 
 `.venv/bin/python -m crocus.cccii.schematic FILE` writes the netlist alone, and

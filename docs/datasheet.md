@@ -17,7 +17,7 @@ Written by `scripts/datasheet.py` from the sign-off run of a1dc8b4 on 2026-12-25
 
 ## Specification
 
-Each figure is the worst of its row over the five process corners, 1.35, 1.5 and 1.95 V and -40, 27 and 125 C, on the extracted netlist, at Io = 20 uA unless its point names another. A stretch row gates nothing, and a measured row gives its span.
+Each figure is the worst of its row over the five process corners, 1.35, 1.5 and 1.95 V and -40, 27 and 125 C, on the extraction with capacitance only of the layout, at Io = 20 uA unless its point names another. A stretch row gates nothing, and a measured row gives its span.
 
 | Parameter | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Each figure is the worst of its row over the five process corners, 1.35, 1.5 and
 
 ## Rx and current gain
 
-Both plots are simulations of the extracted netlist at tt, 27 C and 1.5 V. Rx is the impedance at x at 10 kHz, and Iz/Ix is taken with z loaded by 0.5 pF to ground and 1 kOhm to vdd/2.
+Both plots are simulations of the extraction with capacitance only at tt, 27 C and 1.5 V. Rx is the impedance at x at 10 kHz, and Iz/Ix is taken with z loaded by 0.5 pF to ground and 1 kOhm to vdd/2.
 
 ![Rx against Io](datasheet_rx.png) ![Iz/Ix against frequency](datasheet_iz.png)
 

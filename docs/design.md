@@ -383,29 +383,160 @@ docs/cccii_p.png`.
 
 ## Extraction
 
-`signoff` extracts the conveyor with Magic. With resistance, Magic put about 48,000 resistors into
-the netlist of the first drawn layout, which preceded commit 8c41098, 39,000 of them on vss, where every contact of every
-p-tap ring becomes a node. One operating point of that netlist took 4 min 28 s in ngspice at tt,
-27 C and 1.5 V, and its dc search needed gmin stepping, while the sign-off needs some thousands of
-such runs. The conveyor is
-therefore judged on the netlist with capacitance only (`parasitics = "c"`).
+`make extracted` asks `signoff extract` for Magic's netlists of the conveyor, with resistance and
+with capacitance only, each on a configuration of its own in `build/pex/`, and reduces each with
+`crocus/extraction.py`. The sign-off names the result with capacitance only as the conveyor's
+`extracted` netlist, and the tests compare the result with resistance against Magic's.
 
-The two extractions were compared once on the `rx` bench at tt, 27 C and 1.5 V, on the layout of
-commit 1bd5a71 (28,039 resistors with resistance). The run took
-28 s on the netlist with capacitance only and 26 min with resistance.
+### Reduction
 
-| Figure | Capacitance only | With resistance |
-|---|---|---|
-| Rx at Io = 2 uA | 9.097 kOhm | 9.131 kOhm |
-| Rx at Io = 20 uA | 1.080 kOhm | 1.111 kOhm |
-| Rx at Io = 50 uA | 0.473 kOhm | 0.502 kOhm |
-| `rx_ratio` | 19.21 | 18.18 |
+Magic's netlist with resistance holds an instance for every drawn finger (302, dummies included),
+1,555 capacitors and 51,556 resistors, after signoff's own exact reduction, most of them a dense mesh
+among the tap contacts of the rings. `crocus/extraction.py` makes the netlist that is simulated:
 
-The wiring adds about 30 Ohm in series with x, which the capacitance-only netlist leaves out. That
-is 6 % of Rx at 50 uA and far inside the margin of `rx_ratio` (at least 3). The other rows were not
-run on the netlist with resistance.
+- the fingers of one device (same model, size and nets) become one instance with `m` and `mult`
+  equal to their count, as in the schematic, and the nodes that they reach on each terminal are
+  joined into one;
+- dummies, whose drain, gate and source are on one net, are dropped, as LVS drops them;
+- the devices of the z mirrors (gates `vgn` and `vgp`) keep an instance for every finger, because
+  joining their source nodes moved the current gain by 0.8 to 1.1 % (below);
+- each net's resistor network is reduced exactly onto the nodes that a device, a port or a probe
+  still touches, so the met1 of every ring, the bus columns, the straps and the wires remain as the
+  resistance that the devices see, and no net is lumped;
+- a resistor of the reduced network is dropped only where it carries less than 1e-4 of the current
+  between its ends;
+- each end of a capacitor on an eliminated node moves to the kept node of the same net that is
+  nearest by resistance, so no capacitance is lost.
+
+The result has 95 instances, about 4,700 resistors and 1,200 capacitors. The netlist with
+capacitance only goes through the same merging of fingers and dropping of dummies, which leaves 75
+instances and all 436 capacitors. On the first layout it read the same figures as Magic's (Iz/Ix
+0.99948 against 0.99948 at ss, -40 C, 1.35 V, Vx - Vy -1.1792 against -1.1783 mV at fs, 125 C,
+1.35 V) at a third of the cost.
+
+`tests/test_extraction_reference.py` runs every dc bench at Io = 50 uA, 1.95 V and 125 C and the
+`step` bench at Io = 2 uA on both netlists with resistance, and on two reductions that lump every
+piece of `x` or of `vss` into one node, which must fall outside the bounds. Magic's netlist is
+started from the operating point of the reduction (a `.nodeset` of every inner net), because its
+own search ended in the transient fallback at some points, whose answer was 2 % off in the current
+gain, and a run that needs the fallback fails the comparison. The figures below were printed by
+`python -m crocus.cccii.compare` on the layout as committed, at tt.
+
+| Figure | Bound | Magic | Reduction | `x` lumped | `vss` lumped |
+|---|---|---|---|---|---|
+| `alpha` | 0.0005 | 0.99688 | 0.99688 | 0.99685 | 0.99911, outside |
+| `vos_mv` | 0.05 mV | -0.459 | -0.471 | -0.315, outside | -0.473 |
+| `idd_ua` | 0.5 % | 377.9 | 379.0 | 382.1, outside | 377.8 |
+| `i101_ratio` | 0.01 | 0.9940 | 0.9975 | 0.9975 | 0.9990 |
+| `i103_ratio` | 0.01 | 0.9994 | 1.0036 | 1.0036 | 1.0050 |
+| `iq_ratio` | 0.01 | 1.0029 | 1.0066 | 1.0032 | 1.0082 |
+| `beta` | 0.001 | 0.99965 | 0.99966 | 0.99971 | 0.99965 |
+| `range_pct` | 1 | 51.26 | 51.25 | 51.16 | 51.67 |
+| `ring_pct`, six responses | 0.5 | 0.098, 0.121, 0, 0.036, 0.063, 0.012 | 0.076, 0.071, 0.100, 0.0005, 0.040, 0.007 | | |
+
+The lumped `x` wiring, which carries Iq from M102 to M104, moves Vx - Vy by 0.14 mV and the supply
+current by 1.1 %. The lumped `vss` column moves the current gain by 0.22 %.
+
+### Resistances that move the current gain
+
+At Io = 50 uA, 1.95 V and 125 C (tt), Magic's netlist with resistance puts the source nodes of the
+devices on `vss` up to 14.3 mV above the port and those on `vdd` up to 12.8 mV below it, most of it
+along the 0.28 um met2 columns. What moved the current gain was not the drop itself but its share
+among the fingers of the z mirrors. In the first layout neighbouring units shared their source
+columns, and each end column of a row served one finger of the input device (MZN1, MZP1) where the
+inner columns served two. The drop to the sources of MZN1 was then 0.93 mV smaller than that of MZN2
+(averages over their fingers, 6.93 against 7.86 mV), and that of MZP1 0.38 mV smaller than that of
+MZP2, and Iz/Ix read 0.9886 against 0.99997 with the fingers joined. At tt, 27 C, 1.5 V and Io = 20 uA the loss
+was 0.8 % (0.9921 against 0.99997).
+
+The z mirror rows now draw every unit on a diffusion of its own (`apart` in the floorplan), so
+every source column serves one finger. The difference of the mean source drops fell to 0.24 mV (n)
+and 0.13 mV (p) at the same point, and Iz/Ix rose to 0.99688 there and to 0.9979 at tt, 27 C, 1.5 V
+on the reduction. The rows of the z mirrors grew by the diffusion breaks. The outline of `cccii_p`
+did not change (24,295 um2), and that of `cccii_p_k2` grew from 26,602 to 29,523 um2.
+
+### Cost of a run
+
+Seconds of processor time of one run at tt, 27 C, 1.5 V, from `scripts/profile_benches.py` on the
+first layout, while a sign-off ran beside it on the same machine. Every netlist is solved with KLU and
+one thread, as the sign-off sets them (`[spice]` of `signoff/cccii_p.toml`).
+
+| Bench | Schematic | Magic, capacitance only | Capacitance only, merged | Magic, with resistance | Reduction with resistance |
+|---|---|---|---|---|---|
+| `rx` (three instances) | 1.96 | 19.17 | 1.38 | | 13.73 |
+| `iz_dc` | 0.73 | 2.74 | 0.95 | | 3.07 |
+| `iz_ac` | 0.47 | 2.22 | | | 2.16 |
+| `zout` | 0.59 | 1.94 | | | 1.67 |
+| `offset` | 0.53 | 2.03 | 0.58 | 32.2 | 1.40 |
+| `supply` | 0.57 | 2.08 | | 31.2 | 1.54 |
+| `vx_vy` | 3.05 | 4.77 | | | 4.42 |
+| `bias` | 0.65 | 2.00 | | | 1.60 |
+| `step` | 2.32 | 10.89 | 2.27 | | 19.07 |
+| instances | 75 | 302 | 75 | 302 | 95 |
+
+The specification asks for about 4,400 runs, 1,935 of `iz_dc` and 1,890 of `offset` among them, so
+those two benches set the cost. One `step` run on Magic's netlist with resistance took 196 s of wall
+time at 125 C, 1.95 V and Io = 2 uA. On the reduction with resistance an operating point is found by
+gmin stepping, 1,800 to 1,900 Newton iterations whose factorisation of the dense ring meshes costs
+about 1 ms each, against tens of iterations from a good starting point. The sign-off of the first
+layout on the reduction with resistance (working tree, 2026-12-25) took 2,852 s on eight cores and
+19,392 s of user time, its `spec` check 2,736 s. It met every binding row but two:
+`current_gain_mismatch` read 0.9398 at ss, -40 C, 1.35 V, and `stability` 16.8 % at fs, Io = 50 uA,
+-40 C, 1.35 V. The second is a slow drift of `vgp` (85 mV in 6 us) after the operating point, and
+Magic's netlist with resistance, started from the same point, gives 17.2 %. The schematic and the
+netlist with capacitance only read under 0.06 % there. The other figures of that run were not kept,
+because the next sign-off empties its folder.
+
+Attempts to bring the sign-off with resistance within 60 minutes on two cores:
+
+| Attempt | Figure |
+|---|---|
+| Magic's netlist with resistance as extracted, KLU, one thread | 32 s an `offset` run, about 39 core-hours for the rows |
+| reduction with every device merged (75 instances, 2,400 resistors) | 0.9 to 2.0 s an `offset` run, but Iz/Ix 0.8 to 1.1 % above Magic's netlist, so refused |
+| reduction with the z mirror fingers kept (95 instances, 4,600 resistors) | 328 core-minutes for the whole sign-off, two rows missed |
+| `.nodeset` of every inner net, fitted over vdd, ln Io and temperature, the control block setting the temperature and reloading | the search converged directly at 4 of 7 points (1.1 to 1.2 s a run there, against 1.3 to 2.8 s without), not at the others; not kept |
+
+So the sign-off judges the netlist with capacitance only, fingers merged, and the open row
+`cccii_p:pex:parasitics` holds the resistance. `cccii_p_k2` is extracted with resistance by the
+`pex` check and judged by drc, lvs and pex only.
 
 ## Measured after extraction
+
+### Sign-off of the layout with the z mirror units apart
+
+`signoff run signoff/cccii_p.toml` on the working tree of 2026-12-25 (the sources of the commit
+that brought the reduced extractions and the units apart, before the `startup` bench was listed)
+judged every row on the netlist with capacitance only, fingers merged, at the 45 points. Its `spec`
+check took 470 s on eight cores, while the tests ran beside it. The column with resistance is the
+run of the first layout on the reduction with resistance (section Extraction), of which only the
+misses and the stretch rows were kept.
+
+| Row | Limit | Capacitance only, units apart | At | With resistance, first layout |
+|---|---|---|---|---|
+| `rx_ratio` | at least 3 | 17.38 | fs, 125 C, 1.35 V | met |
+| `current_gain` | 0.95 to 1.05 | 0.9992 | sf, -40 C, 1.35 V | met |
+| `rz` | at least 5 MOhm | 98.1 MOhm | sf, -40 C, 1.35 V | met |
+| `bandwidth` | at least 20 MHz | 25.92 MHz | fs, 125 C, 1.35 V | met |
+| `offset` | -10 to +10 mV, 3 sigma | -5.14 mV | fs, 125 C, 1.35 V | met |
+| `supply_current` | at most 200 uA | 153.3 uA | sf, 125 C, 1.95 V | met |
+| `current_gain_io_ends` | 0.95 to 1.05 | 1.0023 | ss, -40 C, 1.35 V, 50 uA | met |
+| `offset_io_ends` | -10 to +10 mV | -2.49 mV | fs, 125 C, 1.95 V, 2 uA | met |
+| `bias_i101` | 0.75 to 1.33 | 0.866 | ss, -40 C, 1.35 V, 2 uA | met |
+| `bias_i103` | 0.75 to 1.33 | 0.892 | ff, -40 C, 1.35 V, 2 uA | met |
+| `bias_iq` | 0.75 to 1.33 | 0.872 | ss, -40 C, 1.35 V, 2 uA | met |
+| `current_gain_mismatch` | 0.95 to 1.05, 3 sigma | 0.9542 | ss, -40 C, 1.35 V | 0.9398, missed |
+| `stability` | at most 5 % | 0.18 % | sf, 125 C, 1.35 V, 2 uA | 16.8 % at fs, -40 C, 1.35 V, 50 uA, missed |
+| `voltage_gain` (stretch) | at least 0.97 | 0.9952 | sf, -40 C, 1.35 V | 0.9938 |
+| `linear_range` (stretch) | at least 60 % | 10.9 %, missed | sf, -40 C, 1.35 V | 9.9 %, missed |
+| `rx_io20` (datasheet) | | 0.932 to 1.294 kOhm | | 0.960 to 1.322 kOhm |
+| `area` (datasheet) | | 24,295 um2 | | 24,295 um2 |
+
+The `startup` row was run apart by `signoff sim signoff/cccii_p.toml startup` on the same netlist:
+0.9992 to 1.0002 at its 60 points, the least at sf, -40 C, 1.35 V, Io = 20 uA. Of the operating
+points of that sign-off, 1 of 45 of `rx` and 22 of 45 of `vx_vy` were found by the transient
+fallback, and none of the other benches'.
+
+### Earlier runs
 
 `.ci/run` on a fresh clone of commit a1dc8b4 (2026-12-25, 39 min 30 s on eight cores, of which the
 `spec` check took 34 min 10 s) judged every row on the extracted netlist of the layout at the 45

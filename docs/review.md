@@ -1,7 +1,7 @@
 # Review table
 
 The design review of the first release found ten faults in the plan (R1 to R10). A second review of
-the plan and the specification added four cases (S1 to S4). Each row below names the test or run that
+the plan and the specification added four cases (S1 to S4), and a third five more (T1 to T5). Each row below names the test or run that
 covers a finding, or says "not yet" with the part of the issue that will cover it.
 
 ## Design review
@@ -49,3 +49,13 @@ The rows were made by `python3 scripts/diode_probe.py pfet --corner fs,125 --cor
 `--current 2u`, `20u` or `50u`, and with `--w 20 --l 1` for the last two. The short pfet leaves a
 mirror device of 150 mV no room at fs, 125 C, and the long one needs 0.88 V at sf, -40 C, which the
 1.35 V supply cannot give next to the loop. So the gap of S3 is not closed by the length alone.
+
+## Third review
+
+| No. | Case | Covered by |
+|---|---|---|
+| T1 | an operating point in the dead state passes four rows | in part: the `startup` bench powers the block up from zero at its 60 points and reads the current gain afterwards, which a block left dead could not give. No planted dead state has been run through it, and the other benches do not yet check their own supply current |
+| T2 | lumping the tap rings would hide the drop along the supply bus | `crocus/extraction.py` lumps no net: it reduces each net's resistors exactly onto the nodes that devices, ports and probes touch. `tests/test_extraction_reference.py` holds the reduction to Magic's netlist with resistance on every dc bench at Io = 50 uA, 1.95 V, 125 C and on `step` at Io = 2 uA, and finds a reduction with `x` or `vss` lumped outside its bounds |
+| T3 | the CCCII- exceeds the supply limit | not yet: `cccii_n` is not built |
+| T4 | the CCCII- misses the mismatch row, and larger mirrors miss the bandwidth | not yet: `cccii_n` is not built |
+| T5 | no extraction meets the budget as first planned | the profile of a run on each netlist and the attempts in the design notes (section Extraction). The sign-off with resistance does not fit two cores, so the rows are judged on the netlist with capacitance only, fingers merged, and `cccii_p:pex:parasitics` stays open |
