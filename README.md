@@ -9,8 +9,9 @@ sized schematic and a layout drawn from the primitives, with its testbenches, ha
 operating-point table, LEF, Verilog-A model, xschem symbol and datasheet (`docs/datasheet.md`).
 The sign-off judges every row at the 45 points on Magic's extraction of the layout with capacitance
 only, fingers merged. The specification asks for the extraction with resistance and capacitance,
-on which two rows are still missed (`current_gain_mismatch` and `stability`), so that item stays
-open in `signoff/pending`. The stretch row `linear_range` is missed. The design is described in
+on which the layout before the z mirror units were drawn apart missed two rows
+(`current_gain_mismatch` and `stability`), and whose sign-off does not fit a two-core run, so that
+item stays open in `signoff/pending`. The stretch row `linear_range` is missed. The design is described in
 `docs/design.md` (the extractions in its section Extraction), and the views handed over in
 `docs/views.md`.
 
@@ -41,10 +42,10 @@ The project needs these tools on `PATH`:
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`.
 
-The sign-off of `cccii_p` ended in `SIGNOFF PASS` in the `.ci/run` of commit a1dc8b4, on the
-extraction with capacitance only. Since the specification was locked again, with the row `startup`
-and the open items of the resistance extraction, the verdict is `SIGNOFF OPEN`. The later
-blocks of the specification (`cccii_n`, `dxcccii`, `buffer` and the inductor bench) are not built.
+The sign-off of `cccii_p` ended in `SIGNOFF PASS` in the `.ci/run` of commit 68b2fba, on the
+extraction with capacitance only and with the row `startup` of the specification as now locked.
+That verdict covers the checks that `signoff` makes; the open items of the specification, the
+extraction with resistance among them, stand in `signoff/pending`. The later blocks of the specification (`cccii_n`, `dxcccii`, `buffer` and the inductor bench) are not built.
 Their rows in `signoff/pending` name designs that the sign-off of `cccii_p` does not judge, `.ci/run`
 prints them after the verdict, and no release is cut while the list holds a row. A row under which
 something of `cccii_p` fails turns the verdict into `SIGNOFF OPEN`. The lock check compares the

@@ -504,12 +504,13 @@ So the sign-off judges the netlist with capacitance only, fingers merged, and th
 
 ### Sign-off of the layout with the z mirror units apart
 
-`signoff run signoff/cccii_p.toml` on the working tree of 2026-12-25 (the sources of the commit
-that brought the reduced extractions and the units apart, before the `startup` bench was listed)
-judged every row on the netlist with capacitance only, fingers merged, at the 45 points. Its `spec`
-check took 470 s on eight cores, while the tests ran beside it. The column with resistance is the
-run of the first layout on the reduction with resistance (section Extraction), of which only the
-misses and the stretch rows were kept.
+`.ci/run` on a fresh clone of commit 68b2fba (2026-12-25, 982 s on eight cores, of which the
+`spec` check took 395 s) judged every row on the netlist with capacitance only, fingers merged, at
+the 45 points and ended in `SIGNOFF PASS` for `cccii_p`, with drc, lvs and pex clean on all 23
+cells and the three faults caught. An earlier `signoff run` on the working tree of the same
+sources, before the `startup` bench was listed, gave the same figures in every other row. The
+column with resistance is the run of the first layout on the reduction with resistance (section
+Extraction), of which only the misses and the stretch rows were kept.
 
 | Row | Limit | Capacitance only, units apart | At | With resistance, first layout |
 |---|---|---|---|---|
@@ -529,12 +530,12 @@ misses and the stretch rows were kept.
 | `voltage_gain` (stretch) | at least 0.97 | 0.9952 | sf, -40 C, 1.35 V | 0.9938 |
 | `linear_range` (stretch) | at least 60 % | 10.9 %, missed | sf, -40 C, 1.35 V | 9.9 %, missed |
 | `rx_io20` (datasheet) | | 0.932 to 1.294 kOhm | | 0.960 to 1.322 kOhm |
+| `startup` | 0.95 to 1.05 | 0.9992 | sf, -40 C, 1.35 V, 20 uA | not run |
 | `area` (datasheet) | | 24,295 um2 | | 24,295 um2 |
 
-The `startup` row was run apart by `signoff sim signoff/cccii_p.toml startup` on the same netlist:
-0.9992 to 1.0002 at its 60 points, the least at sf, -40 C, 1.35 V, Io = 20 uA. Of the operating
-points of that sign-off, 1 of 45 of `rx` and 22 of 45 of `vx_vy` were found by the transient
-fallback, and none of the other benches'.
+The `startup` row read 0.9992 to 1.0002 at its 60 points, the least at sf, -40 C, 1.35 V,
+Io = 20 uA. Of the operating points of that sign-off, 1 of 45 of `rx` and 22 of 45 of `vx_vy` were
+found by the transient fallback, and none of the other benches'.
 
 ### Earlier runs
 
