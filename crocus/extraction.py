@@ -195,13 +195,17 @@ def reduce(netlist, prune=PRUNE, fingers_kept=()):
     groups, single = finger_groups(netlist.devices)
     groups = [part for fingers in groups
               for part in ([[finger] for finger in fingers] if net(fingers[0].nodes[1]) in fingers_kept else [fingers])]
-    name = joined(groups)
-    groups = [[Device(finger.name, [name.get(node, node) for node in finger.nodes], finger.model, finger.values) for finger in fingers]
+    joined_as = joined(groups)
+
+    def one(node):
+        return joined_as.get(node, node)
+
+    groups = [[Device(finger.name, [one(node) for node in finger.nodes], finger.model, finger.values) for finger in fingers]
               for fingers in groups]
     netlist = Netlist(netlist.name, netlist.ports, [finger for fingers in groups for finger in fingers] + single,
-                      [(name.get(a, a), name.get(b, b), ohms) for a, b, ohms in netlist.resistors],
-                      [(name.get(a, a), name.get(b, b), farads) for a, b, farads in netlist.capacitors],
-                      [(label, name.get(a, a), name.get(b, b), value) for label, a, b, value in netlist.ties])
+                      [(one(a), one(b), ohms) for a, b, ohms in netlist.resistors],
+                      [(one(a), one(b), farads) for a, b, farads in netlist.capacitors],
+                      [(label, one(a), one(b), value) for label, a, b, value in netlist.ties])
     by_net = defaultdict(list)
     for a, b, ohms in netlist.resistors:
         if net(a) != net(b):
@@ -218,10 +222,9 @@ def reduce(netlist, prune=PRUNE, fingers_kept=()):
     fixed |= {node for node in every if "__" not in node}
     fixed |= set(netlist.ports)
 
-    networks = {name: Network(resistors) for name, resistors in by_net.items()}
     solved = {}
-    for name, nodes in nodes_of.items():
-        network = networks.get(name) or Network([])
+    for wire, nodes in nodes_of.items():
+        network = Network(by_net.get(wire, []))
         for piece in network.pieces(nodes):
             index = {node: n for n, node in enumerate(piece)}
             laplacian = network.matrix(piece)
@@ -269,12 +272,12 @@ def reduce(netlist, prune=PRUNE, fingers_kept=()):
 
     resistors = []
     done = set()
-    for node, (piece, index, laplacian) in sorted(solved.items()):
+    for piece, _, laplacian in sorted(solved.values(), key=lambda entry: entry[0]):
         if piece in done:
             continue
         done.add(piece)
-        keep = [n for n, name in enumerate(piece) if name in fixed]
-        drop = [n for n, name in enumerate(piece) if name not in fixed]
+        keep = [n for n, node in enumerate(piece) if node in fixed]
+        drop = [n for n, node in enumerate(piece) if node not in fixed]
         if len(keep) < 2:
             continue
         reduced = laplacian[numpy.ix_(keep, keep)]

@@ -29,6 +29,13 @@ def deck(name, corner, temp, vdd, netlist, io=None, seed=None, options=spice.OPT
     return "\n".join(lines) + "\n"
 
 
+def extracted_deck(name, corner, temp, vdd, netlist, io=None, seed=None):
+    """The bench on an extracted netlist, solved with KLU, because SPARSE takes minutes on thousands of resistors."""
+    if not Path(netlist).is_file():
+        raise FileNotFoundError(f"no netlist {netlist}")
+    return deck(name, corner, temp, vdd, Path(netlist).resolve(), io, seed, options=f"{spice.OPTIONS} klu")
+
+
 def printed(name):
     return sorted({word for line in PRINTED.findall((BENCHES / f"{name}.sp").read_text()) for word in line.split()})
 
@@ -36,15 +43,12 @@ def printed(name):
 def run(name, corner="tt", temp=27, vdd=1.5, io=None, seed=None, sizes=None, netlist=None, timeout=spice.TIMEOUT):
     """Figures printed by one run of a bench, as a dict; a failed run raises.
 
-    Without netlist the bench runs on the schematic. An extracted netlist is solved with KLU,
-    because SPARSE takes minutes on thousands of resistors.
+    Without netlist the bench runs on the schematic.
     """
     with tempfile.TemporaryDirectory(prefix="crocus_bench_") as folder:
         if netlist is None:
             text = deck(name, corner, temp, vdd, schematic.write(Path(folder, "cccii_p.spice"), sizes), io, seed)
         else:
-            if not Path(netlist).is_file():
-                raise FileNotFoundError(f"no netlist {netlist}")
-            text = deck(name, corner, temp, vdd, Path(netlist).resolve(), io, seed, options=f"{spice.OPTIONS} klu")
+            text = extracted_deck(name, corner, temp, vdd, netlist, io, seed)
         log = spice.run(text, name, timeout)
     return spice.figures(log, printed(name))

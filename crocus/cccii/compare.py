@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from crocus import extraction, spice
-from crocus.cccii import bench
+from crocus.cccii import bench, schematic
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 MAGIC = ROOT / "build" / "pex" / "cccii_p.magic.spice"
@@ -26,7 +26,6 @@ DC_BENCHES = ("iz_dc", "offset", "supply", "bias", "vx_vy")
 DC_POINT = ("tt", 125, 1.95, "50u")
 STEP_POINT = ("tt", 125, 1.95, "2u")
 TIMEOUT = 3600
-PORTS = ("vdd", "vss", "y", "x", "z", "ib")
 FALLBACK = "Transient op started"
 
 # absolute bounds, except idd_ua, whose bound is relative
@@ -37,14 +36,14 @@ BOUNDS = {"alpha": 0.0005, "vos_mv": 0.05, "idd_ua": 0.005, "i101_ratio": 0.01, 
 def inner_nets(netlist):
     """Nets of the netlist that a bench can probe, ports aside."""
     nodes = {node for device in extraction.read(netlist).devices for node in device.nodes}
-    return sorted({node for node in nodes if "__" not in node} - set(PORTS))
+    return sorted({node for node in nodes if "__" not in node} - set(schematic.PORTS))
 
 
 def voltages(netlist, point):
     """Operating point of every inner net, from the supply bench at the point."""
     corner, temp, vdd, io = point
     nets = inner_nets(netlist)
-    text = bench.deck("supply", corner, temp, vdd, Path(netlist).resolve(), io, options=f"{spice.OPTIONS} klu")
+    text = bench.extracted_deck("supply", corner, temp, vdd, netlist, io)
     text = text.replace(".endc", "\n".join(f"print v(xdut.{net})" for net in nets) + "\n.endc", 1)
     found = dict(re.findall(r"^v\(xdut\.(\S+)\)\s*=\s*(\S+)\s*$", spice.run(text, "supply", TIMEOUT), re.M))
     missing = [net for net in nets if net.lower() not in found]
@@ -59,9 +58,7 @@ def run(name, netlist, point, guide=None):
     A run that needed the transient fallback fails, because its answer can lie percent off.
     """
     corner, temp, vdd, io = point
-    if not Path(netlist).is_file():
-        raise FileNotFoundError(f"no netlist {netlist}")
-    text = bench.deck(name, corner, temp, vdd, Path(netlist).resolve(), io, options=f"{spice.OPTIONS} klu")
+    text = bench.extracted_deck(name, corner, temp, vdd, netlist, io)
     if guide:
         nodeset = ".nodeset " + " ".join(f"v(xdut.{net})={volts:.6g}" for net, volts in sorted(guide.items()))
         text = text.replace("\n.control", f"\n{nodeset}\n.control", 1)
@@ -101,7 +98,10 @@ def outside(reference, own):
 def lumped(source, target, wire):
     """A copy of the netlist with every piece of one net joined into one node."""
     netlist = extraction.read(source)
-    join = lambda node: wire if extraction.net(node) == wire else node  # noqa: E731
+
+    def join(node):
+        return wire if extraction.net(node) == wire else node
+
     netlist.devices = [extraction.Device(device.name, [join(node) for node in device.nodes], device.model, device.values)
                        for device in netlist.devices]
     netlist.resistors = [(a, b, ohms) for a, b, ohms in netlist.resistors if extraction.net(a) != wire]
