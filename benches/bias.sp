@@ -33,8 +33,16 @@ e103s p103s 0 y 0 1
 xp103 p103d p103g p103s p103s sky130_fd_pr__pfet_01v8_lvt W={w103/nf103} L={l103} m={nf103}
 
 .control
+* dead-state guard: a block drawing under half of its designed 7.65 Io sits in its second dc
+* state, so live stays unset and every figure, which uses it, voids the run
 op
-let bias = i(vib)
+let idd_share = -i(vsup)/(7.65*@iib[dc])
+print idd_share
+if idd_share >= 0.5
+  set live = 1
+end
+
+let bias = $live*i(vib)
 let i101_ratio = -i(e101d)/bias
 let i103_ratio = i(e103d)/bias
 let iq_ratio = -i(e102d)/bias

@@ -12,11 +12,20 @@ vzmid zmid 0 {vdd/2}
 xdut vdd 0 y x z ib cccii_p
 
 .control
+* dead-state guard: a block drawing under half of its designed 7.65 Io sits in its second dc
+* state, so live stays unset and every figure, which uses it, voids the run
+op
+let idd_share = -i(vsup)/(7.65*@iib[dc])
+print idd_share
+if idd_share >= 0.5
+  set live = 1
+end
+
 ac dec 50 1k 10g
-let alpha_ac = real(i(vzm)[0])
+let alpha_ac = $live*real(i(vzm)[0])
 print alpha_ac
 
-let gain = mag(i(vzm))/mag(i(vzm)[0])
+let gain = $live*mag(i(vzm))/mag(i(vzm)[0])
 meas ac bw_hz when gain=0.70710678 fall=1
 let bw_mhz = bw_hz/1e6
 print bw_mhz

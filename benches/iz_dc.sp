@@ -15,7 +15,16 @@ xdut vdd 0 y x z ib cccii_p
 dc ix -10u 10u 20u
 let ixs = i(vxm)
 let izs = -i(vz)
-let alpha = (izs[1] - izs[0])/(ixs[1] - ixs[0])
+
+* dead-state guard: a block drawing under half of its designed 7.65 Io sits in its second dc
+* state, so live stays unset and every figure, which uses it, voids the run
+let idd_share = vecmin(-i(vsup))/(7.65*@iib[dc])
+print idd_share
+if idd_share >= 0.5
+  set live = 1
+end
+
+let alpha = $live*(izs[1] - izs[0])/(ixs[1] - ixs[0])
 print alpha
 .endc
 .end

@@ -12,8 +12,18 @@ xdut vdd 0 y x z ib cccii_p
 * every node starts at zero, so the block must start itself as vdd rises
 tran 50n 80u 0 50n uic
 meas tran ivz_before avg i(vz) from=50u to=60u
+meas tran isup avg i(vsup) from=50u to=60u
 meas tran ivz_after avg i(vz) from=70u to=80u
-let alpha = -(ivz_after - ivz_before)/10u
+
+* dead-state guard: a block drawing under half of its designed 7.65 Io stayed in its second dc
+* state, so live stays unset and every figure, which uses it, voids the run
+let idd_share = -isup/(7.65*@iib[dc])
+print idd_share
+if idd_share >= 0.5
+  set live = 1
+end
+
+let alpha = -$live*(ivz_after - ivz_before)/10u
 print alpha
 .endc
 .end

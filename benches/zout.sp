@@ -8,8 +8,17 @@ vz z 0 dc {vdd/2} ac 1
 xdut vdd 0 y x z ib cccii_p
 
 .control
+* dead-state guard: a block drawing under half of its designed 7.65 Io sits in its second dc
+* state, so live stays unset and every figure, which uses it, voids the run
+op
+let idd_share = -i(vsup)/(7.65*@iib[dc])
+print idd_share
+if idd_share >= 0.5
+  set live = 1
+end
+
 ac lin 1 1k 1k
-let rz_mohm = 1e-6/mag(i(vz))
+let rz_mohm = $live*1e-6/mag(i(vz))
 print rz_mohm
 .endc
 .end

@@ -1,9 +1,18 @@
 import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 from crocus import spice
-from crocus.cccii import operating, schematic, sizing
+from crocus.cccii import bench, operating, schematic, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # the supply ramps from zero, every node starting at zero, and is read once it has settled
 RAMP_US, END_US = 10, 60
@@ -150,3 +159,52 @@ def test_switch_just_past_each_bound():
                                    case(0.5, float("nan"))], ids=["empty", "no_sd", "nan_gap", "nan_current"])
 def test_missing_or_garbled_operating_point_fails(point):
     assert switch_off(point, 2e-6)
+
+
+# the startup bench itself, Ix at -5 uA through the ramp, at the 60 points of its row
+BENCH_POINTS = [(corner, temp, vdd, io) for corner in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)
+                for vdd in (1.35, 1.95) for io in ("2u", "20u")]
+ROW = (0.95, 1.05)
+
+
+def outside_row(point, sizes=None):
+    try:
+        alpha = bench.run("startup", *point, sizes=sizes)["alpha"]
+    except (spice.SimulationError, ValueError) as error:
+        return point, f"no figure: {str(error).splitlines()[0]}"
+    return (point, f"alpha {alpha:.4f}") if not ROW[0] <= alpha <= ROW[1] else None
+
+
+def test_startup_bench_meets_its_row_on_the_schematic():
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        missed = [found for found in pool.map(outside_row, BENCH_POINTS) if found]
+    assert missed == []
+
+
+def test_startup_bench_finds_a_slow_switch():
+    # MSW at 2/4 took up to 57 us to start the block at ss, 27 C, 1.35 V, inside the bench's window
+    slow = dict(sizing.SIZES, MSW=(2, 4, 2))
+    assert outside_row(("ss", 27, 1.35, "20u"), slow)
+
+
+# the planted fault no_startup: on the schematic, the block powers up stuck without the switch
+@pytest.fixture(scope="module")
+def no_startup(tmp_path_factory):
+    copy = tmp_path_factory.mktemp("no_startup")
+    shutil.copytree(ROOT / "crocus", copy / "crocus", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "no_startup.patch")], cwd=copy,
+                   check=True, capture_output=True)
+    netlist = copy / "cccii_p.spice"
+    subprocess.run([sys.executable, "-c", f"from crocus.cccii import schematic; schematic.write({str(netlist)!r})"],
+                   cwd=copy, check=True, env={**os.environ, "PYTHONPATH": str(copy)})
+    return netlist
+
+
+def test_no_startup_patch_opens_the_switch(no_startup):
+    assert re.search(r"(?m)^XMSW su vdd pbd vdd ", no_startup.read_text())
+
+
+@pytest.mark.parametrize("io", CURRENTS, ids=["2u", "20u"])
+@pytest.mark.parametrize("corner", ["ss", "sf"])
+def test_block_without_switch_powers_up_stuck(no_startup, corner, io):
+    assert started(power_up(no_startup, corner, -40, 1.35, io), io)

@@ -29,8 +29,8 @@ TIMEOUT = 3600
 FALLBACK = "Transient op started"
 
 # absolute bounds, except idd_ua, whose bound is relative
-BOUNDS = {"alpha": 0.0005, "vos_mv": 0.05, "idd_ua": 0.005, "i101_ratio": 0.01, "i103_ratio": 0.01,
-          "iq_ratio": 0.01, "beta": 0.001, "range_pct": 1.0, "ring_pct": 0.5}
+BOUNDS = {"alpha": 0.0005, "vos_mv": 0.05, "idd_ua": 0.005, "idd_share": 0.005, "i101_ratio": 0.01,
+          "i103_ratio": 0.01, "iq_ratio": 0.01, "beta": 0.001, "range_pct": 1.0, "ring_pct": 0.5}
 
 
 def inner_nets(netlist):

@@ -64,7 +64,7 @@ FLOORPLAN = [
     Plan("bias_p", "row", "p", 10, ("MB3", "MB4", "MRP4", "MRN2", "MSD")),
     Plan("rpa_diode", "row", "p", 2, ("MRP1",)),
     Plan("rpa_follower", "row", "p", 5, ("MRP3",)),
-    Plan("start_switch", "row", "p", 1, ("MSW",)),
+    Plan("start_switch", "row", "p", 4, ("MSW",)),
     Plan("z_n_cascode", "row", "n", 5, ("MZN3",), outer="z_n_stack"),
     Plan("z_n", "mirror", "n", 10, ("MZN1", "MZN2"), outer="z_n_stack", apart=True),
     Plan("am_second", "row", "n", 2, ("AMS",)),

@@ -28,7 +28,7 @@ SIZES = {
 
     # start-up: a copy of the pfet reference that could carry Io/4 against a sink of Io/40, and a
     # switch with its sink of Io/40
-    "MSD": (20, 1, 2), "MSDK": (1, 8, 2), "MSW": (2, 4, 2), "MSK": (1, 8, 2),
+    "MSD": (20, 1, 2), "MSDK": (1, 8, 2), "MSW": (8, 1, 2), "MSK": (1, 8, 2),
 
     # second stages of the output cascode amplifiers
     "AQS": (8, 1, 2), "AQI": (2.5, 2, 2), "AMS": (4, 1, 2), "AMI": (20, 1, 2),

@@ -104,7 +104,7 @@ that holds a transistor.
 | `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, loop gains (`loops.py`), and a runner of the benches outside the sign-off |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
 | `crocus/extraction.py` | the reduction of Magic's netlists that the sign-off simulates (`make extracted`) |
-| `benches/` | the ten testbenches of the conveyor, run by `signoff` |
+| `benches/` | the ten testbenches of the conveyor, run by `signoff`, each of which voids its run when the block draws under half of its designed supply current |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `scripts/` | device probes, the gm/Id tables (`scripts/device_tables.py`), the layout picture (`scripts/layout_picture.py`), the fit of the Verilog-A model (`scripts/fit_veriloga.py`) and the datasheet (`scripts/datasheet.py`) |
 | `lef/` | the LEF abstract of `cccii_p`, written by `crocus/export/lef.py` (`make lef`) and held equal to the build by the sign-off |

@@ -207,7 +207,7 @@ after the start of the ramp, with a first start-up switch, gated by `pbd`, that 
 
 The start-up devices sense that the pfet reference carries no current. MSD (20/1) is a copy of MB3
 that could carry Io/4, against the sink MSDK (1/8, Io/40): its drain `sd` is near `vdd` whenever
-the reference conducts, and falls to `vss` when it does not. MSW (2/4), gate on `sd`, then pulls
+the reference conducts, and falls to `vss` when it does not. MSW (8/1), gate on `sd`, then pulls
 `pbd` down through MSK (1/8, Io/40). `pbd` is a high-impedance drain and only MB3's leakage holds it
 up, so a small sink takes it under `d1`, AR pulls `pb` down and the reference starts. In operation
 `sd` sits above `pbd` and MSW is off, so the start-up devices draw Io/40 through MSD, and MSK only
@@ -230,11 +230,60 @@ after the supply began to rise. With CR moved across MB3, at tt, 27 C, 1.5 V and
 up stuck without MSW and starts with it. The same test requires, at those five corners and Io = 2 and 50 uA, that the
 operating point keeps `sd` at or above `pbd` and MSK's current under 1 % of Io. A scratch run over
 the 45 points at Io = 2 and 50 uA found `sd` at least 0.115 V above `pbd` (ss, -40 C, 1.35 V,
-50 uA) and MSK at most 4.2e-6 of Io (fs, 125 C, 1.35 V, 2 uA). The sign-off's benches do not
-power the block up. The four power-ups of the test (ramps of 10, 1 and 200 us, and the late Io) were
+50 uA) and MSK at most 6.2e-5 of Io (fs, 125 C, 1.35 V, 2 uA), with MSW at 8/1. The four power-ups of the test (ramps of 10, 1 and 200 us, and the late Io) were
 also run, outside the tests, on the extracted netlist of the `.ci/run` of commit a1dc8b4 at the same five
 corners and Io = 2 and 20 uA, and the block started in all 40, drawing 14.2 to 16.0 uA at 2 uA and
-143.8 to 153.3 uA at 20 uA.
+143.8 to 153.3 uA at 20 uA. Those runs were made with MSW at 2/4.
+
+MSW was 2/4 until the `startup` bench was run on the schematic at the 60 points of its row. It
+missed the row at three of them: 0.73 at ss, 27 C, 1.35 V, 2 uA, no figure at the same point and
+20 uA (the block drew 0.45 of its designed current, so the bench's guard voided the run), and 0.82
+at tt, -40 C, 1.35 V, 2 uA. In each the block started, but late: `pb` crept down from `vdd` for
+about 45 us and the block came alive 52 to 57 us after the start of the ramp, inside the window
+of 50 to 60 us from which the bench takes its first mean of Iz. As `pbd` falls towards one threshold above `sd`, the switch is left with
+little more than its subthreshold current. At 8/1 it carries 16 times as much at the same gate
+voltage, and the bench meets the row at all 60 points of the schematic, 0.9992 to 1.0002
+(`tests/test_startup.py`, which keeps a case with MSW at 2/4 that must miss). A wider sink (MSK at
+1/2) with MSW at 2/4 changed nothing at these points, so the switch, not its sink, was too weak. The extraction with capacitance only met
+the row at all 60 points with MSW at 2/4, because the capacitance that it adds takes `pbd` under `d1`
+within about 1 us of the end of the ramp.
+
+The same coupling starts the extracted netlist without any switch. With MSW's gate tied to `vdd`
+(`tests/faults/no_startup.patch`, applied to a copy of commit b994684 and run with `signoff sim
+signoff/cccii_p.toml startup`) the extraction with capacitance only still met the row at all 60
+points, 0.9992 to 1.0024, while the schematic missed it at 19, stuck or started partly. The
+sign-off's `startup` row therefore cannot catch the loss of the switch, and the patch is not a
+fault of the sign-off. `tests/test_startup.py` applies it to a copy of the generator and requires
+the power-up of the schematic to end stuck at ss and sf, -40 C, 1.35 V, at Io = 2 and 20 uA.
+
+### Dead-state guard of the benches
+
+A block stuck in the second dc state reads a huge Rx and Rz, a small supply current and no
+ringing, so it would pass `rx_ratio`, `rz`, `supply_current` and `stability`. Every bench therefore
+reads the supply current at its own operating point as a share of the designed 7.65 Io (the sum of
+`branch_currents` in `crocus/cccii/sizing.py` with Iq = Io) and sets the variable `live` only when
+the share is at least 0.5. Each printed figure is formed with `$live`, so a dead block leaves
+ngspice with an error on the figure's line, and `signoff` voids the run. The share is printed as
+`idd_share`, which no row judges.
+
+| Bench | Where the supply current is read |
+|---|---|
+| `offset`, `supply`, `bias`, `vx_vy` | the operating point (Vy = vdd/2 for `vx_vy`) |
+| `rx`, `zout`, `iz_ac` | an operating point ahead of the ac analysis, each `rx` instance through an ammeter of its own, the least of the three |
+| `iz_dc` | the smaller of the two ends of the sweep, Ix = -10 and +10 uA |
+| `step` | the transient's operating point at t = 0 |
+| `startup` | the mean over 50 to 60 us after the start of the ramp |
+
+On the schematic at tt, 27 C, 1.5 V and Io = 20 uA the share is 0.96 at the operating point and 0.90
+at the ends of the `iz_dc` sweep. The stuck block draws about a quarter. `tests/test_dead_state.py`
+runs every bench on a stand-in cell (`tests/cases/standin_cccii_p.spice`) drawing 0.49, 0.51 and 0.6
+of the designed current and requires the first to fail and the others to pass, and it checks that
+a dead instance of `rx` in any of its three places, and a starved end of the `iz_dc` sweep at either
+end, fail too. It also holds the conveyor in its second dc state and requires every bench to fail
+there. A `.nodeset` of `pb` at `vdd` with MSW removed does not hold that state at dc: at tt, 27 C,
+1.5 V the leakage of MRN2 keeps `rna` at 0.19 V, MB2C conducts and takes `pbd` under `d1`, so the
+search ends in the live state. The test therefore removes MB2C with MSW, which leaves no dc path
+out of `pbd`, and every bench reads a share of 0.25 and fails.
 
 ## Hand sizing
 
@@ -635,8 +684,20 @@ a new search, and a search that fails goes on to the transient fallback, whose a
 4 % off in the current gain. At ff, -40 C, 1.5 V, 13 of 40 mismatch samples of `iz_dc` needed the
 fallback with reltol = 1e-4, and their current gain spread to 0.950 to 1.050 (3 sigma). With
 reltol = 1e-5 the same samples spread to 0.979 to 1.025, so every sign-off and every run of the
-project's scripts sets reltol = 1e-5 (`[spice]` of `signoff/cccii_p.toml`, `crocus/spice.py`). Some
-points still need the fallback, and `signoff` notes it for the benches `offset`, `vx_vy` and
-`iz_dc`. Within the 40 samples of that point a fallback answer differed from a direct
-one of the same sample by up to 1.3 %, which the 3 sigma margin of `current_gain_mismatch` (0.8 %) does not fully
-cover.
+project's scripts sets reltol = 1e-5 (`[spice]` of `signoff/cccii_p.toml`, `crocus/spice.py`).
+Within the 40 samples of that point a fallback answer differed from a direct one of the same sample
+by up to 1.3 %, which the 3 sigma margin of `current_gain_mismatch` (0.8 %) does not fully cover.
+
+In the `.ci/run` of 68b2fba the fallback still served 22 of the 45 runs of `vx_vy` and 1 of `rx`.
+`vx_vy` swept Vy from 0 to vdd in 60 dc steps, and each step was a new search, which failed gmin
+and source stepping at Vy = 0 and, at some points, at other steps. Raising
+ngspice's iteration limit of a sweep step (itl2 = 500) left one of 45 on the fallback (ff, 27 C,
+1.95 V). The bench now ramps Vy instead: from the operating point at vdd/2 down to 0 in 10 us, then
+up to vdd in 100 us, and reads dVx/dVy from the rising part, so only the operating point at vdd/2 is
+searched. Over the 45 points (`signoff sim signoff/cccii_p.toml vx_vy` on the extraction with
+capacitance only) no run needed the fallback, a run took 1.1 s of CPU against 6 s for the sweep,
+`beta` agreed with the sweep of the `.ci/run` of 68b2fba within 0.0006, and `range_pct` read 0.7 to
+2.5 points higher, because the sweep's 60 steps cut the edges of the range short. The ramp is slow
+enough to stand for a dc sweep: four times slower (400 us) it moves `beta` by under 1e-4 and
+`range_pct` by under 0.12 points at sf, -40 C, 1.35 V and tt, 27 C, 1.5 V, and a time step of 0.1 us
+in place of 0.5 us by under 0.17 points.

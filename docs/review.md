@@ -54,7 +54,7 @@ mirror device of 150 mV no room at fs, 125 C, and the long one needs 0.88 V at s
 
 | No. | Case | Covered by |
 |---|---|---|
-| T1 | an operating point in the dead state passes four rows | in part: the `startup` bench powers the block up from zero at its 60 points and reads the current gain afterwards, which a block left dead could not give. No planted dead state has been run through it, and the other benches do not yet check their own supply current |
+| T1 | an operating point in the dead state passes four rows | every bench reads the supply current at its own operating point and voids its run when the block draws under half of its designed 7.65 Io (design notes, section Dead-state guard of the benches). `tests/test_dead_state.py` runs every bench on a stand-in cell at 0.49, 0.51 and 0.6 of the designed current, and on the conveyor held in its second dc state (MSW and MB2C removed), where every bench fails. Operating points are found without the transient fallback: `vx_vy` ramps Vy in place of a dc sweep, and ngspice may take 1000 iterations at each gmin or source step. The `startup` bench powers the block up at its 60 points |
 | T2 | lumping the tap rings would hide the drop along the supply bus | `crocus/extraction.py` lumps no net: it reduces each net's resistors exactly onto the nodes that devices, ports and probes touch. `tests/test_extraction_reference.py` holds the reduction to Magic's netlist with resistance on every dc bench at Io = 50 uA, 1.95 V, 125 C and on `step` at Io = 2 uA, and finds a reduction with `x` or `vss` lumped outside its bounds |
 | T3 | the CCCII- exceeds the supply limit | not yet: `cccii_n` is not built |
 | T4 | the CCCII- misses the mismatch row, and larger mirrors miss the bandwidth | not yet: `cccii_n` is not built |

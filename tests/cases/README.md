@@ -4,6 +4,7 @@
 |---|---|---|
 | `cccii_p_op_tt.log` | the figures that the operating-point deck of cccii_p prints at tt, 27 C, 1.5 V, Io = 20 uA | `python -m crocus.cccii.operating --point tt,27,1.5 tests/cases/cccii_p_op_tt.log` |
 | `datasheet/` | a sign-off folder for the datasheet tests: report.json, spec table, values and a limits file | written for the tests, no generator |
+| `standin_cccii_p.spice` | a stand-in for the conveyor that draws a set share of the designed supply current, for the tests of the benches' dead-state guard | written for the tests, no generator |
 | `extraction/` | two small netlists in the form of `signoff extract` with resistance, for the reduction's tests: a two-finger device with a dummy, and a resistor ladder | written for the tests, no generator |
 
 The log must be written again whenever the devices of the schematic change, because the reader
