@@ -16,8 +16,9 @@ LEAST = re.compile(r"(?m)^if idd_share >= ([\d.]+)$")
 ASSIGNED = re.compile(r"(?m)^\s*let (\w+) = (.*)$")
 MEASURED = re.compile(r"(?m)^\s*meas \w+ (\w+) (.*)$")
 
-# the dead block: without MSW and the reference's cascode sink MB2C, nothing pulls pbd under d1, so
-# the pfet reference and every pfet copy stay off whatever the start
+# the dead block: without MSW nothing turns MSN on to pull pb down, and without the reference's
+# cascode sink MB2C nothing pulls pbd under d1, so the pfet reference and every pfet copy stay off
+# whatever the start
 DEAD = ("XMSW", "XMB2C")
 
 

@@ -20,9 +20,9 @@ POINTS = [("tt", 27, 1.5), ("ss", -40, 1.35), ("ff", 125, 1.95), ("sf", -40, 1.3
 CURRENTS = (2e-6, 20e-6)
 # the stuck state that the block can power up into draws about a quarter of its designed current
 LEAST_SHARE = 0.8
-# in operation the start-up switch MSW keeps its gate sd at or above its source pbd, and MSK, which
-# only MSW feeds, carries at most this share of Io
-SWITCH_OFF_V = 0.0
+# in operation MSK holds su, the gate of MSN, at most this far above vss, and MSN carries at most this
+# share of Io out of pb
+SWITCH_OFF_V = 0.1
 LEAKAGE_SHARE = 0.01
 
 
@@ -52,17 +52,17 @@ def started(figures, io):
 
 
 def switch_off(point, io):
-    """Problems of the start-up in operation: MSW must stay off and MSK carry no more than leakage."""
+    """Problems of the start-up in operation: su must stay low and MSN carry no more than leakage."""
     try:
-        gap = point["nodes"]["sd"] - point["nodes"]["pbd"]
-        current = abs(point["MSK"]["id"])
+        gate = point["nodes"]["su"]
+        current = abs(point["MSN"]["id"])
     except KeyError as missing:
         return [f"the operating point has no {missing}"]
     problems = []
-    if not gap >= SWITCH_OFF_V:
-        problems.append(f"sd is {gap:.3f} V above pbd, under {SWITCH_OFF_V:g} V")
+    if not gate <= SWITCH_OFF_V:
+        problems.append(f"su is at {gate:.3f} V, over {SWITCH_OFF_V:g} V")
     if not current <= LEAKAGE_SHARE * io:
-        problems.append(f"MSK carries {current * 1e9:.1f} nA, over {LEAKAGE_SHARE:g} of Io")
+        problems.append(f"MSN carries {current * 1e9:.1f} nA, over {LEAKAGE_SHARE:g} of Io")
     return problems
 
 
@@ -144,19 +144,19 @@ def test_start_up_is_off_in_operation(corner, temp, vdd, io):
     assert switch_off(operating.simulate(corner, temp, vdd, io), io) == []
 
 
-def case(gap, current):
-    return {"nodes": {"sd": 1.0 + gap, "pbd": 1.0}, "MSK": {"id": current}}
+def case(gate, current):
+    return {"nodes": {"su": gate}, "MSN": {"id": current}}
 
 
 def test_switch_just_past_each_bound():
-    assert switch_off(case(0.01, 1e-9), 2e-6) == []
-    assert switch_off(case(-0.01, 1e-9), 2e-6)
-    assert switch_off(case(0.5, 19e-9), 2e-6) == []
-    assert switch_off(case(0.5, -21e-9), 2e-6)
+    assert switch_off(case(0.09, 1e-9), 2e-6) == []
+    assert switch_off(case(0.11, 1e-9), 2e-6)
+    assert switch_off(case(0.0, 19e-9), 2e-6) == []
+    assert switch_off(case(0.0, -21e-9), 2e-6)
 
 
-@pytest.mark.parametrize("point", [{}, {"nodes": {"pbd": 1.0}, "MSK": {"id": 0}}, case(float("nan"), 0),
-                                   case(0.5, float("nan"))], ids=["empty", "no_sd", "nan_gap", "nan_current"])
+@pytest.mark.parametrize("point", [{}, {"nodes": {}, "MSN": {"id": 0}}, case(float("nan"), 0),
+                                   case(0.0, float("nan"))], ids=["empty", "no_su", "nan_gate", "nan_current"])
 def test_missing_or_garbled_operating_point_fails(point):
     assert switch_off(point, 2e-6)
 
@@ -181,10 +181,15 @@ def test_startup_bench_meets_its_row_on_the_schematic():
     assert missed == []
 
 
-def test_startup_bench_finds_a_slow_switch():
-    # MSW at 2/4 took up to 57 us to start the block at ss, 27 C, 1.35 V, inside the bench's window
-    slow = dict(sizing.SIZES, MSW=(2, 4, 2))
-    assert outside_row(("ss", 27, 1.35, "20u"), slow)
+def test_startup_bench_finds_a_switch_on_pbd(monkeypatch):
+    # the earlier start-up pulled pbd down through MSW (8/1) and MSK; at ss, -40 C, 1.35 V and 2 uA
+    # d1 sits near 0.5 V in the stuck state, AR's input device on d1 conducts little, and the block
+    # starts too late for the bench's window
+    parts = [device for device in schematic.devices() if device.name != "MSN"]
+    parts = [schematic.Device("MSW", "p", "su", "sd", "pbd", "vdd") if device.name == "MSW" else device
+             for device in parts]
+    monkeypatch.setattr(schematic, "devices", lambda: parts)
+    assert outside_row(("ss", -40, 1.35, "2u"), dict(sizing.SIZES, MSW=(8, 1, 2)))
 
 
 # the planted fault no_startup: on the schematic, the block powers up stuck without the switch
@@ -201,7 +206,7 @@ def no_startup(tmp_path_factory):
 
 
 def test_no_startup_patch_opens_the_switch(no_startup):
-    assert re.search(r"(?m)^XMSW su vdd pbd vdd ", no_startup.read_text())
+    assert re.search(r"(?m)^XMSW su vdd vdd vdd ", no_startup.read_text())
 
 
 @pytest.mark.parametrize("io", CURRENTS, ids=["2u", "20u"])

@@ -11,7 +11,7 @@ from crocus import spice
 from crocus.cccii import schematic, sizing
 
 PARAMETERS = ("id", "gm", "gmbs", "gds", "vds", "vdsat")
-NODES = ("g1", "d1", "g3", "d3", "inp", "inn", "xp", "xn", "vrp", "vrn", "pb", "pbd", "sd")
+NODES = ("g1", "d1", "g3", "d3", "inp", "inn", "xp", "xn", "vrp", "vrn", "pb", "pbd", "sd", "su")
 CURRENTS = (2e-6, 20e-6, 50e-6)
 # x currents that move Iq of each side by 10 uA at Io = 20 uA
 SWING = 20e-6

@@ -90,13 +90,14 @@ def devices():
     # start-up: with pb at vdd every pfet copy is off, MRN2 starves rna, the cascode MB2C turns off,
     # pbd floats above d1 and AR holds pb at vdd. MSD is a copy of the pfet reference against a sink
     # of a tenth of its current, so sd is high whenever the reference conducts; when it does not,
-    # sd falls and MSW pulls pbd down through MSK, under d1, so that AR pulls pb down. In operation
-    # sd is near vdd, above pbd, and MSW is off.
+    # sd falls, MSW pulls su up against MSK and MSN pulls pb down, so that every pfet copy conducts.
+    # In operation sd is near vdd, MSK holds su at vss and MSN is off.
     parts += [
         Device("MSD", "p", "sd", "pb", "vdd", "vdd"),
         Device("MSDK", "n", "sd", "ib", "vss", "vss"),
-        Device("MSW", "p", "su", "sd", "pbd", "vdd"),
+        Device("MSW", "p", "su", "sd", "vdd", "vdd"),
         Device("MSK", "n", "su", "ib", "vss", "vss"),
+        Device("MSN", "n", "pb", "su", "vss", "vss"),
     ]
 
     # second stages of the output cascode amplifiers, so that the cascode gates can reach either rail
@@ -109,8 +110,9 @@ def devices():
     return parts
 
 
-# start-up devices that are off (MSW, MSK) or in triode (MSD) while the block operates
-START_UP_SWITCHES = ("MSD", "MSW", "MSK")
+# start-up devices that are off (MSW, MSN), carry only leakage (MSK) or are in triode (MSD) while the
+# block operates
+START_UP_SWITCHES = ("MSD", "MSW", "MSK", "MSN")
 
 # compensation: miller capacitors across the loop devices, mirror inputs and second stages, the load
 # of the pfet reference's gate, and a small miller capacitor across the reference MB3, whose drain pbd

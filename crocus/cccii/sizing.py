@@ -26,9 +26,9 @@ SIZES = {
     "MZP1": (80, 2, 8), "MZP2": (80, 2, 8), "MZP3": (40, 0.5, 8),
     "MZN1": (40, 2, 4), "MZN2": (40, 2, 4), "MZN3": (20, 0.5, 4),
 
-    # start-up: a copy of the pfet reference that could carry Io/4 against a sink of Io/40, and a
-    # switch with its sink of Io/40
-    "MSD": (20, 1, 2), "MSDK": (1, 8, 2), "MSW": (8, 1, 2), "MSK": (1, 8, 2),
+    # start-up: a copy of the pfet reference that could carry Io/4 against a sink of Io/40, a switch
+    # with its sink of Io/40, and the pull-down of pb
+    "MSD": (20, 1, 2), "MSDK": (1, 8, 2), "MSW": (2, 4, 2), "MSK": (1, 8, 2), "MSN": (1, 1, 2),
 
     # second stages of the output cascode amplifiers
     "AQS": (8, 1, 2), "AQI": (2.5, 2, 2), "AMS": (4, 1, 2), "AMI": (20, 1, 2),
@@ -46,12 +46,15 @@ A1_PAIR = {**NFET_PAIR, "load": (8, 1, 2)}
 # AR drives pb, the gates of every pfet copy, and its own input pbd is a high-impedance drain, so its
 # tail is Io/8 to cross unity well below the pole of pbd
 AR_PAIR = {**NFET_PAIR, "tail": (1.25, 2, 2)}
-# the offset of the output cascode amplifiers moves the drain of the output mirror device, and so the
-# current gain, so their pairs and loads have four times the area at the same W/L
-AQ_PAIR = {**NFET_PAIR, "pair": (1, 8, 1), "load": (8, 2, 2)}
-AM_PAIR = {**PFET_PAIR, "pair": (2, 2, 1), "load": (4, 2, 2)}
-AMPLIFIERS = {"AR": AR_PAIR, "A1": A1_PAIR, "AP": NFET_PAIR, "AQ": AQ_PAIR,
-              "A3": PFET_PAIR, "AN": PFET_PAIR, "AM": AM_PAIR}
+# the offsets of the four z mirror amplifiers move the current gain, whose 40 mismatch samples at ss,
+# -40 C, 1.35 V spread 1.7 % (1 sigma) with AQ and AM at four times the area of the plain pairs and
+# AP and AN at one; with each doubled again they spread 1.0 %, at the same W/L
+AQ_PAIR = {**NFET_PAIR, "pair": (2, 8, 1), "load": (16, 2, 4)}
+AM_PAIR = {**PFET_PAIR, "pair": (4, 2, 1), "load": (8, 2, 4)}
+AP_PAIR = {**NFET_PAIR, "pair": (1, 4, 1), "load": (8, 1, 4)}
+AN_PAIR = {**PFET_PAIR, "pair": (2, 1, 1), "load": (4, 1, 4)}
+AMPLIFIERS = {"AR": AR_PAIR, "A1": A1_PAIR, "AP": AP_PAIR, "AQ": AQ_PAIR,
+              "A3": PFET_PAIR, "AN": AN_PAIR, "AM": AM_PAIR}
 NFET_AMPLIFIERS = ("AR", "A1", "AP", "AQ")
 PFET_AMPLIFIERS = ("A3", "AN", "AM")
 for _name, _kind in AMPLIFIERS.items():

@@ -197,6 +197,34 @@ is -42.40 in the ac run at 1 Hz and -42.40 from a dc sweep of the injected sourc
 block turns it was not traced. Their margins are the angle between the return ratio and -1 at
 unity gain all the same, and the transient of the `step` bench is what the sign-off judges.
 
+### Mismatch of the current gain
+
+The row `current_gain_mismatch` takes the mean -/+ 3 sigma of 40 mismatch samples of `iz_dc` at
+each point, and its worst point is ss, -40 C, 1.35 V. With the sizes of the `.ci/run` of 68b2fba the
+sign-off read 0.9542 there, and the `.ci/run` of commit 989a486, whose extraction orders the devices
+differently and so draws other samples, read 0.9484 and missed the row. The spread of 40 samples
+is itself uncertain by about 11 % (1 sigma), so a margin of a few tenths of a percent is no
+margin. The table gives 40 samples of the schematic at that point (seeds 1 to 40, the project's
+bench runner) with one group of devices doubled in width at a time, the same samples in every
+column.
+
+| Devices doubled | Mean | Sigma | Mean - 3 sigma |
+|---|---|---|---|
+| none | 0.99824 | 0.01663 | 0.9484 |
+| z mirrors MZN1, MZN2, MZP1, MZP2 | 0.99723 | 0.01725 | 0.9455 |
+| M101 to M104 | 0.99826 | 0.01488 | 0.9536 |
+| pairs and loads of A1, A3 and AR | 0.99823 | 0.01355 | 0.9576 |
+| pairs and loads of AP and AN | 0.99863 | 0.01263 | 0.9607 |
+| pairs and loads of AQ and AM | 1.00220 | 0.01200 | 0.9662 |
+| pairs and loads of AQ, AM, AP and AN | 1.00065 | 0.01027 | 0.9698 |
+
+The mirror devices themselves do not set the spread; the offsets of the four amplifiers that hold
+the z mirrors' drains and gates do. Their pairs and loads are therefore twice as wide as before,
+at the same lengths (AQ 2/8 with loads 16/2, AM 4/2 with 8/2, AP 1/4 with 8/1, AN 2/1 with 4/1),
+which gives 1.0024 -/+ 3 x 0.0103 (0.9714 to 1.0334) at that point on the schematic. With them the
+schematic keeps a least bandwidth of 34.3 MHz (fs, 125 C, 1.35 V) and a largest ring of 0.10 %
+(fs, -40 C, 1.5 V, 2 uA).
+
 ### Start-up
 
 CB across MB3 brought back the second dc state of the power-up: with it, the supply ramp of
@@ -207,54 +235,44 @@ after the start of the ramp, with a first start-up switch, gated by `pbd`, that 
 
 The start-up devices sense that the pfet reference carries no current. MSD (20/1) is a copy of MB3
 that could carry Io/4, against the sink MSDK (1/8, Io/40): its drain `sd` is near `vdd` whenever
-the reference conducts, and falls to `vss` when it does not. MSW (8/1), gate on `sd`, then pulls
-`pbd` down through MSK (1/8, Io/40). `pbd` is a high-impedance drain and only MB3's leakage holds it
-up, so a small sink takes it under `d1`, AR pulls `pb` down and the reference starts. In operation
-`sd` sits above `pbd` and MSW is off, so the start-up devices draw Io/40 through MSD, and MSK only
-the leakage of MSW.
+the reference conducts, and falls to `vss` when it does not. MSW (2/4, source on `vdd`, gate on
+`sd`) then pulls `su` up against MSK (1/8, Io/40), and MSN (1/1, drain on `pb`, gate on `su`) pulls
+`pb` down, so that every pfet copy conducts and the loop starts. MSN is far stronger than the tail
+of AR, which holds `pb` up in the stuck state. Once the reference conducts, `sd` rises, MSW turns
+off, MSK takes `su` back to `vss` and MSN lets `pb` go. In operation the start-up devices draw Io/40
+through MSD, and MSK and MSN carry only leakage.
 
-A first version pulled `pb` itself down, through MSW's source on `pb` and an Io/4 sink, since AR
-holds `pb` up with its whole tail current in the stuck state. It started the block too, but ngspice
-then found the operating point only through its transient fallback at 8 of the 135 points of the
-operating-point table (at -40 C), whose answer there put the supply current up to 5 uA off. With
-the switch on `pbd`, all 135 converge before that fallback (134 of them through gmin stepping, as
-all 135 did before the start-up devices). At fs, 125 C, 1.35 V and Io = 2 uA, where `pb` sits only
-54 mV under `vdd`, MSK carries 8.4 pA; the switch on `pb` (2/4) leaked 3.8 nA there, and at 2/1,
-40 nA.
+Two earlier switches were dropped. The first pulled `pb` down through a pfet whose source sat on
+`pb`, against an Io/4 sink. It started the block, but ngspice then found the operating point only
+through its transient fallback at 8 of the 135 points of the operating-point table (at -40 C). The
+second pulled `pbd` down through a pfet (2/4, later 8/1) gated by `sd`, under `d1`, so that AR would
+pull `pb` down. A pfet cannot take `pbd` much under one threshold above `sd`, and in the stuck state
+at ss and tt, -40 C, 1.35 V, `d1` floats near 0.5 V, where AR's input device on `d1` conducts
+little. The block then started 50 to 90 us after the start of the ramp, and the `startup` bench on
+the schematic missed its row at three of its 60 points at 2/4 (0.73 and 0.82, and one run that its
+guard voided) and, once the z mirror amplifiers were enlarged (see Mismatch of the current gain),
+at one point at 8/1 (ss, -40 C, 1.35 V, 2 uA, guard voided at 0.39 of the designed current).
+`tests/test_startup.py` keeps that last case, which must miss. With MSN on `pb` the block is
+running by the end of the 10 us ramp at that point, and the bench meets the row at all 60 points of
+the schematic, 1.0002 to 1.0029, none of whose operating points needed the transient fallback.
 
 `tests/test_startup.py` ramps the supply of the schematic from zero over 10 us at the five corners
 (tt, 27 C, 1.5 V and the four skewed corners at their worst temperature and supply) with Io = 2 and
 20 uA, and requires 0.8 of the designed supply current after 60 us. The block starts at each of
 them, and so it does with a ramp of 1 us, with a ramp of 200 us, and with Io switched on 20 us
 after the supply began to rise. With CR moved across MB3, at tt, 27 C, 1.5 V and 20 uA, it powers
-up stuck without MSW and starts with it. The same test requires, at those five corners and Io = 2 and 50 uA, that the
-operating point keeps `sd` at or above `pbd` and MSK's current under 1 % of Io. A scratch run over
-the 45 points at Io = 2 and 50 uA found `sd` at least 0.115 V above `pbd` (ss, -40 C, 1.35 V,
-50 uA) and MSK at most 6.2e-5 of Io (fs, 125 C, 1.35 V, 2 uA), with MSW at 8/1. The four power-ups of the test (ramps of 10, 1 and 200 us, and the late Io) were
-also run, outside the tests, on the extracted netlist of the `.ci/run` of commit a1dc8b4 at the same five
-corners and Io = 2 and 20 uA, and the block started in all 40, drawing 14.2 to 16.0 uA at 2 uA and
-143.8 to 153.3 uA at 20 uA. Those runs were made with MSW at 2/4.
+up stuck without MSW and starts with it. The same test requires, at those five corners and Io = 2
+and 50 uA, that the operating point keeps `su` within 0.1 V of `vss` and MSN's current under 1 %
+of Io. It also runs the `startup` bench on the schematic at its 60 points.
 
-MSW was 2/4 until the `startup` bench was run on the schematic at the 60 points of its row. It
-missed the row at three of them: 0.73 at ss, 27 C, 1.35 V, 2 uA, no figure at the same point and
-20 uA (the block drew 0.45 of its designed current, so the bench's guard voided the run), and 0.82
-at tt, -40 C, 1.35 V, 2 uA. In each the block started, but late: `pb` crept down from `vdd` for
-about 45 us and the block came alive 52 to 57 us after the start of the ramp, inside the window
-of 50 to 60 us from which the bench takes its first mean of Iz. As `pbd` falls towards one threshold above `sd`, the switch is left with
-little more than its subthreshold current. At 8/1 it carries 16 times as much at the same gate
-voltage, and the bench meets the row at all 60 points of the schematic, 0.9992 to 1.0002
-(`tests/test_startup.py`, which keeps a case with MSW at 2/4 that must miss). A wider sink (MSK at
-1/2) with MSW at 2/4 changed nothing at these points, so the switch, not its sink, was too weak. The extraction with capacitance only met
-the row at all 60 points with MSW at 2/4, because the capacitance that it adds takes `pbd` under `d1`
-within about 1 us of the end of the ramp.
-
-The same coupling starts the extracted netlist without any switch. With MSW's gate tied to `vdd`
-(`tests/faults/no_startup.patch`, applied to a copy of commit b994684 and run with `signoff sim
-signoff/cccii_p.toml startup`) the extraction with capacitance only still met the row at all 60
-points, 0.9992 to 1.0024, while the schematic missed it at 19, stuck or started partly. The
-sign-off's `startup` row therefore cannot catch the loss of the switch, and the patch is not a
-fault of the sign-off. `tests/test_startup.py` applies it to a copy of the generator and requires
-the power-up of the schematic to end stuck at ss and sf, -40 C, 1.35 V, at Io = 2 and 20 uA.
+The extracted netlist of the earlier layout, with the switch on `pbd`, started without any switch.
+With MSW's gate tied to `vdd` (`tests/faults/no_startup.patch`, applied to a copy of commit b994684
+and run with `signoff sim signoff/cccii_p.toml startup`) its extraction with capacitance only met
+the row at all 60 points, 0.9992 to 1.0024, because the capacitance that the extraction adds took
+`pbd` under `d1` within about 1 us of the end of the ramp, while the schematic missed the row at 19
+of them, stuck or started partly. `tests/test_startup.py` applies the patch to a copy of the
+generator and requires the power-up of the schematic to end stuck at ss and sf, -40 C, 1.35 V, at
+Io = 2 and 20 uA.
 
 ### Dead-state guard of the benches
 
@@ -323,27 +341,26 @@ its device, and the DC gain of the two output cascode amplifiers.
 |---|---|---|
 | I101 / Io | 0.879 (fs, -40 C, 1.35 V, 2 uA) | 0.976 (ss, 125 C, 1.95 V, 50 uA) |
 | I103 / Io | 0.893 (ss, -40 C, 1.35 V, 2 uA) | 1.056 (fs, 125 C, 1.95 V, 2 uA) |
-| Iq / Io | 0.891 (ss, -40 C, 1.35 V, 2 uA) | 1.005 (fs, 125 C, 1.95 V, 2 uA) |
-| Vx - Vy at Io = 20 uA | -1.18 mV (fs, 125 C, 1.35 V) | -0.18 mV (tt, -40 C, 1.35 V) |
-| Vx - Vy at Io = 2 and 50 uA | -2.49 mV (fs, 125 C, 1.95 V, 2 uA) | -0.04 mV (sf, -40 C, 1.35 V, 50 uA) |
-| Supply at Io = 20 uA | 143.8 uA (ss, -40 C, 1.35 V) | 153.3 uA (sf, 125 C, 1.95 V) |
-| Gain of AQ | 55 (sf, -40 C, 1.35 V, 50 uA) | 1796 (ff, -40 C, 1.95 V, 20 uA) |
-| Gain of AM | 101 (fs, 125 C, 1.35 V, 50 uA) | 1462 (sf, -40 C, 1.95 V, 2 uA) |
+| Iq / Io | 0.889 (fs, -40 C, 1.35 V, 2 uA) | 1.000 (ff, 125 C, 1.95 V, 2 uA) |
+| Vx - Vy at Io = 20 uA | -1.06 mV (fs, 125 C, 1.95 V) | -0.13 mV (tt, -40 C, 1.35 V) |
+| Vx - Vy at Io = 2 and 50 uA | -2.46 mV (fs, 125 C, 1.95 V, 2 uA) | -0.11 mV (tt, -40 C, 1.5 V, 50 uA) |
+| Supply at Io = 20 uA | 144.2 uA (fs, -40 C, 1.35 V) | 153.5 uA (sf, 125 C, 1.95 V) |
+| Gain of AQ | 32 (sf, -40 C, 1.35 V, 50 uA) | 2173 (fs, -40 C, 1.95 V, 20 uA) |
+| Gain of AM | 101 (fs, 125 C, 1.35 V, 50 uA) | 1618 (sf, 27 C, 1.95 V, 20 uA) |
 
 These figures are those of the table as written for the sizes of the layout (the fingers as drawn,
-AR's tail at Io/8, CB and the start-up devices). The systematic offset stays within the 3 mV budget at every point and every Io.
+AR's tail at Io/8, CB, the start-up devices with MSN on `pb`, and the wider z mirror amplifiers). The systematic offset stays within the 3 mV budget at every point and every Io.
 
-Not every device is saturated at every point. In 72 of the 135 rows one device of an amplifier is
+Not every device is saturated at every point. In 73 of the 135 rows one device of an amplifier is
 not, and no device of the signal path is:
 
-- A3's pair device A3B, in 33 rows, at 125 C and at fs and ff at 27 C. This is A3 at the top of its
+- A3's pair devices, in 34 rows, at 125 C and at fs and ff at 27 C. This is A3 at the top of its
   output range while M103 leaks (see Translinear loop).
-- A1's tail A1T, in 23 rows, most of them at Io = 50 uA, and AP's pair device and tail in 13 rows
-  at Io = 50 uA. At 12.5 uA of tail current the long pairs leave the tail too little. The amplifiers
-  still hold their nodes with less gain.
-- AQ's tail in 2 rows and AN's pair device in 1.
+- A1's tail A1T, in 28 rows, 25 of them at Io = 50 uA, and AP's pair device APB in 11 rows, 10 of
+  them at Io = 20 and 50 uA. At 12.5 uA of tail current the long pairs leave the tail too little.
+  The amplifiers still hold their nodes with less gain.
 
-With Iq moved by 10 uA either way the z mirrors keep 7 mV of saturation margin at the least (ss,
+With Iq moved by 10 uA either way the z mirrors keep 11 mV of saturation margin at the least (fs,
 -40 C, 1.35 V, Ix = -20 uA). The supply current by branch is in Operating points of cccii_p.
 
 ## Rx and Rz
