@@ -7,13 +7,11 @@ from laygo2.object.physical import Pin, Rect, VirtualInstance
 from crocus import cells, group_cells
 from layout_reading import read
 from crocus.export import gds
-from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, placement_grid
+from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, placement_grid, routing_grids
 
 
 def design(name="probe"):
     return database.Design(name=name, libname=LIBNAME)
-
-
 
 
 def boxes(layout, cell, number, datatype):
@@ -63,6 +61,26 @@ def test_instance_lands_on_placement_grid(tmp_path):
     layout, top = read(tmp_path / "probe.gds")
 
     assert boxes(layout, top, 68, 20) == [kdb.Box(PLACE_X, 2 * PLACE_Y, PLACE_X + 100, 2 * PLACE_Y + 200)]
+
+
+# a routed wire runs half its width past the tracks at both ends
+ROUTES = {
+    "met1": ("met2_met1", [[0, 0], [3, 0]], (68, 20), kdb.Box(-130, -130, 3 * 420 + 130, 130)),
+    "met2": ("met2_met1", [[1, 0], [1, 4]], (69, 20), kdb.Box(420 - 140, -140, 420 + 140, 4 * 400 + 140)),
+    "met3": ("met2_met3", [[0, 1], [2, 1]], (70, 20), kdb.Box(-165, 630 - 165, 2 * 420 + 165, 630 + 165)),
+}
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
+@pytest.mark.parametrize("layer", ROUTES)
+def test_routed_wire_reads_back_at_full_length(tmp_path, layer, reverse):
+    grid, mn, number, wire = ROUTES[layer]
+    cell = design()
+    cell.append(routing_grids()[grid].route(mn=mn[::-1] if reverse else mn))
+    gds.write(cell, tmp_path / "probe.gds")
+    layout, top = read(tmp_path / "probe.gds")
+
+    assert boxes(layout, top, *number) == [wire]
 
 
 def test_main_builds_every_cell(tmp_path, capsys):

@@ -25,6 +25,12 @@ def _box(xy, origin=(0, 0), transform="R0"):
     return kdb.Box(int(x0), int(y0), int(x1), int(y1))
 
 
+def _extended(rect):
+    """The corners of a rect with its extensions, which a wire of RoutingGrid.route carries past its end points."""
+    (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy), axis=0)
+    return [[x0 - rect.hextension, y0 - rect.vextension], [x1 + rect.hextension, y1 + rect.vextension]]
+
+
 def _pin(layout, cell, pin, origin=(0, 0), transform="R0"):
     layer, _ = pin.layer
     box = _box(pin.xy, origin, transform)
@@ -46,7 +52,7 @@ def _elements(layout, cell, objects, origin=(0, 0), transform="R0", pins=True):
                 _pin(layout, cell, item, origin, transform)
         elif isinstance(item, Rect):
             layer, purpose = item.layer
-            cell.shapes(_layer(layout, layer, purpose)).insert(_box(item.xy, origin, transform))
+            cell.shapes(_layer(layout, layer, purpose)).insert(_box(_extended(item), origin, transform))
         else:
             raise TypeError(f"the GDS writer does not draw {type(item).__name__}")
 
