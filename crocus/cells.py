@@ -71,15 +71,17 @@ def ring_cell(primitive, params):
     design = database.Design(name=name, libname=LIBNAME)
     grid = placement_grid()
     width, height = ring.check(primitive.tap, params["width"], params["height"], params.get("kit", "sky130"))
-    around = ring.draw_nm(primitive.tap, 0, 0, width, height)
+    inner = ring.lifted(width, height)
+    around = ring.draw_nm(primitive.tap, *inner)
     guard = around.instance(primitive.cellname(params), name="ring")
     design.append(guard)
     shapes = unit.draw(load)
     box = shapes.bbox()
-    mn = [round((width - box[2] - box[0]) / 2 / PLACE_X), round((height - box[3] - box[1]) / 2 / PLACE_Y)]
+    mn = [round((inner[0] + inner[2] - box[2] - box[0]) / 2 / PLACE_X),
+          round((inner[1] + inner[3] - box[3] - box[1]) / 2 / PLACE_Y)]
     left, bottom = box[0] + mn[0] * PLACE_X, box[1] + mn[1] * PLACE_Y
     right, top = box[2] + mn[0] * PLACE_X, box[3] + mn[1] * PLACE_Y
-    if min(left, bottom, width - right, height - top) < RING_CLEARANCE:
+    if min(left - inner[0], bottom - inner[1], inner[2] - right, inner[3] - top) < RING_CLEARANCE:
         raise LayoutError(f"{name}: the box is too small for its {unit.cellname(load)} with "
                           f"{RING_CLEARANCE / 1000:g} um clearance")
     device = unit.template.generate(name="M0", params=load)

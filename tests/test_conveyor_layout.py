@@ -9,7 +9,7 @@ from layout_reading import layer_region, read
 from crocus.cccii import layout, schematic, sizing
 from crocus.checks import rings
 from crocus.primitives.row import unit_row
-from crocus.tech import LayoutError, rule
+from crocus.tech import GRID, PLACE_Y, LayoutError, rule, snap_up
 
 # rows whose devices share one gate net and must share one centroid
 MATCHED = [plan.name for plan in layout.FLOORPLAN if plan.kind == "mirror"] + ["loop_n", "loop_p"]
@@ -201,6 +201,37 @@ def test_pins_on_met3_at_the_left_edge(built):
 
     assert set(labels) == set(schematic.PORTS)
     assert all(x - left < 1000 for x in labels.values())
+
+
+@pytest.mark.parametrize("y, track", [(1630, 1630), (1635, 2260), (1625, 1630)], ids=["at", "one-step-above",
+                                                                                      "one-step-below"])
+def test_met3_wire_takes_the_next_track_from_the_base(y, track):
+    used = []
+
+    assert layout._free(y, used, 1000) == track and used == [track]
+
+
+def test_met3_wire_passes_a_track_taken():
+    used = [1630]
+
+    assert layout._free(1630, used, 1000) == 2260 and used == [1630, 2260]
+
+
+@pytest.mark.parametrize("drop, refused", [(0, False), (GRID, True)], ids=["at-base", "one-step-below"])
+def test_shape_below_the_rows_is_refused(monkeypatch, drop, refused):
+    original = layout.draw_capacitors
+
+    def lowered(shapes, placed, bus):
+        original(shapes, placed, bus)
+        base = -snap_up(-shapes.bbox()[1], PLACE_Y)
+        shapes.add("met4", 0, base - drop, 1000, base - drop + 1000)
+
+    monkeypatch.setattr(layout, "draw_capacitors", lowered)
+    if refused:
+        with pytest.raises(LayoutError, match="below its rows"):
+            layout.draw()
+    else:
+        layout.draw()
 
 
 # source columns of the z mirrors

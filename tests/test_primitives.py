@@ -6,9 +6,9 @@ import pytest
 from crocus import cells, group_cells
 from layout_reading import devices, ports, read, region
 from crocus.primitives import nfet_lvt, pfet_lvt, ring_ntap, ring_ptap
-from crocus.primitives.ring import Ring
+from crocus.primitives.ring import MID, Ring, inner_box, wall, wall_box
 from crocus.primitives.shapes import LayoutError
-from crocus.tech import GRID, LAYERS, MET1_PITCH, MET1_WIDTH, METALS, PLACE_X, PLACE_Y
+from crocus.tech import GRID, LAYERS, MET1_PITCH, MET1_WIDTH, METALS, PLACE_X, PLACE_Y, rule
 
 PRIMITIVES = [(unit, params) for unit, _, params in cells.TRANSISTORS] + list(cells.RINGS)
 CELLNAMES = [unit.cellname(params) for unit, _, params in cells.TRANSISTORS]
@@ -230,3 +230,35 @@ def test_limit_accepted(primitive, params):
 
 def test_layout_error_is_value_error():
     assert issubclass(LayoutError, ValueError)
+
+
+# ring boxes on the met1 tracks
+
+@pytest.mark.parametrize("step, lines", [(0, (400, 2000)), (GRID, (0, 2400))], ids=["at-track", "one-step-past"])
+def test_ring_box_rounds_out_onto_tracks(step, lines):
+    box = inner_box((0, 865 - step, 1000, 1535 + step), 300)
+
+    assert (box[1] - MID, box[3] + MID) == lines
+    assert (box[0], box[2]) == (-PLACE_X, 4 * PLACE_X)
+
+
+def test_wall_puts_vdd_on_a_track_and_keeps_its_spaces():
+    clear = rule("ptap_space_nwell") + rule("nwell_enclose_ntap")
+    for offset in range(0, MET1_PITCH, GRID):
+        tap = (0, offset, 3000, offset + 2000)
+        inner = wall_box(tap)
+        (net, layer, pin), = wall(tap).pins
+
+        assert (net, layer) == ("vdd", "met1")
+        assert (pin[1] + pin[3]) // 2 % MET1_PITCH == 0
+        assert clear <= tap[1] - inner[1] < clear + MET1_PITCH
+        assert clear <= inner[3] - tap[3] < clear + MET1_PITCH
+        assert (tap[0] - inner[0], inner[2] - tap[2]) == (clear, clear)
+
+
+@pytest.mark.parametrize("primitive", [ring_ptap.RING, ring_ntap.RING], ids=["ptap", "ntap"])
+def test_ring_pin_on_a_track_in_its_template(primitive):
+    pin = primitive.template.generate(params=RING).pins["b"]
+    (x0, y0), (x1, y1) = pin.xy.tolist()
+
+    assert (y0 + y1) // 2 % MET1_PITCH == 0 and y1 - y0 == MET1_WIDTH

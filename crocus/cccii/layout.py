@@ -213,14 +213,12 @@ def ring_shapes(block, inner):
 
 def wall_ring(inner):
     """The inner box of the n-tap ring that ring.wall draws around the p-tap ring of inner."""
-    grow = ring.TAP_WIDTH + rule("ptap_space_nwell") + rule("nwell_enclose_ntap")
-    return inner[0] - grow, inner[1] - grow, inner[2] + grow, inner[3] + grow
+    return ring.wall_box(_ring_tap(inner))
 
 
 def ring_lines(inner):
     """y of the centre lines of the met1 along the bottom and top of a ring around inner."""
-    half = ring.TAP_WIDTH // 2
-    return inner[1] - ring.TAP_WIDTH + half, inner[3] + ring.TAP_WIDTH - half
+    return inner[1] - ring.MID, inner[3] + ring.MID
 
 
 def spans(blocks):
@@ -350,6 +348,10 @@ def draw(sizes=None, parts=None):
     outers = place(blocks)
     via, via2 = rule("via_size"), rule("via2_size")
 
+    # met3 tracks are counted from the bottom of the final frame, which the rings of the lowest rows set
+    guards = [guard for block in blocks for guard in block.rings] + [outer.shapes for outer in outers]
+    base = -snap_up(-_outline(guards)[1], PLACE_Y)
+
     # where each net meets the bus: straps, ring sides, pins and capacitor wires
     landing = {}
     bused = {*schematic.PORTS, *PLATES, "vdd"} | {block.body for block in blocks}
@@ -370,10 +372,10 @@ def draw(sizes=None, parts=None):
     pins = {}
     for net in schematic.PORTS:
         ys = [y for _, y in landing[net]]
-        pins[net] = _free(snap_up((min(ys) + max(ys)) // 2, MET1_PITCH), used)
+        pins[net] = _free((min(ys) + max(ys)) // 2, used, base)
         landing[net].append(("via2", pins[net]))
     outlines = [_outline(block.rings) for block in blocks] + [outer.shapes.bbox() for outer in outers]
-    capacitors = plan_capacitors(sizes, landing, used, outlines)
+    capacitors = plan_capacitors(sizes, landing, used, outlines, base)
     bus = lay_bus(blocks, landing)
     widen(blocks, outers, bus)
 
@@ -420,6 +422,8 @@ def draw(sizes=None, parts=None):
 
     # the frame of the cell: the boundary's lower left corner at the origin
     corner = shapes.boundary()
+    if corner[1] != base:
+        raise LayoutError(f"the cell reaches {base - corner[1]} nm below its rows, which moves its met3 off the tracks")
     for group_record in groups:
         group_record["ring"] = _moved(group_record["ring"], -corner[0], -corner[1])
         group_record["diffusion"] = [_moved(box, -corner[0], -corner[1]) for box in group_record["diffusion"]]
@@ -431,12 +435,13 @@ def _elsewhere(net, block, blocks):
     return any(net in other.row.tracks for other in blocks if other is not block)
 
 
-def plan_capacitors(sizes, landing, used, outlines):
+def plan_capacitors(sizes, landing, used, outlines, base):
     """Places of the MIM capacitors right of the rows beside them, the bottom plates towards the bus.
 
     Each plate is joined to the bus by a met3 wire at a y of its own, which joins landing. The
     bottom plate's wire runs into its landing, and the top plate's wire ends on a pad left of the
-    landing, where a via3 and a met4 strap take it to the met4 over the capm.
+    landing, where a via3 and a met4 strap take it to the met4 over the capm. Both wires lie on met3
+    tracks counted from base.
     """
     pad = rule("via3_size") // 2 + rule("m3_enclose_via3_end")
     half = MET3_WIDTH // 2
@@ -464,7 +469,7 @@ def plan_capacitors(sizes, landing, used, outlines):
         plates = {net: box for net, _, box in part.pins}
         wires = {}
         for plate, net in (("bot", bottom), ("top", top)):
-            y = _free(snap_up(plates["bot"][1] + half, MET1_PITCH), used)
+            y = _free(plates["bot"][1] + half, used, base)
             _check_within(name, y, plates[plate])
             landing[net].append(("via2", y))
             wires[plate] = (net, y)
@@ -516,10 +521,14 @@ def _ring_tap(inner):
     return [inner[0] - t, inner[1] - t, inner[2] + t, inner[3] + t]
 
 
-def _free(y, used):
-    """The nearest y at or above y that keeps a met3 pitch from every y in used, which it joins."""
+def _free(y, used, base):
+    """The lowest met3 track counted from base at or above y that keeps a met3 pitch from every y in used.
+
+    The track joins used.
+    """
+    y = base + snap_up(y - base, MET3_PITCH)
     while any(abs(y - other) < MET3_PITCH for other in used):
-        y += MET1_PITCH
+        y += MET3_PITCH
     used.append(y)
     return y
 

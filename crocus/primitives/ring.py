@@ -3,7 +3,7 @@
 from crocus.primitives.devices import size_name
 from crocus.primitives.parameters import checked
 from crocus.primitives.shapes import Shapes, contact_row, template, um_to_nm
-from crocus.tech import MET1_WIDTH, PLACE_X, PLACE_Y, LayoutError, check_kit, rule, snap_up
+from crocus.tech import MET1_PITCH, MET1_WIDTH, PLACE_X, PLACE_Y, LayoutError, check_kit, rule, snap_up
 
 TAPS = {
     "ptap": {"implant": "psdm", "well": None},
@@ -12,6 +12,8 @@ TAPS = {
 
 # tap wide enough for a licon with li1 and met1 centred on it
 TAP_WIDTH = rule("licon_size") + 2 * (rule("li_enclose_licon"))
+# met1 centre line of a side, measured from the inner tap edge
+MID = TAP_WIDTH // 2
 INNER_MIN = 1000
 
 # clearance from a device's outline (implant, lvtn, well or hvi) to the inner edge of its ring
@@ -36,7 +38,12 @@ def check(tap, width, height, kit="sky130"):
 def draw(tap, width, height, net="b", kit="sky130"):
     """A ring around an inner box of width x height, its boundary corner at the origin; the pin is on its met1."""
     width_nm, height_nm = check(tap, width, height, kit)
-    return draw_nm(tap, 0, 0, width_nm, height_nm, net).normalised()
+    return draw_nm(tap, *lifted(width_nm, height_nm), net).normalised()
+
+
+def lifted(width, height):
+    """The inner box of width x height nm whose bottom met1 centre line is the met1 track at y = 0."""
+    return 0, MID, width, height + MID
 
 
 def draw_nm(tap, x0, y0, x1, y1, net="b", well=True):
@@ -48,7 +55,7 @@ def draw_nm(tap, x0, y0, x1, y1, net="b", well=True):
     shapes = Shapes()
     t = TAP_WIDTH
     X0, Y0, X1, Y1 = x0 - t, y0 - t, x1 + t, y1 + t
-    mid = t // 2
+    mid = MID
 
     # tap ring, horizontal sides across the corners
     for box in ((X0, Y0, X1, Y0 + t), (X0, Y1 - t, X1, Y1), (X0, Y0 + t, X0 + t, Y1 - t), (X1 - t, Y0 + t, X1, Y1 - t)):
@@ -107,9 +114,14 @@ def bridge(inner, outer):
 
 
 def inner_box(box, keep_out):
-    """The inner edge of a ring that clears box by keep_out, rounded out to the placement grid."""
-    return (-snap_up(-(box[0] - keep_out), PLACE_X), -snap_up(-(box[1] - keep_out), PLACE_Y),
-            snap_up(box[2] + keep_out, PLACE_X), snap_up(box[3] + keep_out, PLACE_Y))
+    """The inner edge of a ring that clears box by keep_out, on the placement grid along x and on tracks along y."""
+    return on_tracks((-snap_up(-(box[0] - keep_out), PLACE_X), box[1] - keep_out,
+                      snap_up(box[2] + keep_out, PLACE_X), box[3] + keep_out))
+
+
+def on_tracks(box):
+    """box with its bottom and top moved out until the met1 centre lines of a ring around it lie on met1 tracks."""
+    return box[0], MID - snap_up(MID - box[1], MET1_PITCH), box[2], snap_up(box[3] + MID, MET1_PITCH) - MID
 
 
 def around(device, tap, keep_out, net="b"):
@@ -139,9 +151,9 @@ def wall(tap, supply="vdd"):
     """The deep n-well under a p-tap ring whose tap spans tap, and the n-well ring with its n-tap ring of supply."""
     shapes = Shapes()
 
-    # hole of the n-well ring around the p-tap ring, and the n-tap ring just inside the n-well
-    hole = _grown(tap, rule("ptap_space_nwell"))
-    ntap = _grown(hole, rule("nwell_enclose_ntap"))
+    # n-tap ring on the met1 tracks, and the hole of the n-well ring that it lies just inside
+    ntap = wall_box(tap)
+    hole = _grown(ntap, -rule("nwell_enclose_ntap"))
     outer = draw_nm("ntap", *ntap, net=supply, well=False)
     shapes.rects += outer.rects
     shapes.pins += outer.pins
@@ -154,6 +166,16 @@ def wall(tap, supply="vdd"):
                 (well[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], well[2], hole[3])):
         shapes.add("nwell", *box)
     return shapes
+
+
+def wall_box(tap):
+    """The inner box of the n-tap ring that wall() draws around a p-tap ring whose tap spans tap.
+
+    It clears the p-tap ring by the tap to n-well space and the n-well enclosure of the n-tap, and
+    its bottom and top are moved out onto the met1 tracks, which may widen the hole of the n-well
+    ring along y.
+    """
+    return on_tracks(_grown(tap, rule("ptap_space_nwell") + rule("nwell_enclose_ntap")))
 
 
 def _grown(box, amount):
