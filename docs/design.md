@@ -381,7 +381,9 @@ stacked in one column on the placement grid. A met2 bus at the left holds a colu
 that reaches more than one strap, every port, every body and every capacitor plate, and each strap
 runs out in met1 to its column. The bus lies inside every ring, so no strap crosses a ring. The
 rings reach their body net through a via where its bus column crosses the ring's met1. The pins
-`vdd vss y x z ib` are met3 wires from the bus to the left edge.
+`vdd vss y x z ib` are met3 wires from the bus to the left edge. They and the met3 wires of the
+capacitors lie on the tracks of the met3 routing grid, counted from the lower edge of the cell, which
+the rings of the bottom row set.
 
 | Rows, bottom up | Devices | Finger (um) | Order |
 |---|---|---|---|

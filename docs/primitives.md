@@ -32,6 +32,45 @@ snaps its boundary (prBoundary, 235/4) out to the placement grid and has its ori
 corner of that boundary, so that the bounding box that laygo2 places by is the drawn one and
 primitives abut without spacing errors.
 
+### Pins on tracks
+
+Every pin of a top cell is centred on a track of its layer's routing grid and is exactly as wide as
+the wire of that grid, so that a route on the same grids lands on it without a jog. The tracks are
+counted from the origin of the cell, and because the placement grid steps by whole met1 pitches
+along y, a met1 pin stays on a track wherever its cell is placed. A met3 pin stays on a track where
+the cell is placed at a multiple of 25.2 um along y, the least common multiple of the placement and
+met3 pitches. The pins of each layer are judged on one grid, and met1 lies on the same tracks in
+`li1_met1` and `met2_met1`.
+
+| Pin layer | Grid | Direction |
+|---|---|---|
+| li1 | `li1_met1` | vertical |
+| met1 | `met2_met1` | horizontal |
+| met2 | `met2_met1` | vertical |
+| met3 | `met2_met3` | horizontal |
+
+`tests/test_pins_on_tracks.py` builds every top cell of `make cells` and reads each pin back from the
+GDS. A pin 5 nm off its track or 5 nm too wide or narrow fails, as does a pin without its label, a
+label without a pin and a GDS that cannot be read. The one known exception is a pair whose finger
+width is not a multiple of 10 nm (see diff_pair), which the library's top cells do not hold.
+
+### Wires inside a primitive
+
+Only the pins are bound to the routing grids. The wires inside a primitive are rectangles drawn by
+its generator, not routes of `RoutingGrid.route`, because they end at contact columns and ring sides,
+whose places follow the gate pitch of each row and the placement grid rather than the met2 tracks.
+These wires are:
+
+- the met1 straps of a row, which lie on met1 tracks but run from the first to the last contact
+  column of their net,
+- the met2 jumpers of a group and the met2 bus of the conveyor, which stand a met2 pitch apart
+  counted from the left end of the straps, and so miss the met2 tracks,
+- the tap, li1 and met1 of a ring, a closed loop whose vertical sides run met1 across its direction,
+- the met1 strap from an inner ring to its outer ring, at the middle of the right side,
+- the poly bars and the li1 of the contacts, which belong to the devices,
+- the upper tracks of a pair at a finger width that is not a multiple of 10 nm, which keep the
+  mirror exact.
+
 ## Shapes and the GDS writer
 
 laygo2 draws every shape of a primitive and of the conveyor's layout: diffusion, taps, poly,
@@ -40,6 +79,10 @@ design through `klayout.db` instead. The writer flattens the virtual instances i
 merges each drawing layer, draws each pin of the top-level design on the drawing and pin purposes of
 its metal and puts its label on the label purpose. Only the labels are objects that laygo2 does not
 hold: the writer makes them from the pin names. No shape is drawn in `klayout.db` directly.
+
+A wire from `RoutingGrid.route` is a rectangle from track to track with the extensions of its grid,
+half the wire width past each end. The writer draws every rectangle with its extensions, as laygo2's
+own writer does, so that a routed wire keeps its full length. Pins are drawn as they are.
 
 ## nfet_lvt and pfet_lvt
 
@@ -74,7 +117,9 @@ With `isolated` set to `True`, the nfet unit brings its own body. The device sit
 in its top cell, and a deep n-well (64/18) lies under both. An n-well ring covers the edge of the deep
 n-well, reaching 0.4 um outside it and 1.03 um inside it (nwell.5a and nwell.6), so that the p-well
 within is cut off from the substrate. The hole of the n-well ring clears the p-tap ring by 0.13 um
-(diff/tap.11). An n-tap ring in that n-well, contacted to met1, biases the n-well and the deep n-well.
+(diff/tap.11), and by more along y where the n-tap ring is moved out onto the met1 tracks (see
+ring_ptap and ring_ntap). An n-tap ring in that n-well, contacted to met1, biases the n-well and the
+deep n-well.
 The cell name ends in `_iso`, and the subcircuit has the ports `d g s b vdd`. Every device has its
 body on `b`, and no device is connected to `vdd`.
 
@@ -142,6 +187,17 @@ spacing.
 | `kit` | process kit | `sky130` only |
 
 The one pin `b` is on the bottom side of the met1 ring.
+
+The met1 centre line of each side lies 0.165 um outside the inner box, half the tap width. A ring
+that a generator draws around a device clears the device by its clearance, and its inner box is
+then rounded out, along x to the placement grid and along y until the met1 centre lines of the
+bottom and top sides lie on met1 tracks. The bottom edge of the box is thus 0.165 um above a track
+and the top edge 0.165 um below one. `ring.inner_box` rounds the box, and `ring.wall_box` gives the
+inner box of the n-tap ring of an isolated p-well in the same way, which the conveyor also uses.
+
+The ring primitive takes its inner box from `width` and `height` as given. It is drawn 0.165 um above
+the origin before the boundary is snapped, so that the bottom side with the pin lies on a met1 track.
+The top side then lies 0.07 um below a track, because `height` is a multiple of the placement grid.
 
 ## cap_mim
 

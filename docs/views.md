@@ -18,8 +18,9 @@ always gives the same file.
 
 ### Pins
 
-Each pin is the met3 pin shape (70/16) under its label (70/5) at the left edge of the cell. The met3
-wire behind the pin shape, which runs on to the met2 bus, belongs to the obstructions.
+Each pin is the met3 pin shape (70/16) under its label (70/5) at the left edge of the cell, centred
+on a track of the met3 routing grid (layout primitives manual, section Technology). The met3 wire
+behind the pin shape, which runs on to the met2 bus, belongs to the obstructions.
 
 | Pin | Direction | Use |
 |---|---|---|
