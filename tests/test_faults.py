@@ -8,7 +8,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_faults_are_planted():
-    assert [path.name for path in PATCHES] == ["cut_guard_ring.patch", "half_z_mirror.patch", "no_startup.patch",
+    assert [path.name for path in PATCHES] == ["cut_guard_ring.patch", "example_open_tail.patch",
+                                              "half_z_mirror.patch", "no_startup.patch",
                                               "open_cascode_feedback.patch", "veriloga_iz_reversed.patch",
                                               "veriloga_rx_doubled.patch"]
 

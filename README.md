@@ -92,6 +92,44 @@ The configuration is named after its file, so its logs go to `build/signoff/own/
 `pex` lines give the result. The ring check (layout checks manual, section Ring check) applies to every cell
 that holds a transistor.
 
+## A cell drawn from the primitives
+
+`examples/mirror_and_pair.py` draws a cell the way a laygo2 user draws one from the library. The n
+cascode mirror `mirror_cascode_n_w1_l0p5_u1x1` is placed at the origin of the placement grid and the
+n pair `diff_pair_n_w1_l0p5_u2x2` above it. The wires are drawn on the grid `met2_met1` with
+`RoutingGrid.route`, `via` and `pin`. A met2 wire joins the mirror's output to the pair's tail, and
+each drain runs up in met2 to a met1 pin above the pair. The other ports are pins on the straps of
+the primitives. The GDS is written by the project's writer, and the netlist holds the subcircuits of
+both primitives under the top subcircuit `mirror_and_pair`, in which the mirror's output and the
+pair's tail form the net `tail`.
+
+```
+mkdir -p build/example
+.venv/bin/python examples/mirror_and_pair.py build/example
+```
+
+This writes `build/example/mirror_and_pair.gds` and `build/example/mirror_and_pair.spice`.
+
+| Port | Layer | Net |
+|---|---|---|
+| `in`, `vc`, `s` | met1 | input, cascode bias and sources of the mirror |
+| `g1`, `g2` | met1 | gates of the pair |
+| `d1`, `d2` | met1 | drains of the pair, on the pins above it |
+| `b` | met1 | body, on the ring of each primitive |
+
+laygo2 0.6.9 raises an IndexError where `RoutingGrid.route` is given pins, so each pin is first
+reduced to a point of the grid with `mn.center` or `mn.bbox`. The pair is placed one row above the
+mirror, because their p-tap rings edge to edge would leave the psdm of the two rings 0.22 um apart,
+under the 0.38 um of psdm.1.
+
+The cell is checked with a scratch configuration as above (`build/example/example.toml`, with
+`cells = ["mirror_and_pair"]`, `layout = "build/example/{cell}.gds"` and
+`schematic = "build/example/{cell}.spice"`) and `signoff run build/example/example.toml --only drc,lvs`.
+The example writes no placement record, so the ring check does not read it.
+`tests/test_example.py` runs the example into a temporary folder and requires both checks to pass.
+It also applies `tests/faults/example_open_tail.patch` to a copy of the example, which drops the
+route of the tail, and requires LVS to fail on the net `tail`.
+
 ## Layout
 
 | Path | Contents |
@@ -101,6 +139,7 @@ that holds a transistor.
 | `crocus/export/` | GDS writer on klayout.db, and the LEF writer of the conveyor |
 | `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
+| `examples/` | a cell drawn from the primitives with laygo2's own calls |
 | `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, loop gains (`loops.py`), and a runner of the benches outside the sign-off |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
 | `crocus/extraction.py` | the reduction of Magic's netlists that the sign-off simulates (`make extracted`) |
