@@ -97,3 +97,16 @@ def test_open_tail_fails_lvs(tmp_path):
     assert lvs["status"] == "fail", lines
     assert "unmatched nets of the schematic: tail" in lvs["items"][0]["text"], lvs
     assert lines[-1].startswith("SIGNOFF FAIL"), lines
+
+
+# the manual says that primitives abut without spacing errors, but two n primitives stacked edge to
+# edge leave their psdm 0.22 um apart, where psdm.1 asks 0.38 um; a listed miss of the library
+@pytest.mark.xfail(strict=True, reason="abutting p-tap rings break psdm.1 (0.22 um against 0.38 um)")
+def test_primitives_abut_without_spacing_errors(tmp_path):
+    text = EXAMPLE.read_text()
+    assert "grid.mn.top_left(mirror) + [0, 1]" in text
+    example = tmp_path / "abutted.py"
+    example.write_text(text.replace("grid.mn.top_left(mirror) + [0, 1]", "grid.mn.top_left(mirror)"))
+    result, report = signoff(build(example, tmp_path / "abutted"))
+
+    assert report["checks"]["drc"]["status"] == "pass", verdicts(result)

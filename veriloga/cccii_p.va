@@ -10,30 +10,30 @@ module cccii_p(vdd, vss, y, x, z, ib);
     electrical xi, zp;
 
     // x resistance, rx0 (io / 1 uA) ** -rx_exp
-    parameter real rx0 = 17047 from (0:inf);
-    parameter real rx_exp = 0.91846 from [0:2];
+    parameter real rx0 = 17065 from (0:inf);
+    parameter real rx_exp = 0.91827 from [0:2];
 
     // current gain and its pole, fp0 (io / 1 uA) ** fp_exp
-    parameter real alpha = 1.0001;
-    parameter real fp0 = 7.6564e6 from (0:inf);
-    parameter real fp_exp = 0.53996 from [0:2];
+    parameter real alpha = 1.0005;
+    parameter real fp0 = 6.9815e6 from (0:inf);
+    parameter real fp_exp = 0.61165 from [0:2];
 
     // z output resistance, rz0 (io / 1 uA) ** -rz_exp
-    parameter real rz0 = 5.7017e10 from (0:inf);
-    parameter real rz_exp = 1.0062 from [0:2];
+    parameter real rz0 = 6.0316e10 from (0:inf);
+    parameter real rz_exp = 0.96104 from [0:2];
 
     // port capacitance
-    parameter real cy = 2.3756e-13 from [0:inf);
-    parameter real cx = 1.368e-13 from [0:inf);
-    parameter real cz = 2.6829e-14 from [0:inf);
+    parameter real cy = 2.3989e-13 from [0:inf);
+    parameter real cx = 1.3731e-13 from [0:inf);
+    parameter real cz = 2.3046e-14 from [0:inf);
 
     // bias input, vib_ref + vib_slope ln(io / 1 uA)
     parameter real vib_ref = 0.40403;
     parameter real vib_slope = 0.080268 from (0:inf);
 
     // supply current, idd0 + idd_gain io
-    parameter real idd0 = 2.0488e-6 from [0:inf);
-    parameter real idd_gain = 6.1573 from [0:inf);
+    parameter real idd0 = 1.1992e-6 from [0:inf);
+    parameter real idd_gain = 6.2712 from [0:inf);
 
     // a floor on io keeps rx and rz finite while the bias node is still far from its solution
     parameter real io_floor = 1e-9 from (0:inf);

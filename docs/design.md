@@ -270,9 +270,12 @@ With MSW's gate tied to `vdd` (`tests/faults/no_startup.patch`, applied to a cop
 and run with `signoff sim signoff/cccii_p.toml startup`) its extraction with capacitance only met
 the row at all 60 points, 0.9992 to 1.0024, because the capacitance that the extraction adds took
 `pbd` under `d1` within about 1 us of the end of the ramp, while the schematic missed the row at 19
-of them, stuck or started partly. `tests/test_startup.py` applies the patch to a copy of the
-generator and requires the power-up of the schematic to end stuck at ss and sf, -40 C, 1.35 V, at
-Io = 2 and 20 uA.
+of them, stuck or started partly. With MSN on `pb` the same patch, applied to a copy of commit
+4d02c97, leaves the extraction stuck at 18 of the 60 points (0.17 to 0.26 of the designed current,
+so the bench's guard voids the run) and started partly at others (0.72 at the least), all of the
+dead ones at 1.35 V or at -40 C. The fault `no_startup` of the sign-off plants it and must fail
+`spec:startup`. `tests/test_startup.py` applies it to a copy of the generator too and requires the
+power-up of the schematic to end stuck at ss and sf, -40 C, 1.35 V, at Io = 2 and 20 uA.
 
 ### Dead-state guard of the benches
 

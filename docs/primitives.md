@@ -29,8 +29,11 @@ The met1 width is set by the landing of a via1, which is wider than that of an m
 be dropped on any met1 track without reaching the next one. The routing grids are laygo2
 `RoutingGrid`s named `li1_met1`, `met2_met1` and `met2_met3`, each with its via. Every primitive
 snaps its boundary (prBoundary, 235/4) out to the placement grid and has its origin at the lower left
-corner of that boundary, so that the bounding box that laygo2 places by is the drawn one and
-primitives abut without spacing errors.
+corner of that boundary, so that the bounding box that laygo2 places by is the drawn one. Two
+primitives in p-tap rings stacked edge to edge do not abut cleanly, because the boundary lies only 110 nm beyond the psdm of each ring at top and bottom, so the two
+implants end 0.22 um apart where psdm.1 asks 0.38 um. Such primitives must be placed one row apart
+(`examples/mirror_and_pair.py` does), and `tests/test_example.py` keeps the abutted case as a
+listed miss.
 
 ### Pins on tracks
 

@@ -1,8 +1,10 @@
 # Review table
 
 The design review of the first release found ten faults in the plan (R1 to R10). A second review of
-the plan and the specification added four cases (S1 to S4), and a third five more (T1 to T5). Each row below names the test or run that
-covers a finding, or says "not yet" with the part of the issue that will cover it.
+the plan and the specification added four cases (S1 to S4), and a third five more (T1 to T5), with a
+draw of random faults in the schematic whose six survivors are recorded in the last section. Each row
+below names the test or run that covers a finding, or says "not yet" with the part of the issue that
+will cover it.
 
 ## Design review
 
@@ -59,3 +61,22 @@ mirror device of 150 mV no room at fs, 125 C, and the long one needs 0.88 V at s
 | T3 | the CCCII- exceeds the supply limit | not yet: `cccii_n` is not built |
 | T4 | the CCCII- misses the mismatch row, and larger mirrors miss the bandwidth | not yet: `cccii_n` is not built |
 | T5 | no extraction meets the budget as first planned | the profile of a run on each netlist and the attempts in the design notes (section Extraction). The sign-off with resistance does not fit two cores, so the rows are judged on the netlist with capacitance only, fingers merged, and `cccii_p:pex:parasitics` stays open |
+
+## Fault draw of the third review
+
+The third review drew 24 random faults in the schematic (seed 20261225: a device at half width, a
+drain or source opened, a gate tied to its drain) and ran the nominal rows at tt, 27 C, 1.5 V, sf,
+-40 C, 1.35 V and fs, 125 C, 1.35 V. Six of the distinct faults that changed the circuit were caught
+by no row there. Each is a patch in `tests/faults/draw/`, which `tests/test_fault_draws.py` applies
+to a copy of the generator and checks to change that one device as its name says. Each was run with
+every bench of the configuration at all the points of every row on the schematic of commit 4d02c97
+(`signoff sim signoff/cccii_p.toml rx iz_dc iz_ac zout offset supply vx_vy bias step startup
+--schematic --samples 0`), so the two mismatch rows were not run. Half width keeps the length and
+the fingers. On that commit the schematic itself meets every binding row at every point.
+
+| Fault | Caught by | Worst figure | Point |
+|---|---|---|---|
+| AQB, input of AQ, at half width (1/8) | `current_gain_io_ends` | 1.221 against at most 1.05 | fs, -40 C, 1.35 V, Io = 50 uA |
+| AQB with its gate on its drain | `current_gain`, `rz`, `current_gain_io_ends`, `startup` | Iz/Ix 1.064, Rz 2.35 MOhm against at least 5 | fs and tt, -40 C, 1.35 V |
+| ARB, input of AR, with its gate on its drain | `bias_i101` | 0.658 against at least 0.75 | ss, -40 C, 1.35 V, Io = 2 uA |
+

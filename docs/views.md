@@ -179,27 +179,27 @@ the check below holds them equal.
 
 | Parameter | Value | Unit | Meaning |
 |---|---|---|---|
-| `rx0` | 17047 | Ohm | Rx at Io = 1 uA |
-| `rx_exp` | 0.91846 | | exponent of Rx |
-| `alpha` | 1.0001 | | current gain from `x` to `z` |
-| `fp0` | 7.6564 | MHz | pole of the current gain at Io = 1 uA |
-| `fp_exp` | 0.53996 | | exponent of the pole |
-| `rz0` | 57.017 | GOhm | Rz at Io = 1 uA |
-| `rz_exp` | 1.0062 | | exponent of Rz |
-| `cy`, `cx`, `cz` | 238, 137, 26.8 | fF | capacitance of `y`, `x` and `z` to `vss` |
+| `rx0` | 17065 | Ohm | Rx at Io = 1 uA |
+| `rx_exp` | 0.91827 | | exponent of Rx |
+| `alpha` | 1.0005 | | current gain from `x` to `z` |
+| `fp0` | 6.9815 | MHz | pole of the current gain at Io = 1 uA |
+| `fp_exp` | 0.61165 | | exponent of the pole |
+| `rz0` | 60.316 | GOhm | Rz at Io = 1 uA |
+| `rz_exp` | 0.96104 | | exponent of Rz |
+| `cy`, `cx`, `cz` | 240, 137, 23.0 | fF | capacitance of `y`, `x` and `z` to `vss` |
 | `vib_ref` | 0.40403 | V | V(ib) at Io = 1 uA |
 | `vib_slope` | 80.268 | mV | rise of V(ib) for a factor of e in Io |
-| `idd0`, `idd_gain` | 2.0488 uA, 6.1573 | | supply current of the block besides Io |
+| `idd0`, `idd_gain` | 1.1992 uA, 6.2712 | | supply current of the block besides Io |
 
 The schematic's figures and the fitted laws at the five currents are
 
 | Io (uA) | Rx (kOhm) | Rx law | Bandwidth (MHz) | fp law | Rz (MOhm) | Rz law | V(ib) (V) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 9.101 | 9.019 | 9.88 | 11.13 | 23762 | 28387 | 0.478 | 13.0 |
-| 5 | 3.869 | 3.888 | 19.26 | 18.26 | 12237 | 11291 | 0.526 | 32.2 |
-| 10 | 2.041 | 2.057 | 29.70 | 26.54 | 6660 | 5622 | 0.572 | 64.1 |
-| 20 | 1.081 | 1.088 | 42.11 | 38.59 | 3171 | 2799 | 0.630 | 127.6 |
-| 50 | 0.474 | 0.469 | 55.38 | 63.30 | 914 | 1113 | 0.739 | 309.0 |
+| 2 | 9.112 | 9.030 | 9.66 | 10.67 | 25296 | 30983 | 0.478 | 13.0 |
+| 5 | 3.874 | 3.893 | 19.58 | 18.68 | 13949 | 12844 | 0.526 | 32.3 |
+| 10 | 2.044 | 2.060 | 31.35 | 28.55 | 8020 | 6598 | 0.572 | 64.2 |
+| 20 | 1.083 | 1.090 | 46.71 | 43.62 | 3985 | 3389 | 0.630 | 127.8 |
+| 50 | 0.475 | 0.470 | 68.51 | 76.41 | 1108 | 1405 | 0.739 | 314.3 |
 
 Rz is the real part of the admittance of `z` at 1 kHz, and the bandwidth is that of the `iz_ac`
 bench, load included. The supply current excludes Io. The model must be fitted again whenever the
