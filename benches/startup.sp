@@ -16,9 +16,11 @@ meas tran isup avg i(vsup) from=50u to=60u
 meas tran ivz_after avg i(vz) from=70u to=80u
 
 * dead-state guard: a block drawing under half of its designed 7.65 Io stayed in its second dc
-* state, so live stays unset and every figure, which uses it, voids the run
+* state, and alpha is then printed as zero, outside the row, rather than voiding the run, because a
+* voided run is an error and not a miss of the row
 let idd_share = -isup/(7.65*@iib[dc])
 print idd_share
+set live = 0
 if idd_share >= 0.5
   set live = 1
 end

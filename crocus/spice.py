@@ -14,7 +14,7 @@ TIMEOUT = 120
 QUOTES = "\"'"
 # the sign-off configuration sets the same. With a looser reltol more operating points of the
 # conveyor converge only through the transient fallback, whose answer can lie 1 to 4 % off.
-OPTIONS = "reltol=1e-5 itl2=2000"
+OPTIONS = "reltol=1e-5"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 

@@ -83,14 +83,30 @@ def test_deck_guards_at_half_the_designed_current(name):
 
 # a stand-in that draws a set share of the designed current
 
+# the startup bench prints alpha = 0 for a dead block instead of voiding its run, so that a block
+# that stays dead misses the row
+ZEROED = {"startup": "alpha"}
+VOIDING = [name for name in BENCHES if name not in ZEROED]
+
+
 @pytest.mark.parametrize("share, passes", [(0.49, False), (0.51, True), (0.6, True)])
-@pytest.mark.parametrize("name", BENCHES)
+@pytest.mark.parametrize("name", VOIDING)
 def test_share_of_the_designed_current(name, share, passes):
     with tempfile.TemporaryDirectory() as folder:
         ran, log = outcome(standin_deck(name, folder, **{"*": {"share": share}}), name)
     assert ran == passes, log[-1500:]
     if not passes:
         assert "live: no such variable" in log
+
+
+@pytest.mark.parametrize("share, zeroed", [(0.49, True), (0.51, False), (0.6, False)])
+@pytest.mark.parametrize("name", sorted(ZEROED))
+def test_share_of_the_designed_current_zeroes_the_figure(name, share, zeroed):
+    with tempfile.TemporaryDirectory() as folder:
+        ran, log = outcome(standin_deck(name, folder, **{"*": {"share": share}}), name)
+    assert ran, log[-1500:]
+    figure = spice.figures(log, [ZEROED[name]])[ZEROED[name]]
+    assert (figure == 0) == zeroed, figure
 
 
 @pytest.mark.parametrize("dead", ["xdut2", "xdut20", "xdut50"])
@@ -121,9 +137,20 @@ def test_figure_without_the_guard_is_found():
 
 # the conveyor held in its second dc state
 
-@pytest.mark.parametrize("name", BENCHES)
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
+    strict=True, reason="prints alpha = 0 instead of voiding the run")) if name in ZEROED else name
+    for name in BENCHES])
 def test_dead_conveyor_fails_every_bench(name):
     with tempfile.TemporaryDirectory() as folder:
         ran, log = outcome(dead_deck(name, folder), name)
     assert not ran
     assert "live: no such variable" in log, log[-1500:]
+
+
+@pytest.mark.parametrize("name", sorted(ZEROED))
+def test_dead_conveyor_misses_the_row(name):
+    with tempfile.TemporaryDirectory() as folder:
+        ran, log = outcome(dead_deck(name, folder), name)
+    assert ran, log[-1500:]
+    assert spice.figures(log, [ZEROED[name]])[ZEROED[name]] == 0
+

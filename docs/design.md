@@ -285,7 +285,10 @@ reads the supply current at its own operating point as a share of the designed 7
 `branch_currents` in `crocus/cccii/sizing.py` with Iq = Io) and sets the variable `live` only when
 the share is at least 0.5. Each printed figure is formed with `$live`, so a dead block leaves
 ngspice with an error on the figure's line, and `signoff` voids the run. The share is printed as
-`idd_share`, which no row judges.
+`idd_share`, which no row judges. The `startup` bench alone prints its figure as zero instead,
+because `signoff` counts a fault as caught only when a row goes from met to missed, and a voided
+run is an error. In the `.ci/run` of commit 40df6ca the fault `no_startup` left the extraction
+stuck at 18 of the 60 points, those runs were voided, and the fault was not counted as caught.
 
 | Bench | Where the supply current is read |
 |---|---|
@@ -293,7 +296,7 @@ ngspice with an error on the figure's line, and `signoff` voids the run. The sha
 | `rx`, `zout`, `iz_ac` | an operating point ahead of the ac analysis, each `rx` instance through an ammeter of its own, the least of the three |
 | `iz_dc` | the smaller of the two ends of the sweep, Ix = -10 and +10 uA |
 | `step` | the transient's operating point at t = 0 |
-| `startup` | the mean over 50 to 60 us after the start of the ramp |
+| `startup` | the mean over 50 to 60 us after the start of the ramp; a dead block prints `alpha` = 0 |
 
 On the schematic at tt, 27 C, 1.5 V and Io = 20 uA the share is 0.96 at the operating point and 0.90
 at the ends of the `iz_dc` sweep. The stuck block draws about a quarter. `tests/test_dead_state.py`
@@ -573,6 +576,42 @@ So the sign-off judges the netlist with capacitance only, fingers merged, and th
 
 ## Measured after extraction
 
+### Sign-off with the start-up on pb and the wider z mirror amplifiers
+
+`.ci/run` on a fresh clone of commit 40df6ca (2026-12-25, 3,164 s of wall time on eight cores
+shared with other simulations, 198 core-minutes, over the budget of 110, of which the `spec` check
+took 1,938 s, with itl2 = 2000) judged
+every row on the netlist with capacitance only, fingers merged, at the 45 points. Every row of the
+specification was met, drc, lvs and pex passed on all 23 cells, and three of the four faults were
+caught. The fourth, `no_startup`, voided the runs at the points where the block stayed dead, which
+`signoff` does not count as a catch; the `startup` bench has printed `alpha` = 0 for a dead block
+since (see Dead-state guard of the benches).
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| `rx_ratio` | at least 3 | 17.37 | fs, 125 C, 1.35 V |
+| `current_gain` | 0.95 to 1.05 | 1.0028 | ss, -40 C, 1.35 V |
+| `rz` | at least 5 MOhm | 189.3 MOhm | sf, -40 C, 1.35 V |
+| `bandwidth` | at least 20 MHz | 28.97 MHz | fs, 125 C, 1.35 V |
+| `offset` | -10 to +10 mV, 3 sigma | -4.88 mV | fs, 125 C, 1.95 V |
+| `supply_current` | at most 200 uA | 153.5 uA | sf, 125 C, 1.95 V |
+| `current_gain_io_ends` | 0.95 to 1.05 | 1.0046 | tt, -40 C, 1.35 V, 50 uA |
+| `offset_io_ends` | -10 to +10 mV | -2.46 mV | fs, 125 C, 1.95 V, 2 uA |
+| `bias_i101` | 0.75 to 1.33 | 0.866 | ss, -40 C, 1.35 V, 2 uA |
+| `bias_i103` | 0.75 to 1.33 | 0.892 | ff, -40 C, 1.35 V, 2 uA |
+| `bias_iq` | 0.75 to 1.33 | 0.871 | ss, -40 C, 1.35 V, 2 uA |
+| `current_gain_mismatch` | 0.95 to 1.05, 3 sigma | 1.0279 | ss, -40 C, 1.35 V |
+| `stability` | at most 5 % | 0.32 % | ff, -40 C, 1.5 V, 2 uA |
+| `startup` | 0.95 to 1.05 | 1.0029 | ss, -40 C, 1.35 V, 20 uA |
+| `voltage_gain` (stretch) | at least 0.97 | 0.9951 | sf, -40 C, 1.35 V |
+| `linear_range` (stretch) | at least 60 % | 11.7 %, missed | sf, -40 C, 1.35 V |
+| `rx_io20` (datasheet) | | 0.934 to 1.300 kOhm | |
+| `area` (datasheet) | | 23,707 um2 | |
+
+The z mirror amplifiers took the lower end of `current_gain_mismatch` from 0.9542 (the run of
+68b2fba) to above 0.97, and the row's worst end is now the upper one. The rings on tracks took the
+outline from 24,295 to 23,707 um2.
+
 ### Sign-off of the layout with the z mirror units apart
 
 `.ci/run` on a fresh clone of commit 68b2fba (2026-12-25, 982 s on eight cores, of which the
@@ -723,3 +762,19 @@ capacitance only) no run needed the fallback, a run took 1.1 s of CPU against 6 
 enough to stand for a dc sweep: four times slower (400 us) it moves `beta` by under 1e-4 and
 `range_pct` by under 0.12 points at sf, -40 C, 1.35 V and tt, 27 C, 1.5 V, and a time step of 0.1 us
 in place of 0.5 us by under 0.17 points.
+
+The same `.ci/run` with ngspice's default of 50 iterations a gmin or source step (itl2) left one
+operating point of `rx` on the fallback (ss, -40 C, 1.35 V, where the guard read 0.57 of the
+designed current in the fallback's answer against 0.93 in the direct one) and two mismatch samples
+of `iz_dc`, whose fallback answers lay 0.3 % off in the current gain. itl2 = 2000 cleared those.
+The `.ci/run` of 40df6ca used it.
+The `.ci/run` of commit 40df6ca, with the start-up on `pb` and the wider amplifiers, still found 4 of
+the 1,935 runs of `iz_dc` and 1 of the 1,890 of `offset` (all mismatch samples at 1.95 V, at -40
+and 27 C) through the fallback, and none of the other benches' 555 runs. On three of them itl2 = 4000
+converged directly, at 10 to 26 s a run against 6 to 16 s, and moved the current gain of the two
+`iz_dc` samples by 0.17 and 0.18 % from the fallback's answer. That setting was not taken. The `.ci/run` of 40df6ca took 198 core-minutes
+in all, against 61 for that of b994684 and a budget of 110, and a run that needs the limit spends
+it on every gmin step that does not converge, so itl2 is back at ngspice's default of 50 and
+`cccii_p:spec:convergence` stays open. The counts of the fallback under the default are those of
+the closing note of the issue on power-up and convergence.
+

@@ -56,7 +56,7 @@ mirror device of 150 mV no room at fs, 125 C, and the long one needs 0.88 V at s
 
 | No. | Case | Covered by |
 |---|---|---|
-| T1 | an operating point in the dead state passes four rows | every bench reads the supply current at its own operating point and voids its run when the block draws under half of its designed 7.65 Io (design notes, section Dead-state guard of the benches). `tests/test_dead_state.py` runs every bench on a stand-in cell at 0.49, 0.51 and 0.6 of the designed current, and on the conveyor held in its second dc state (MSW and MB2C removed), where every bench fails. Operating points are found without the transient fallback: `vx_vy` ramps Vy in place of a dc sweep, and ngspice may take 1000 iterations at each gmin or source step. The `startup` bench powers the block up at its 60 points |
+| T1 | an operating point in the dead state passes four rows | every bench reads the supply current at its own operating point and voids its run when the block draws under half of its designed 7.65 Io, except `startup`, which prints its figure as zero so that the row is missed (design notes, section Dead-state guard of the benches). `tests/test_dead_state.py` runs every bench on a stand-in cell at 0.49, 0.51 and 0.6 of the designed current, and on the conveyor held in its second dc state (MSW and MB2C removed), where every bench fails or, for `startup`, misses its row. The fault `no_startup` leaves the extraction stuck at 18 of the 60 points of `startup`. Fewer operating points need the transient fallback (`vx_vy` ramps Vy in place of a dc sweep), but some mismatch samples still do, and `cccii_p:spec:convergence` stays open |
 | T2 | lumping the tap rings would hide the drop along the supply bus | `crocus/extraction.py` lumps no net: it reduces each net's resistors exactly onto the nodes that devices, ports and probes touch. `tests/test_extraction_reference.py` holds the reduction to Magic's netlist with resistance on every dc bench at Io = 50 uA, 1.95 V, 125 C and on `step` at Io = 2 uA, and finds a reduction with `x` or `vss` lumped outside its bounds |
 | T3 | the CCCII- exceeds the supply limit | not yet: `cccii_n` is not built |
 | T4 | the CCCII- misses the mismatch row, and larger mirrors miss the bandwidth | not yet: `cccii_n` is not built |
@@ -79,4 +79,27 @@ the fingers. On that commit the schematic itself meets every binding row at ever
 | AQB, input of AQ, at half width (1/8) | `current_gain_io_ends` | 1.221 against at most 1.05 | fs, -40 C, 1.35 V, Io = 50 uA |
 | AQB with its gate on its drain | `current_gain`, `rz`, `current_gain_io_ends`, `startup` | Iz/Ix 1.064, Rz 2.35 MOhm against at least 5 | fs and tt, -40 C, 1.35 V |
 | ARB, input of AR, with its gate on its drain | `bias_i101` | 0.658 against at least 0.75 | ss, -40 C, 1.35 V, Io = 2 uA |
+| A3T, tail of A3, with its gate on its drain | none | | |
+| AMT, tail of AM, at half width (10/1) | none | | |
+| MSW, start-up switch, at half width (1/4) | none | | |
+
+Three faults survive every row that was run, and stay in `signoff/pending`.
+
+A3T with its gate on its drain becomes a diode, and A3's tail current is then set by the diode and
+the pair rather than by the pfet reference. The supply current rose from 153.5 to 176.8 uA at its
+worst point (ff, 125 C, 1.95 V, against at most 200), the largest ring of `stability` from 0.10 to
+1.8 % (sf, -40 C, 1.35 V, 20 uA, against at most 5), and Vx - Vy at Io = 2 uA moved from -2.46 to
+-1.44 mV, while every row that was run stayed met. A row that bounded the supply current to 1.1 times its designed
+value would catch it (176.8 uA is 1.15 times the 153 uA of the sizing at 20 uA).
+
+AMT at half width halves the tail current of AM. The least bandwidth fell from 34.3 to 32.4 MHz
+(fs, 125 C, 1.35 V, against at least 20) and the supply current by 2 uA, and the worst figure of
+every other row moved by under 1 %. The design tolerates the loss within the margins of `bandwidth`
+and `stability`.
+
+MSW at half width changed no row's worst figure by more than 1e-4 (the `startup` row read 1.0002
+to 1.0029 at its 60 points, as without the fault). It only has to pull `su` up against MSK's Io/40
+while `sd` sits at `vss`, which the half-width device still does with its gate fully on. The design
+tolerates the loss, and the fault `no_startup`, which removes the switch's action altogether, is
+caught by `startup`.
 
