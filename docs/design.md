@@ -774,7 +774,11 @@ and 27 C) through the fallback, and none of the other benches' 555 runs. On thre
 converged directly, at 10 to 26 s a run against 6 to 16 s, and moved the current gain of the two
 `iz_dc` samples by 0.17 and 0.18 % from the fallback's answer. That setting was not taken. The `.ci/run` of 40df6ca took 198 core-minutes
 in all, against 61 for that of b994684 and a budget of 110, and a run that needs the limit spends
-it on every gmin step that does not converge, so itl2 is back at ngspice's default of 50 and
-`cccii_p:spec:convergence` stays open. The counts of the fallback under the default are those of
-the closing note of the issue on power-up and convergence.
+it on every gmin step that does not converge, so the sign-off is back at ngspice's default of 50 and
+`cccii_p:spec:convergence` stays open. The project's own runs (`crocus/spice.py`) keep itl2 = 2000,
+because under the default the comparison of the extractions and the fit of the Verilog-A model
+found some of their operating points only through the fallback, and the fit then read a supply
+current of 4.1 uA besides Io where the direct answer gives 1.2 uA. The counts of the fallback in
+the sign-off under the default are those of the closing note of the issue on power-up and
+convergence.
 
