@@ -12,11 +12,9 @@ SUPPLIES = (1.35, 1.5, 1.95)
 POINTS = [(corner, temp, vdd) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
 TIMEOUT = 120
 QUOTES = "\"'"
-# the sign-off configuration sets the same reltol. With a looser reltol more operating points of the
-# conveyor converge only through the transient fallback, whose answer can lie 1 to 4 % off. The
-# project's own runs also allow 2000 iterations a gmin or source step (itl2), under which the
-# extraction comparison and the model fit find their operating points directly; the sign-off keeps
-# ngspice's default of 50, because a larger limit quadrupled the cost of its spec check.
+# the sign-off configuration sets the same. With a looser reltol, or fewer iterations a gmin or
+# source step (itl2), more operating points of the conveyor converge only through the transient
+# fallback, whose answer can lie 1 to 4 % off or in the dead state.
 OPTIONS = "reltol=1e-5 itl2=2000"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 

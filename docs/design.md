@@ -773,12 +773,16 @@ the 1,935 runs of `iz_dc` and 1 of the 1,890 of `offset` (all mismatch samples a
 and 27 C) through the fallback, and none of the other benches' 555 runs. On three of them itl2 = 4000
 converged directly, at 10 to 26 s a run against 6 to 16 s, and moved the current gain of the two
 `iz_dc` samples by 0.17 and 0.18 % from the fallback's answer. That setting was not taken. The `.ci/run` of 40df6ca took 198 core-minutes
-in all, against 61 for that of b994684 and a budget of 110, and a run that needs the limit spends
-it on every gmin step that does not converge, so the sign-off is back at ngspice's default of 50 and
-`cccii_p:spec:convergence` stays open. The project's own runs (`crocus/spice.py`) keep itl2 = 2000,
-because under the default the comparison of the extractions and the fit of the Verilog-A model
-found some of their operating points only through the fallback, and the fit then read a supply
-current of 4.1 uA besides Io where the direct answer gives 1.2 uA. The counts of the fallback in
-the sign-off under the default are those of the closing note of the issue on power-up and
-convergence.
+in all, against 61 for that of b994684 and a budget of 110, because a run that needs the limit
+spends it on every gmin step that does not converge. The `.ci/run` of commit 19df6f8 put the
+sign-off back at ngspice's default of 50 and took 71 core-minutes, but the fallback then served
+420 of the 4,380 runs (220 of `iz_dc`, 158 of `offset`, 15 of `rx`, 10 of `step` and 17 of the
+other benches together), and in four of them its answer was a dead state that the benches' guard
+voided, so five rows could not be judged. The sign-off therefore keeps itl2 = 2000, as do the
+project's own runs (`crocus/spice.py`), under which the comparison of the extractions and the fit
+of the Verilog-A model find their operating points directly (under the default the fit took the
+fallback in 3 of its 15 runs and read 4.1 uA for `idd0` against 1.2 uA). The cost of the sign-off
+is then over its budget, and `cccii_p:spec:convergence` stays open. Operating points that converge
+directly under the default limit, by `.nodeset` or by a circuit with one dc state, are the way to
+bring both down.
 
