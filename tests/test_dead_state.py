@@ -86,34 +86,29 @@ def test_deck_guards_at_half_the_designed_current(name):
 # the startup bench prints alpha = 0 for a dead block instead of voiding its run, so that a block
 # that stays dead misses the row
 ZEROED = {"startup": "alpha"}
-VOIDING = [name for name in BENCHES if name not in ZEROED]
+
+
+def refused(name, ran, log):
+    """Whether the bench refused the block: a run voided by the guard, or for startup alpha = 0."""
+    if name in ZEROED:
+        return ran and spice.figures(log, [ZEROED[name]])[ZEROED[name]] == 0
+    return not ran and "live: no such variable" in log
 
 
 @pytest.mark.parametrize("share, passes", [(0.49, False), (0.51, True), (0.6, True)])
-@pytest.mark.parametrize("name", VOIDING)
+@pytest.mark.parametrize("name", BENCHES)
 def test_share_of_the_designed_current(name, share, passes):
     with tempfile.TemporaryDirectory() as folder:
         ran, log = outcome(standin_deck(name, folder, **{"*": {"share": share}}), name)
-    assert ran == passes, log[-1500:]
-    if not passes:
-        assert "live: no such variable" in log
-
-
-@pytest.mark.parametrize("share, zeroed", [(0.49, True), (0.51, False), (0.6, False)])
-@pytest.mark.parametrize("name", sorted(ZEROED))
-def test_share_of_the_designed_current_zeroes_the_figure(name, share, zeroed):
-    with tempfile.TemporaryDirectory() as folder:
-        ran, log = outcome(standin_deck(name, folder, **{"*": {"share": share}}), name)
-    assert ran, log[-1500:]
-    figure = spice.figures(log, [ZEROED[name]])[ZEROED[name]]
-    assert (figure == 0) == zeroed, figure
+    assert ran or not passes, log[-1500:]
+    assert refused(name, ran, log) != passes, log[-1500:]
 
 
 @pytest.mark.parametrize("dead", ["xdut2", "xdut20", "xdut50"])
 def test_rx_fails_on_any_dead_instance(dead):
     with tempfile.TemporaryDirectory() as folder:
         ran, log = outcome(standin_deck("rx", folder, **{"*": {"share": 0.9}, dead: {"share": 0.45}}), "rx")
-    assert not ran and "live: no such variable" in log
+    assert refused("rx", ran, log)
 
 
 # iz_dc reads the supply at Ix = -10 and +10 uA; a slope of 5 A/A starves one end or the other
@@ -121,7 +116,7 @@ def test_rx_fails_on_any_dead_instance(dead):
 def test_iz_dc_fails_on_either_end_of_the_sweep(slope):
     with tempfile.TemporaryDirectory() as folder:
         ran, log = outcome(standin_deck("iz_dc", folder, **{"*": {"share": 0.55, "slope": slope}}), "iz_dc")
-    assert not ran and "live: no such variable" in log
+    assert refused("iz_dc", ran, log)
 
 
 def test_garbled_share_fails():
@@ -147,10 +142,8 @@ def test_dead_conveyor_fails_every_bench(name):
     assert "live: no such variable" in log, log[-1500:]
 
 
-@pytest.mark.parametrize("name", sorted(ZEROED))
-def test_dead_conveyor_misses_the_row(name):
+@pytest.mark.parametrize("name", BENCHES)
+def test_dead_conveyor_is_refused_by_every_bench(name):
     with tempfile.TemporaryDirectory() as folder:
         ran, log = outcome(dead_deck(name, folder), name)
-    assert ran, log[-1500:]
-    assert spice.figures(log, [ZEROED[name]])[ZEROED[name]] == 0
-
+    assert refused(name, ran, log), log[-1500:]

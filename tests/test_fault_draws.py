@@ -1,40 +1,16 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from planted import PlantError, committed, netlist, patched
+
 ROOT = Path(__file__).resolve().parent.parent
 DRAWS = ROOT / "tests" / "faults" / "draw"
 NAMES = ["XA3T_gate_drain", "XAMT_w_half", "XAQB_gate_drain", "XAQB_w_half", "XARB_gate_drain", "XMSW_w_half"]
-WRITE = "from crocus.cccii import schematic; print(schematic.netlist(), end='')"
 
 
 class DrawError(Exception):
     pass
-
-
-def committed(folder):
-    """crocus/ as committed, unpacked in folder, so that edits in the working tree do not count."""
-    archive = subprocess.run(["git", "archive", "HEAD", "crocus"], cwd=ROOT, capture_output=True, check=True)
-    subprocess.run(["tar", "-x", "-f", "-", "-C", str(folder)], input=archive.stdout, check=True)
-    return folder
-
-
-def patched(patch, folder):
-    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=folder, capture_output=True, text=True)
-    if result.returncode:
-        raise DrawError(f"{patch.name} does not apply: {result.stderr.strip()}")
-    subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)
-    return folder
-
-
-def netlist(folder):
-    # -c puts folder ahead of the installed crocus on the path
-    result = subprocess.run([sys.executable, "-c", WRITE], cwd=folder, capture_output=True, text=True)
-    if result.returncode:
-        raise DrawError(f"no netlist from {folder}: {result.stderr.strip()}")
-    return result.stdout
 
 
 def fields(line):
@@ -106,7 +82,7 @@ def test_patch_changes_its_device_alone(name, unpatched, tmp_path):
 # refused inputs
 
 def test_missing_patch_is_refused(tmp_path):
-    with pytest.raises(DrawError, match="does not apply"):
+    with pytest.raises(PlantError, match="does not apply"):
         patched(tmp_path / "XAQB_w_half.patch", committed(tmp_path))
 
 
@@ -114,7 +90,7 @@ def test_garbled_patch_is_refused(tmp_path):
     text = (DRAWS / "XAQB_w_half.patch").read_text().replace("Z_OUTPUTS = (", "Z_OUTPUT = (")
     garbled = tmp_path / "garbled.patch"
     garbled.write_text(text)
-    with pytest.raises(DrawError, match="does not apply"):
+    with pytest.raises(PlantError, match="does not apply"):
         patched(garbled, committed(tmp_path))
 
 
@@ -122,7 +98,7 @@ def test_truncated_patch_is_refused(tmp_path):
     lines = (DRAWS / "XARB_gate_drain.patch").read_text().splitlines(keepends=True)
     truncated = tmp_path / "truncated.patch"
     truncated.write_text("".join(lines[:-4]))
-    with pytest.raises(DrawError, match="does not apply"):
+    with pytest.raises(PlantError, match="does not apply"):
         patched(truncated, committed(tmp_path))
 
 

@@ -1,9 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +7,7 @@ import pytest
 
 from crocus import spice
 from crocus.cccii import bench, operating, schematic, sizing
+import planted
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -195,14 +192,11 @@ def test_startup_bench_finds_a_switch_on_pbd(monkeypatch):
 # the planted fault no_startup: on the schematic, the block powers up stuck without the switch
 @pytest.fixture(scope="module")
 def no_startup(tmp_path_factory):
-    copy = tmp_path_factory.mktemp("no_startup")
-    shutil.copytree(ROOT / "crocus", copy / "crocus", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "no_startup.patch")], cwd=copy,
-                   check=True, capture_output=True)
-    netlist = copy / "cccii_p.spice"
-    subprocess.run([sys.executable, "-c", f"from crocus.cccii import schematic; schematic.write({str(netlist)!r})"],
-                   cwd=copy, check=True, env={**os.environ, "PYTHONPATH": str(copy)})
-    return netlist
+    folder = planted.committed(tmp_path_factory.mktemp("no_startup"))
+    copy = planted.patched(ROOT / "tests" / "faults" / "no_startup.patch", folder)
+    path = copy / "cccii_p.spice"
+    path.write_text(planted.netlist(copy))
+    return path
 
 
 def test_no_startup_patch_opens_the_switch(no_startup):

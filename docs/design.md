@@ -79,11 +79,11 @@ current of the block therefore scales with Io.
 |---|---|---|---|
 | AR | nfet 0.5/4, pfet load 4/1, tail Io/8 | MB3 drain at `d1` | `pb` |
 | A1 | as AR, load 8/1 | `d1` at `vrp` | `g1` |
-| AP | as AR | `inp` at `d1` | `vgp` |
-| AQ | nfet 1/8, pfet load 8/2, tail Io/4, second stage pfet 8/1 on an Io/4 sink | `xp` at `inp` | `vcp` |
+| AP | nfet 1/4, pfet load 8/1, tail Io/4 | `inp` at `d1` | `vgp` |
+| AQ | nfet 2/8, pfet load 16/2, tail Io/4, second stage pfet 8/1 on an Io/4 sink | `xp` at `inp` | `vcp` |
 | A3 | pfet 1/1, nfet load 2/1, tail Io/4 | `d3` at `vrn` | `g3` |
-| AN | as A3 | `inn` at `d3` | `vgn` |
-| AM | pfet 2/2, nfet load 4/2, tail Io/4, second stage nfet 4/1 on an Io/4 source | `xn` at `inn` | `vcn` |
+| AN | pfet 2/1, nfet load 4/1, tail Io/4 | `inn` at `d3` | `vgn` |
+| AM | pfet 4/2, nfet load 8/2, tail Io/4, second stage nfet 4/1 on an Io/4 source | `xn` at `inn` | `vcn` |
 
 The pairs near `vdd` are long and narrow so that their tail sits low enough for the load at sf,
 -40 C, and their loads are 4/1 rather than short, because at fs, 125 C and Io = 2 uA a 10/0.5 load
@@ -91,7 +91,8 @@ leaked more than the tail and held A1's output at the rail. A1 drives `g1` to wi
 at -40 C and Io = 50 uA, so its load is twice as wide, which lifted I101 there from 0.78 to 0.96 of
 Io. The offset of AQ and AM moves the drain of the output mirror device and so the current gain. At
 ss, -40 C, 1.35 V the 3 sigma spread of the current gain over 40 samples was 5.7 % with pairs of
-the size of AP and AN, and 3.8 % with four times their area at the same W/L, which AQ and AM have.
+the size of the plain pairs, and 3.8 % with four times their area at the same W/L. AQ, AM, AP and AN
+are now wider again (see Mismatch of the current gain).
 The mirror devices have four times the area of the first sizing (40/1 and 20/1) for the same reason.
 
 ### Compensation
