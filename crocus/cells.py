@@ -5,7 +5,7 @@ import sys
 
 import laygo2.object.database as database
 
-from crocus import group_cells
+from crocus import files, group_cells
 from crocus.primitives import nfet_lvt, nfet_native, pfet_lvt, ring, ring_ntap, ring_ptap
 from crocus.primitives.shapes import copy_pins, template_cell
 from crocus.tech import LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_grid
@@ -129,16 +129,16 @@ RING_PRIMITIVES = {f"ring_{primitive.tap}": primitive for primitive in (ring_pta
 KINDS = [*UNITS, *RING_PRIMITIVES, *group_cells.PRIMITIVES]
 
 
-def build_own(root, kind, params):
-    """One cell of the primitive kind at params under root, as make cells would draw it; returns its name."""
-    if kind in UNITS:
-        unit, tap = UNITS[kind]
+def build_own(root, primitive, params):
+    """One cell of the named primitive at params under root, as make cells would draw it; returns its name."""
+    if primitive in UNITS:
+        unit, tap = UNITS[primitive]
         if unit.isolated(unit.checked(params)):
             return write(root, *isolated_cell(unit, params))
         return write(root, *transistor_cell(unit, tap, params))
-    if kind in RING_PRIMITIVES:
-        return write(root, *ring_cell(RING_PRIMITIVES[kind], params))
-    return group_cells.write(root, *group_cells.group_cell(group_cells.PRIMITIVES[kind], params))
+    if primitive in RING_PRIMITIVES:
+        return write(root, *ring_cell(RING_PRIMITIVES[primitive], params))
+    return group_cells.write(root, *group_cells.group_cell(group_cells.PRIMITIVES[primitive], params))
 
 
 def value(text):
@@ -181,13 +181,16 @@ def main(argv=None):
     parser.add_argument("--cell", choices=KINDS, help="the one primitive to build instead of the library's cells")
     parser.add_argument("--param", action="append", default=[], metavar="KEY=VALUE",
                         help="a parameter of --cell, for example w=1, units=1,2, isolated=true or amplifier.w=2")
-    arguments = parser.parse_args(argv)
+    # a --param without = leaves its value behind as one more argument; the setting is named first
+    arguments, extra = parser.parse_known_args(argv)
     if arguments.param and not arguments.cell:
         parser.error("--param needs --cell")
     try:
         params = parameters(arguments.param)
     except ValueError as error:
         parser.error(str(error))
+    if extra:
+        parser.error(f"unrecognized arguments: {' '.join(extra)}")
     try:
         if arguments.cell:
             names = [build_own(arguments.root, arguments.cell, params)]
@@ -195,7 +198,7 @@ def main(argv=None):
             names = build(arguments.root)
         for name in names:
             print(name)
-    except LayoutError as error:
+    except (LayoutError, files.OutputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,15 +6,15 @@ import pytest
 
 from layout_nets import device_lines, gate_list
 from layout_reading import layer_region, read
-from crocus.cccii import layout, schematic, sizing
+from crocus.cccii import capacitors, floorplan, layout, placement, schematic, sizing
 from crocus.checks import rings
 from crocus.primitives.row import unit_row
 from crocus.tech import GRID, PLACE_Y, LayoutError, rule, snap_up
 
 # rows whose devices share one gate net and must share one centroid
-MATCHED = [plan.name for plan in layout.FLOORPLAN if plan.kind == "mirror"] + ["loop_n", "loop_p"]
+MATCHED = [plan.name for plan in floorplan.FLOORPLAN if plan.role == "mirror"] + ["loop_n", "loop_p"]
 # pairs of one finger a device, which no order can centre: their offset is one gate pitch
-SINGLE = [plan.name for plan in layout.FLOORPLAN if plan.kind == "pair" and plan.name not in ("loop_n", "loop_p")]
+SINGLE = [plan.name for plan in floorplan.FLOORPLAN if plan.role == "pair" and plan.name not in ("loop_n", "loop_p")]
 
 
 @pytest.fixture(scope="module", params=sorted(layout.CELLS.values()), ids=sorted(layout.CELLS))
@@ -51,7 +51,7 @@ def spread(centres):
 # floorplan
 
 def test_every_device_in_one_row():
-    placed = Counter(name for plan in layout.FLOORPLAN for name in plan.devices)
+    placed = Counter(name for plan in floorplan.FLOORPLAN for name in plan.devices)
 
     assert set(placed) == {device.name for device in schematic.devices()}
     assert max(placed.values()) == 1
@@ -67,7 +67,7 @@ def test_matched_rows_share_a_centroid(built, group):
 @pytest.mark.parametrize("group", SINGLE)
 def test_single_finger_pairs_sit_one_pitch_apart(built, group):
     root, name, _ = built
-    plan = next(plan for plan in layout.FLOORPLAN if plan.name == group)
+    plan = next(plan for plan in floorplan.FLOORPLAN if plan.name == group)
     length = sizing.SIZES[plan.devices[0]][1]
     pitch = round(length * 1000) + 2 * rule("licon_space_gate") + rule("licon_size")
 
@@ -75,7 +75,7 @@ def test_single_finger_pairs_sit_one_pitch_apart(built, group):
 
 
 def test_unit_moved_off_centre_is_found(monkeypatch, tmp_path):
-    centred = layout.centroid_order
+    centred = floorplan.centroid_order
 
     def lopsided(counts):
         ends, order = centred(counts)
@@ -84,7 +84,7 @@ def test_unit_moved_off_centre_is_found(monkeypatch, tmp_path):
             order[inner], order[inner + 1] = order[inner + 1], order[inner]
         return ends, order
 
-    monkeypatch.setattr(layout, "centroid_order", lopsided)
+    monkeypatch.setattr(floorplan, "centroid_order", lopsided)
     name = layout.write(tmp_path, 1)
 
     assert spread(centroids(tmp_path, name)["loop_n"]) > 0
@@ -160,11 +160,11 @@ def test_record_names_every_transistor_once(built):
 
 
 def test_device_left_out_of_the_floorplan_is_refused(monkeypatch):
-    plans = [plan for plan in layout.FLOORPLAN if plan.name != "aq_second"]
-    monkeypatch.setattr(layout, "FLOORPLAN", plans)
+    plans = [plan for plan in floorplan.FLOORPLAN if plan.name != "aq_second"]
+    monkeypatch.setattr(floorplan, "FLOORPLAN", plans)
 
     with pytest.raises(LayoutError, match="devices in no row of the floorplan: AQS"):
-        layout.rows()
+        floorplan.rows()
 
 
 def test_device_left_out_of_the_record_fails_the_ring_check(built, tmp_path):
@@ -182,11 +182,11 @@ def test_device_left_out_of_the_record_fails_the_ring_check(built, tmp_path):
 
 
 def test_unknown_device_in_a_row_is_refused(monkeypatch):
-    plans = list(layout.FLOORPLAN) + [layout.Plan("extra", "row", "n", 1, ("MX9",))]
-    monkeypatch.setattr(layout, "FLOORPLAN", plans)
+    plans = list(floorplan.FLOORPLAN) + [floorplan.Plan("extra", "row", "n", 1, ("MX9",))]
+    monkeypatch.setattr(floorplan, "FLOORPLAN", plans)
 
     with pytest.raises(LayoutError, match="MX9"):
-        layout.rows()
+        floorplan.rows()
 
 
 # pins
@@ -208,25 +208,25 @@ def test_pins_on_met3_at_the_left_edge(built):
 def test_met3_wire_takes_the_next_track_from_the_base(y, track):
     used = []
 
-    assert layout._free(y, used, 1000) == track and used == [track]
+    assert placement.free(y, used, 1000) == track and used == [track]
 
 
 def test_met3_wire_passes_a_track_taken():
     used = [1630]
 
-    assert layout._free(1630, used, 1000) == 2260 and used == [1630, 2260]
+    assert placement.free(1630, used, 1000) == 2260 and used == [1630, 2260]
 
 
 @pytest.mark.parametrize("drop, refused", [(0, False), (GRID, True)], ids=["at-base", "one-step-below"])
 def test_shape_below_the_rows_is_refused(monkeypatch, drop, refused):
-    original = layout.draw_capacitors
+    original = capacitors.draw
 
     def lowered(shapes, placed, bus):
         original(shapes, placed, bus)
         base = -snap_up(-shapes.bbox()[1], PLACE_Y)
         shapes.add("met4", 0, base - drop, 1000, base - drop + 1000)
 
-    monkeypatch.setattr(layout, "draw_capacitors", lowered)
+    monkeypatch.setattr(capacitors, "draw", lowered)
     if refused:
         with pytest.raises(LayoutError, match="below its rows"):
             layout.draw()
@@ -264,8 +264,8 @@ def test_shared_sources_give_the_end_units_lighter_columns():
 
 @pytest.mark.parametrize("group", ["z_n", "z_p"])
 def test_z_mirror_units_keep_their_sources_apart(group):
-    plan = next(plan for plan in layout.FLOORPLAN if plan.name == group)
+    plan = next(plan for plan in floorplan.FLOORPLAN if plan.name == group)
     parts = [device for device in schematic.devices() if device.name in plan.devices]
-    row = layout.units_row(plan, parts, sizing.SIZES, parts[0].body)
+    row = floorplan.units_row(plan, parts, sizing.SIZES, parts[0].body)
 
     assert set(fingers_on_sources(row.segments, parts[0].source)) == {1}

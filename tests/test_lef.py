@@ -243,7 +243,14 @@ def test_garbled_gds_fails(tmp_path):
 
 def test_gds_without_the_cell_fails(tmp_path):
     with pytest.raises(lef.AbstractError, match="holds no cell cccii_p"):
-        lef.read(probe(tmp_path, name="other"))
+        lef.read(probe(tmp_path, name="other"), "cccii_p")
+
+
+def test_cell_is_named_by_the_gds_file(tmp_path):
+    # the default cell is the file's own name, which here holds a cell of another name
+    path = probe(tmp_path, name="other").rename(tmp_path / "cccii_p.gds")
+    with pytest.raises(lef.AbstractError, match="holds no cell cccii_p"):
+        lef.read(path)
 
 
 def test_gds_without_pins_fails(tmp_path):

@@ -56,7 +56,7 @@ def group(shapes, name="mirror", tap="ptap", dx=0, gates=2, devices=("XM0_0", "X
     inner = (dx, 0, dx + WIDTH, HEIGHT)
     draw_ring(shapes, tap, inner)
     diffusion = device(shapes, dx, 0, gates, stretch, IMPLANTS[tap])
-    return {"name": name, "kind": "mirror", "tap": tap, "ring": outer(*inner),
+    return {"name": name, "role": "mirror", "tap": tap, "ring": outer(*inner),
             "devices": list(devices), "diffusion": [diffusion]}
 
 
@@ -270,6 +270,8 @@ def test_missing_record_fails(tmp_path):
     (lambda record: record.pop("gds"), "lacks 'gds'"),
     (lambda record: record["groups"][0].pop("ring"), "lacks 'ring'"),
     (lambda record: record["groups"][0].update(tap="ptapp"), "neither ptap nor ntap"),
+    (lambda record: record["groups"][0].update(role="mirrors"), "role 'mirrors' is none of"),
+    (lambda record: record["groups"][0].update(kind="mirror"), "keys that a record does not hold: kind"),
 ])
 def test_incomplete_record_fails(tmp_path, change, text):
     path = clean(tmp_path)

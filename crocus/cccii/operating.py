@@ -31,7 +31,7 @@ def deck(corner, temp, vdd, io, ix, netlist):
     lines = [f"* cccii_p operating point, {corner}, {temp} C, {vdd} V, io {io:g}, ix {ix:g}",
              *spice.header(corner, temp, vdd), f".include {netlist}", *bias_point(io, ix), ".control", "op"]
     for device in schematic.devices():
-        model = schematic.MODELS[device.kind]
+        model = schematic.MODELS[device.polarity]
         for parameter in PARAMETERS:
             lines.append(f"let {vector(device, parameter)} = @m.xdut.x{device.name.lower()}"
                          f".msky130_fd_pr__{model}[{parameter}]")
@@ -102,8 +102,8 @@ def branches(point):
     groups = {"pfet reference": ["MB3"], "loop source (M101)": ["MB4"], "x branch (M102, M104)": ["MZP1"],
               "z output": ["MZP2"], "drain levels": ["MRP1", "MRP4", "MRN2", "MRN3"],
               "start-up": ["MSD"]}
-    amplifiers = [f"{name}{part}" for name, kind in sizing.AMPLIFIERS.items()
-                  for part in (("T",) if kind["tail"] == sizing.PFET_PAIR["tail"] else ("LA", "LB"))] + ["AQS", "AMI"]
+    amplifiers = [f"{name}{part}" for name, sizes in sizing.AMPLIFIERS.items()
+                  for part in (("T",) if sizes["tail"] == sizing.PFET_PAIR["tail"] else ("LA", "LB"))] + ["AQS", "AMI"]
     groups["amplifiers"] = amplifiers
     result = {name: sum(abs(point[device]["id"]) for device in devices) * 1e6 for name, devices in groups.items()}
     result["ib reference"] = point["idd_ua"] - sum(result.values())

@@ -7,17 +7,17 @@ from pathlib import Path
 
 from crocus.cccii import sizing
 from crocus.primitives import mos
-from crocus.tech import LayoutError
+from crocus.tech import POLARITIES, LayoutError
 
 NAME = "cccii_p"
 PORTS = ("vdd", "vss", "y", "x", "z", "ib")
-MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
+MODELS = {name: polarity.device for name, polarity in POLARITIES.items()}
 
 
 @dataclass
 class Device:
     name: str
-    kind: str
+    polarity: str
     drain: str
     gate: str
     source: str
@@ -29,16 +29,17 @@ class Device:
         return sizes[self.name]
 
 
-def amplifier(name, kind, plus, minus, out, tail_gate):
-    """A five-transistor amplifier whose output follows plus - minus; kind is the type of its input pair."""
-    load, rail, tail_rail = ("p", "vdd", "vss") if kind == "n" else ("n", "vss", "vdd")
+def amplifier(name, polarity, plus, minus, out, tail_gate):
+    """A five-transistor amplifier whose output follows plus - minus; polarity is that of its input pair."""
+    load = "p" if polarity == "n" else "n"
+    rail, tail_rail = POLARITIES[load].rail, POLARITIES[polarity].rail
     mirror, tail = f"{name}_m", f"{name}_t"
     return [
-        Device(f"{name}A", kind, mirror, plus, tail, tail_rail),
-        Device(f"{name}B", kind, out, minus, tail, tail_rail),
+        Device(f"{name}A", polarity, mirror, plus, tail, tail_rail),
+        Device(f"{name}B", polarity, out, minus, tail, tail_rail),
         Device(f"{name}LA", load, mirror, mirror, rail, rail),
         Device(f"{name}LB", load, out, mirror, rail, rail),
-        Device(f"{name}T", kind, tail, tail_gate, tail_rail, tail_rail),
+        Device(f"{name}T", polarity, tail, tail_gate, tail_rail, tail_rail),
     ]
 
 
@@ -135,7 +136,7 @@ def lines(sizes=None):
         result.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g}")
     for device in devices():
         w, l, nf = device.size(sizes)
-        words = mos.netlist_lines(MODELS[device.kind], w / nf, l, 1)[0].split()
+        words = mos.netlist_lines(MODELS[device.polarity], w / nf, l, 1)[0].split()
         nets = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.body}
         multiplier = f" m={nf} mult={nf}" if nf > 1 else ""
         result.append(" ".join([f"X{device.name}", *(nets[word] for word in words[1:5]), *words[5:]]) + multiplier)

@@ -5,8 +5,9 @@ import sys
 
 from crocus.cccii import tables as device_tables
 from crocus.spice import POINTS
+from crocus.tech import POLARITIES
 
-N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
+N, P = POLARITIES["n"].device, POLARITIES["p"].device
 
 # W (um, total), L (um) and fingers, the fingers as the layout draws them
 SIZES = {

@@ -1,7 +1,6 @@
 """Guard-ring check of the groups in the placement records beside the GDS files, and of GDS files without one."""
 
 import argparse
-import json
 import re
 import sys
 from dataclasses import dataclass, field
@@ -9,11 +8,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from crocus.tech import LAYERS
+from crocus import record as place_record
+from crocus.record import RecordError
+from crocus.tech import LAYERS, POLARITIES
 
-RECORD_SUFFIX = ".place.json"
-RECORD_KEYS = ("cell", "gds", "netlist", "groups")
-GROUP_KEYS = ("name", "kind", "tap", "ring", "devices", "diffusion")
+RECORD_SUFFIX = place_record.SUFFIX
 
 # tap type: (implant that must cover the ring, implant that must not touch it, nwell required)
 TAPS = {
@@ -22,17 +21,13 @@ TAPS = {
 }
 
 # the device type that each tap type must surround
-DEVICES = {"ptap": "nfet", "ntap": "pfet"}
+DEVICES = {polarity.tap: polarity.fet for polarity in POLARITIES.values()}
 TRANSISTOR = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 
 LAYER_NAMES = ("tap", "diff", "poly", "psdm", "nsdm", "nwell", "licon", "li1", "mcon", "met1")
 
 # record coordinates are in nm
 NM = 0.001
-
-
-class RecordError(Exception):
-    pass
 
 
 @dataclass
@@ -45,29 +40,6 @@ class Verdict:
     @property
     def passed(self):
         return not self.problems
-
-
-def read_record(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"placement record {path} not found")
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise RecordError(f"placement record {path.name} is not readable JSON ({error})") from None
-    if not isinstance(record, dict):
-        raise RecordError(f"placement record {path.name} is not a JSON object")
-    for key in RECORD_KEYS:
-        if key not in record:
-            raise RecordError(f"placement record {path.name} lacks '{key}'")
-    for key in ("cell", "gds", "netlist"):
-        if not isinstance(record[key], str) or not record[key]:
-            raise RecordError(f"'{key}' of placement record {path.name} is not a name")
-    if not isinstance(record["groups"], list):
-        raise RecordError(f"'groups' of placement record {path.name} is not a list")
-    if not record["groups"]:
-        raise RecordError(f"placement record {path.name} names no group")
-    return record
 
 
 def read_netlist(path, cell):
@@ -142,35 +114,9 @@ def merged_layer(layout, cell, name):
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def _is_box(value):
-    return (isinstance(value, list) and len(value) == 4
-            and all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in value)
-            and value[0] < value[2] and value[1] < value[3])
-
-
-def group_errors(group):
+def group_errors(entry):
     """Problems with the record's own entry for a group, before any geometry is read."""
-    if not isinstance(group, dict):
-        return ["the group entry is not a JSON object"]
-    missing = [key for key in GROUP_KEYS if key not in group]
-    if missing:
-        return [f"the group lacks {', '.join(repr(key) for key in missing)}"]
-    errors = []
-    if group["tap"] not in TAPS:
-        errors.append(f"tap '{group['tap']}' is neither ptap nor ntap")
-    if not _is_box(group["ring"]):
-        errors.append("ring is not a box [x0, y0, x1, y1] in nm")
-    devices = group["devices"]
-    if not isinstance(devices, list) or not all(isinstance(name, str) and name for name in devices):
-        errors.append("devices is not a list of instance names")
-    elif not devices:
-        errors.append("the group names no device")
-    boxes = group["diffusion"]
-    if not isinstance(boxes, list) or not all(_is_box(box) for box in boxes):
-        errors.append("diffusion is not a list of boxes [x0, y0, x1, y1] in nm")
-    elif not boxes:
-        errors.append("the group names no diffusion box")
-    return errors
+    return place_record.group_errors(entry, TAPS)
 
 
 def _box(values, dbu):
@@ -256,8 +202,8 @@ def diffusion_types(layers, diffusion, dbu):
 def check_group(layers, group, netlist, dbu):
     """Problems of one group against the merged layers of its cell, and a summary for a pass."""
     problems = []
-    tap_type = group["tap"]
-    ring_box = _box(group["ring"], dbu)
+    tap_type = group.tap
+    ring_box = _box(group.ring, dbu)
     ring_area = kdb.Region(ring_box)
 
     # ring at the recorded box
@@ -300,7 +246,7 @@ def check_group(layers, group, netlist, dbu):
 
     # diffusion inside the hole
     boxes = kdb.Region()
-    for values in group["diffusion"]:
+    for values in group.diffusion:
         boxes.insert(_box(values, dbu))
     diffusion = layers["diff"].interacting(boxes)
     if diffusion.is_empty():
@@ -336,7 +282,7 @@ def check_group(layers, group, netlist, dbu):
 
     # gates against the netlist
     gates = (layers["poly"] & layers["diff"] & boxes).merged().count()
-    devices = group["devices"]
+    devices = group.devices
     if gates != len(devices):
         problems.append(f"found {_count(gates, 'gate')} for {_count(len(devices), 'device')}")
     repeated = sorted({name for name in devices if devices.count(name) > 1})
@@ -381,18 +327,18 @@ def review(record_path):
     record_path = Path(record_path)
     name = record_path.name.removesuffix(RECORD_SUFFIX)
     try:
-        record = read_record(record_path)
+        record = place_record.read(record_path)
     except RecordError as error:
         return [Verdict(name, [str(error)])]
-    cell = record["cell"]
+    cell = record.cell
 
     problems, netlist, layout = [], None, None
     try:
-        layout, top = read_layout(record_path.parent / record["gds"], cell)
+        layout, top = read_layout(record_path.parent / record.gds, cell)
     except RecordError as error:
         problems.append(str(error))
     try:
-        netlist = read_netlist(record_path.parent / record["netlist"], cell)
+        netlist = read_netlist(record_path.parent / record.netlist, cell)
     except RecordError as error:
         problems.append(str(error))
     if problems:
@@ -400,7 +346,7 @@ def review(record_path):
 
     layers = {layer: merged_layer(layout, top, layer) for layer in LAYER_NAMES}
     verdicts, seen = [], set()
-    for index, group in enumerate(record["groups"]):
+    for index, group in enumerate(record.groups):
         label = group.get("name") if isinstance(group, dict) and isinstance(group.get("name"), str) else f"#{index}"
         verdict = Verdict(f"{cell}/{label}", group_errors(group), group=True)
         if label in seen:
@@ -408,11 +354,11 @@ def review(record_path):
         seen.add(label)
         if not verdict.problems:
             try:
-                verdict.problems, verdict.summary = check_group(layers, group, netlist, layout.dbu)
+                verdict.problems, verdict.summary = check_group(layers, place_record.group(group), netlist, layout.dbu)
             except Exception as error:
                 verdict.problems = [f"the check crashed ({type(error).__name__}: {error})"]
         verdicts.append(verdict)
-    problems = coverage(record["groups"], netlist)
+    problems = coverage(record.groups, netlist)
     if problems:
         verdicts.append(Verdict(cell, problems))
     return verdicts
@@ -440,7 +386,7 @@ def unrecorded(folder, records):
     for path in records:
         # a record that cannot be read fails on its own in review
         try:
-            named.add(path.parent / read_record(path)["gds"])
+            named.add(path.parent / place_record.read(path).gds)
         except RecordError:
             pass
     named = {path.resolve() for path in named}

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from crocus.cccii import schematic
 from crocus.tech import LAYERS
 
 # layer names of the kit's technology LEF, bottom up
@@ -98,8 +97,12 @@ class _Reader:
         return sorted(found, key=lambda item: (item[0], item[1].x, item[1].y))
 
 
-def read(path, name=schematic.NAME):
-    """The abstract of cell name in the GDS at path; raises AbstractError on what the LEF cannot state."""
+def read(path, name=None):
+    """The abstract of cell name, by default the GDS file's own name, in the GDS at path.
+
+    Raises AbstractError on what the LEF cannot state.
+    """
+    name = name or Path(path).stem
     gds = _Reader(path, name)
 
     # every layer must be known, so that no metal goes unseen
@@ -216,7 +219,7 @@ def text(abstract):
     return "\n".join(lines)
 
 
-def write(gds_path, lef_path, name=schematic.NAME):
+def write(gds_path, lef_path, name=None):
     abstract = read(gds_path, name)
     lef_path = Path(lef_path)
     lef_path.parent.mkdir(parents=True, exist_ok=True)
@@ -229,7 +232,7 @@ def main(argv=None):
                                      description="Write the LEF abstract of the conveyor from its GDS.")
     parser.add_argument("gds", type=Path, help="GDS that holds the cell")
     parser.add_argument("lef", type=Path, help="LEF to write")
-    parser.add_argument("--cell", default=schematic.NAME, help=f"top cell (default {schematic.NAME})")
+    parser.add_argument("--cell", help="top cell (default: the GDS file's name without .gds)")
     arguments = parser.parse_args(argv)
     try:
         abstract = write(arguments.gds, arguments.lef, arguments.cell)

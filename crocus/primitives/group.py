@@ -5,29 +5,32 @@ from crocus.primitives.devices import size_name
 from crocus.primitives.parameters import checked
 from crocus.primitives.row import stack
 from crocus.primitives.shapes import Shapes, template
+from crocus import tech
+from crocus.record import Group, Record
 from crocus.tech import LayoutError, check_kit
 
-POLARITIES = {"n": ("nfet_01v8_lvt", "ptap"), "p": ("pfet_01v8_lvt", "ntap")}
+# (device, tap) of each polarity, from the table in crocus.tech
+POLARITIES = {name: (polarity.device, polarity.tap) for name, polarity in tech.POLARITIES.items()}
 RING_CLEARANCE = ring.CLEARANCE
 # an outer ring keeps its implant clear of the inner rings' implant by the implant spacing
 OUTER_CLEARANCE = 700
 
 
-def single_row(row, name, kind, tap, pins):
+def single_row(row, name, role, tap, pins):
     """A group of one row in a ring of its own, with pins on the row's straps and b on the ring."""
     shapes, lines, boxes = stack([row], pins=pins)
     drawing = Drawing()
-    guard = drawing.add_group(name, kind, tap, shapes, boxes[0], lines, row.diffusion)
+    guard = drawing.add_group(name, role, tap, shapes, boxes[0], lines, row.diffusion)
     drawing.shapes.pins += shapes.pins + guard.pins
     return drawing
 
 
 def polarity(params):
     check_kit(params.get("kit", "sky130"))
-    kind = params.get("polarity")
-    if not isinstance(kind, str) or kind not in POLARITIES:
-        raise LayoutError(f"polarity must be n or p, not {kind!r}")
-    return POLARITIES[kind]
+    name = params.get("polarity")
+    if not isinstance(name, str) or name not in POLARITIES:
+        raise LayoutError(f"polarity must be n or p, not {name!r}")
+    return POLARITIES[name]
 
 
 def units(params, names):
@@ -48,7 +51,7 @@ class Drawing:
         self.rings = []
         self.nets = []
 
-    def add_group(self, name, kind, tap, part, box, lines, diffusion, net="b"):
+    def add_group(self, name, role, tap, part, box, lines, diffusion, net="b"):
         """Put a ring around box (the rows of the group) and record it; the ring's pin is net."""
         guard = ring.draw_nm(tap, *ring.inner_box(box, RING_CLEARANCE), net=net)
         self.shapes.rects += part.rects if part is not None else []
@@ -56,9 +59,8 @@ class Drawing:
         self.shapes.rects += guard.rects
         self.lines += lines
         self.nets.append(net)
-        self.groups.append({"name": name, "kind": kind, "tap": tap, "ring": list(guard.bbox(["tap"])),
-                            "devices": [line.split()[0] for line in lines],
-                            "diffusion": [list(box) for box in diffusion]})
+        self.groups.append(Group(name, role, tap, list(guard.bbox(["tap"])), [line.split()[0] for line in lines],
+                                 [list(box) for box in diffusion]))
         return guard
 
     def add_outer(self, tap, box=None):
@@ -70,24 +72,17 @@ class Drawing:
         self.shapes.rects += guard.rects
         outer = guard.bbox(["tap"])
         for group, net in zip(self.groups, self.nets):
-            inside = all(group["ring"][k] > outer[k] for k in (0, 1)) and all(
-                group["ring"][k] < outer[k] for k in (2, 3))
-            if group["tap"] == tap and net == "b" and inside:
-                self.shapes.rects += ring.bridge(group["ring"], outer).rects
+            inside = all(group.ring[k] > outer[k] for k in (0, 1)) and all(group.ring[k] < outer[k] for k in (2, 3))
+            if group.tap == tap and net == "b" and inside:
+                self.shapes.rects += ring.bridge(group.ring, outer).rects
         return guard
 
     def normalised(self):
         boundary = self.shapes.boundary()
         dx, dy = -boundary[0], -boundary[1]
         self.shapes = self.shapes.shifted(dx, dy)
-        for group in self.groups:
-            group["ring"] = _moved(group["ring"], dx, dy)
-            group["diffusion"] = [_moved(box, dx, dy) for box in group["diffusion"]]
+        self.groups = [group.moved(dx, dy) for group in self.groups]
         return self
-
-
-def _moved(box, dx, dy):
-    return [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
 
 
 class GroupCell:
@@ -129,5 +124,4 @@ class GroupCell:
 
     def record(self, params, name=None):
         name = name or self.cellname(params)
-        return {"cell": name, "gds": f"{name}.gds", "netlist": f"../netlist/{name}.spice",
-                "groups": self.drawing(params).groups}
+        return Record(name, f"{name}.gds", f"../netlist/{name}.spice", self.drawing(params).groups)

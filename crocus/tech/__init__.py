@@ -1,6 +1,7 @@
 """laygo2 technology of sky130A: layer map, placement grid and routing grids, in nm."""
 
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +45,23 @@ LAYERS = {
 }
 
 METALS = ("li1", "met1", "met2", "met3")
+
+
+@dataclass(frozen=True)
+class Polarity:
+    """What a transistor polarity takes in this library: the kit's model, the tap of its ring and the rail of that ring."""
+    device: str
+    tap: str
+    rail: str
+
+    @property
+    def fet(self):
+        """'nfet' or 'pfet', as the ring check names the devices that a ring of this tap surrounds."""
+        return self.device.split("_")[0]
+
+
+# the one table of the rule "n is nfet_01v8_lvt in a ptap ring on vss"
+POLARITIES = {"n": Polarity("nfet_01v8_lvt", "ptap", "vss"), "p": Polarity("pfet_01v8_lvt", "ntap", "vdd")}
 
 
 def pdk_root():

@@ -134,13 +134,14 @@ route of the tail, and requires LVS to fail on the net `tail`.
 
 | Path | Contents |
 |---|---|
-| `crocus/tech/` | laygo2 technology of sky130A: layer map, rules, placement and routing grids |
+| `crocus/tech/` | laygo2 technology of sky130A: layer map, rules, placement and routing grids, and the one table of what each polarity takes (device, ring tap, ring rail) |
 | `crocus/primitives/` | one primitive a file, each a laygo2 template with its SPICE subcircuit |
 | `crocus/export/` | GDS writer on klayout.db, and the LEF writer of the conveyor |
 | `crocus/cells.py`, `crocus/group_cells.py` | the top cells that the sign-off checks |
 | `crocus/checks/` | the guard-ring check (`make ringcheck`) |
 | `examples/` | a cell drawn from the primitives with laygo2's own calls |
-| `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`layout.py`), operating points, hand model of Rx and Rz, loop gains (`loops.py`), and a runner of the benches outside the sign-off |
+| `crocus/cccii/` | the conveyor: sizes and hand headroom (`sizing.py`), schematic, layout (`floorplan.py` the rows, `placement.py` their places, rings and the bus, `capacitors.py`, and `layout.py`, which puts them together and writes the files), operating points, hand model of Rx and Rz, loop gains (`loops.py`), and a runner of the benches outside the sign-off (`bench.py`) |
+| `crocus/record.py`, `crocus/files.py` | the placement record that the layout writes and the ring check reads, and the writing of a cell's files together |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
 | `crocus/extraction.py` | the reduction of Magic's netlists that the sign-off simulates (`make extracted`) |
 | `benches/` | the ten testbenches of the conveyor, run by `signoff`, each of which voids its run when the block draws under half of its designed supply current |
@@ -176,4 +177,15 @@ capacitance only into `build/pex/`, each beside its reduction (`cccii_p.rc.spice
 
 `.venv/bin/python -m crocus.cccii.schematic FILE` writes the netlist alone, and
 `.venv/bin/python -m crocus.cccii.layout FOLDER` draws both conveyors into `FOLDER/gds` and
-`FOLDER/netlist`. A conveyor of another z ratio k is drawn by `crocus.cccii.layout.write(FOLDER, k)`.
+`FOLDER/netlist`. A conveyor of another z ratio is one command, and any bench runs on it as it is:
+
+```
+.venv/bin/python -m crocus.cccii.layout --k 3 build/k3
+.venv/bin/python -m crocus.cccii.bench iz_dc --netlist build/k3/netlist/cccii_p_k3.spice --corner ss --temp -40 --vdd 1.35
+```
+
+The first writes `cccii_p_k3.gds`, its placement record and its two netlists; the second prints
+`alpha` near 3. A k that is not a whole number from 1 ends with exit code 1 and a message that
+names k, before any folder is made. The files of each cell are written under temporary names and
+moved into place together, so a folder that cannot be written ends with a message that names the
+path and leaves no GDS without its netlist and record (`tests/test_generator.py`).

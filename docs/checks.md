@@ -34,13 +34,15 @@ without a record. Paths in a record are relative to the record's folder.
 | `netlist` | SPICE netlist holding `.subckt CELL`, normally `../netlist/CELL.spice` |
 | `groups` | list of the cell's units, mirrors and pairs, at least one |
 
-Each group has the following keys. Coordinates are in nm in the frame of the top cell, and boxes are
+Each group has the following keys, and no other: a key that a record does not hold fails the group.
+The record is one type, `crocus.record.Record` with its groups `crocus.record.Group`, which every
+writer of a cell uses and the ring check reads. Coordinates are in nm in the frame of the top cell, and boxes are
 written `[x0, y0, x1, y1]` with `x0 < x1` and `y0 < y1`.
 
 | Key | Contents |
 |---|---|
 | `name` | group name, unique in the record |
-| `kind` | `unit`, `mirror` or `pair`, for the reader only |
+| `role` | what the group is in its cell: `unit`, `load`, `mirror`, `pair` or `row`; another value fails |
 | `tap` | `ptap` or `ntap` |
 | `ring` | outer box of the group's own innermost ring, at the outer tap edge |
 | `devices` | instance names of the group's transistors, one for each gate (finger) |

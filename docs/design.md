@@ -396,8 +396,11 @@ systematic offset and the mean of 40 mismatch samples) fail on a factor of 2 or 
 
 ## Layout
 
-`crocus/cccii/layout.py` draws the conveyor from the same sizes and nets that write the schematic, so
-a change in `crocus/cccii/sizing.py` or in the device list reaches both. Every device is drawn in
+The layout is drawn from the same sizes and nets that write the schematic, so a change in
+`crocus/cccii/sizing.py` or in the device list reaches both. `crocus/cccii/floorplan.py` sets which
+devices share a row and draws each row, `crocus/cccii/placement.py` stacks the rows, draws their
+rings and lays the bus, `crocus/cccii/capacitors.py` places the capacitors, and
+`crocus/cccii/layout.py` puts them together, draws a conveyor once a write and writes its files. Every device is drawn in
 rows of the primitive library (layout primitives manual, section Rows, mirrors and the pair): a row
 holds fingers of one type, width and length on shared diffusion, with its source and drain straps
 in met1 and its gate on a poly bar, and each row sits in a guard ring of its own. The rows are
@@ -448,8 +451,7 @@ track where it runs beside other signals least, with the rails and bias nets as 
 
 The cell `cccii_p_k2` is the same generator with the z output devices (MZP2, MZP3, MZN2 and MZN3)
 twice as wide, which gives Iz = 2 Ix. Its schematic is written from the same sizes, and it is judged
-by drc, lvs and pex only. Any whole ratio can be built by `crocus.cccii.sizing.z_ratio` and
-`crocus.cccii.layout.write`.
+by drc, lvs and pex only. Any whole ratio is drawn by `python -m crocus.cccii.layout --k K FOLDER`.
 
 ![Layout of cccii_p](cccii_p.png)
 
