@@ -14,8 +14,9 @@ TIMEOUT = 120
 QUOTES = "\"'"
 # the sign-off configuration sets the same. With a looser reltol, or fewer iterations a gmin or
 # source step (itl2), more operating points of the conveyor converge only through the transient
-# fallback, whose answer can lie 1 to 4 % off or in the dead state.
-OPTIONS = "reltol=1e-5 itl2=2000"
+# fallback, whose answer can lie 1 to 4 % off or in the dead state. gminsteps=0 goes from the failed
+# plain Newton search straight to source stepping, which costs half of gmin stepping here.
+OPTIONS = "reltol=1e-5 itl2=2000 gminsteps=0"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
