@@ -14,7 +14,11 @@ from crocus.cccii import capacitors, floorplan, placement, schematic, sizing
 from crocus.export import gds
 from crocus.primitives.shapes import Shapes, template, template_cell
 from crocus.record import SUFFIX, Group, Record
-from crocus.tech import MET1_WIDTH, MET2_WIDTH, MET3_WIDTH, PLACE_Y, LayoutError, rule, snap_up
+from crocus.tech import MET1_PITCH, MET1_WIDTH, MET2_PITCH, MET3_PITCH, PLACE_X, PLACE_Y, LayoutError, routing_grids, \
+    snap_up
+
+# rounds of laying the bus and widening the rings until the bus keeps to the met2 tracks of the final frame
+MAX_ROUNDS = 4
 
 
 def draw(sizes=None, parts=None):
@@ -22,7 +26,6 @@ def draw(sizes=None, parts=None):
     sizes = sizing.SIZES if sizes is None else sizes
     blocks = floorplan.rows(sizes, parts)
     outers = placement.place(blocks)
-    via, via2 = rule("via_size"), rule("via2_size")
 
     # met3 tracks are counted from the bottom of the final frame, which the rings of the lowest rows set
     guards = [guard for block in blocks for guard in block.rings] + [outer.shapes for outer in outers]
@@ -52,8 +55,32 @@ def draw(sizes=None, parts=None):
         landing[net].append(("via2", pins[net]))
     outlines = [placement.extent(block.rings) for block in blocks] + [outer.shapes.bbox() for outer in outers]
     plates = capacitors.plan(sizes, landing, used, outlines, base)
-    bus = placement.lay_bus(blocks, landing)
-    placement.widen(blocks, outers, bus)
+    # the bus lies on the met2 tracks of the cell's final frame, whose left edge the rings, widened
+    # past the bus, set; a few rounds settle both
+    origin = None
+    for _ in range(MAX_ROUNDS):
+        bus = placement.lay_bus(blocks, landing, origin)
+        placement.widen(blocks, outers, bus)
+        rings = [guard for block in blocks for guard in block.rings] + [outer.shapes for outer in outers]
+        left = -snap_up(-placement.extent(rings)[0], PLACE_X)
+        if origin is not None and (left - origin) % MET2_PITCH == 0:
+            break
+        origin = left
+    else:
+        raise LayoutError(f"the bus found no met2 tracks that the cell's left edge keeps in {MAX_ROUNDS} rounds")
+    grids = routing_grids()
+    metal1, metal3 = grids["met2_met1"], grids["met2_met3"]
+
+    def column(x):
+        """The met2 track of x, counted from the cell's left edge."""
+        if (x - origin) % MET2_PITCH:
+            raise LayoutError(f"x = {x} nm lies off the met2 tracks")
+        return (x - origin) // MET2_PITCH
+
+    def track(y, pitch):
+        if (y - base) % pitch:
+            raise LayoutError(f"y = {y} nm lies off the tracks of pitch {pitch} nm")
+        return (y - base) // pitch
 
     # rows, their straps run out to the bus, and their rings
     shapes = Shapes()
@@ -62,10 +89,13 @@ def draw(sizes=None, parts=None):
         shapes.rects += block.shapes.shifted(0, block.offset).rects
         for net, straps in block.row.tracks.items():
             for x0, y, x1 in straps:
-                if net in bus:
-                    x0 = bus[net] - via // 2 - rule("m1_enclose_via_end")
                 y += block.offset
                 shapes.add("met1", x0, y - MET1_WIDTH // 2, x1, y + MET1_WIDTH // 2)
+                if net in bus:
+                    # the run to the bus, from the bus track to the first met2 track on the strap
+                    end = -(-(x0 - origin) // MET2_PITCH)
+                    shapes.add_routed(metal1.route(mn=[[column(bus[net]), track(y, MET1_PITCH)],
+                                                       [end, track(y, MET1_PITCH)]]), origin, base)
         for guard in block.rings:
             shapes.rects += guard.rects
         lines += block.row.lines
@@ -75,29 +105,34 @@ def draw(sizes=None, parts=None):
     for outer in outers:
         shapes.rects += outer.shapes.rects
 
-    # pins on met3 at the left edge
-    edge = shapes.bbox()[0]
-    half = MET3_WIDTH // 2
+    # pins on met3 at the left edge, one met2 pitch long from the first met2 track inside the rings
+    edge = -(-(shapes.bbox()[0] - origin) // MET2_PITCH)
     for net, y in pins.items():
-        shapes.add("met3", edge, y - half, bus[net] + via2 // 2 + rule("m3_enclose_via2"), y + half)
-        shapes.pin(net, "met3", edge, y - half, edge + 2 * MET3_WIDTH, y + half)
+        row = track(y, MET3_PITCH)
+        shapes.add_routed(metal3.pin(name=net, mn=[[edge, row], [edge + 1, row]], netname=net), origin, base)
+        shapes.add_routed(metal3.route(mn=[[edge + 1, row], [column(bus[net]), row]]), origin, base)
 
     # capacitors right of the rows, each plate joined to the bus in met3
     capacitors.draw(shapes, plates, bus)
 
-    # bus: a met2 span a net, with vias to its straps, rings and met3
+    # bus: a met2 wire a net on its track, between the met1 tracks at or past its end landings, with
+    # a via to each strap and ring side on met1 and a via2 to each met3 wire
     for net, x in bus.items():
-        ys = [y for _, y in landing[net]]
-        shapes.add("met2", x - MET2_WIDTH // 2, min(ys) - via2 // 2 - rule("m2_enclose_via2_end"),
-                   x + MET2_WIDTH // 2, max(ys) + via2 // 2 + rule("m2_enclose_via2_end"))
+        low, high, _, _ = placement.bus_span(landing[net])
+        shapes.add_routed(metal1.route(mn=[[column(x), track(low, MET1_PITCH)], [column(x), track(high, MET1_PITCH)]],
+                                       direction="vertical"), origin, base)
         for layer, y in landing[net]:
-            size = via if layer == "via" else via2
-            shapes.add(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+            if layer == "via":
+                shapes.add_routed(metal1.via(mn=[column(x), track(y, MET1_PITCH)]), origin, base)
+            else:
+                shapes.add_routed(metal3.via(mn=[column(x), track(y, MET3_PITCH)]), origin, base)
 
     # the frame of the cell: the boundary's lower left corner at the origin
     corner = shapes.boundary()
     if corner[1] != base:
         raise LayoutError(f"the cell reaches {base - corner[1]} nm below its rows, which moves its met3 off the tracks")
+    if corner[0] != origin:
+        raise LayoutError(f"the cell reaches {origin - corner[0]} nm left of its rings, which moves its met2 off the tracks")
     return shapes.normalised(), lines, [group.moved(-corner[0], -corner[1]) for group in groups]
 
 

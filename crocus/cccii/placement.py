@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from crocus.primitives import group, ring
 from crocus.primitives.shapes import Shapes
-from crocus.tech import MET2_PITCH, MET2_WIDTH, MET3_PITCH, PLACE_Y, rule, snap_up
+from crocus.tech import MET1_PITCH, MET2_PITCH, MET2_WIDTH, MET3_PITCH, PLACE_Y, rule, snap_up
 
 # space between the outer edges of neighbouring rows (tap, well or deep n-well)
 ROW_SPACE = snap_up(rule("nwell_space"), PLACE_Y)
@@ -99,19 +99,38 @@ def place(blocks):
     return outers
 
 
-def lay_bus(blocks, landing):
+# half heights of the met2 that the vias of crocus.tech put around a landing of each via layer
+PAD = {"via": (rule("via_size") + 2 * rule("m2_enclose_via_end")) // 2,
+       "via2": (rule("via2_size") + 2 * rule("m2_enclose_via2_end")) // 2}
+
+
+def bus_span(found):
+    """The met1 tracks (y) between which a net's bus wire runs, and the lowest and highest y of its met2.
+
+    found lists the net's landings as (via layer, y). The wire runs on met1 tracks, so it reaches
+    out to the track at or past each end landing, and carries half a met2 width past those tracks.
+    """
+    ys = [y for _, y in found]
+    low_track, high_track = -snap_up(-min(ys), MET1_PITCH), snap_up(max(ys), MET1_PITCH)
+    low = min([low_track - MET2_WIDTH // 2] + [y - PAD[layer] for layer, y in found])
+    high = max([high_track + MET2_WIDTH // 2] + [y + PAD[layer] for layer, y in found])
+    return low_track, high_track, low, high
+
+
+def lay_bus(blocks, landing, origin=None):
     """A met2 track for every net of landing, nets whose spans do not meet sharing a track; {net: x}.
 
     Nets are laid from the bottom up. Each takes the track, among those where it fits and one new
     track, whose neighbours run beside it least, counting only neighbours that are signals, and
-    the track nearest the rows among equals.
+    the track nearest the rows among equals. With origin, the tracks lie a whole number of met2
+    pitches from it.
     """
     left = min(min(block.shapes.bbox()[0], *(x0 for straps in block.row.tracks.values() for x0, _, _ in straps))
                for block in blocks)
     first = left - BUS_CLEARANCE - MET2_WIDTH // 2
-    reach = rule("via2_size") // 2 + rule("m2_enclose_via2_end")
-    spans = {net: (min(y for _, y in found) - reach, max(y for _, y in found) + reach)
-             for net, found in landing.items()}
+    if origin is not None:
+        first -= (first - origin) % MET2_PITCH
+    spans = {net: bus_span(found)[2:] for net, found in landing.items()}
     tracks = []
 
     def beside(net, track):

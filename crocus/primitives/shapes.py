@@ -53,6 +53,29 @@ class Shapes:
     def pin(self, net, layer, x0, y0, x1, y1):
         self.pins.append((net, layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
 
+    def add_routed(self, objects, dx=0, dy=0):
+        """The wires, vias and pins that laygo2's RoutingGrid.route, via and pin give, drawn with the grid's origin at dx, dy.
+
+        A wire carries its extensions past its end points, as laygo2 draws it, and a via is drawn as
+        the rectangles of its template.
+        """
+        for item in objects if isinstance(objects, (list, tuple)) else [objects]:
+            if isinstance(item, Pin):
+                (x0, y0), (x1, y1) = np.sort(np.asarray(item.xy), axis=0)
+                self.pin(item.netname, item.layer[0], x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+            elif isinstance(item, Rect):
+                (x0, y0), (x1, y1) = np.sort(np.asarray(item.xy), axis=0)
+                self.add(item.layer[0], x0 - item.hextension + dx, y0 - item.vextension + dy,
+                         x1 + item.hextension + dx, y1 + item.vextension + dy)
+            elif isinstance(item, VirtualInstance):
+                if item.transform != "R0":
+                    raise LayoutError(f"a routed {item.cellname} is turned ({item.transform}), which add_routed does not draw")
+                ox, oy = np.asarray(item.xy)
+                for element in item.native_elements.values():
+                    self.add_routed([element], ox + dx, oy + dy)
+            else:
+                raise LayoutError(f"add_routed does not draw {type(item).__name__}")
+
     def shifted(self, dx, dy):
         moved = Shapes()
         moved.rects = [(layer, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for layer, b in self.rects]

@@ -57,17 +57,29 @@ GDS. A pin 5 nm off its track or 5 nm too wide or narrow fails, as does a pin wi
 label without a pin and a GDS that cannot be read. The one known exception is a pair whose finger
 width is not a multiple of 10 nm (see diff_pair), which the library's top cells do not hold.
 
-### Wires inside a primitive
+### Wires inside a primitive and between primitives
 
-Only the pins are bound to the routing grids. The wires inside a primitive are rectangles drawn by
-its generator, not routes of `RoutingGrid.route`, because they end at contact columns and ring sides,
-whose places follow the gate pitch of each row and the placement grid rather than the met2 tracks.
-These wires are:
+The pins are bound to the routing grids, and so are the wires between the primitives of the
+conveyor: `crocus/cccii/layout.py` draws its met2 bus, the met1 runs from each row's strap to the bus
+and the met3 pins with `RoutingGrid.route`, `via` and `pin` on the grids `met2_met1` and
+`met2_met3` of `crocus/tech`, counted from the lower left corner of the cell. The bus is laid on
+the met2 tracks of that frame: the rings are widened past the bus, which sets the cell's left edge,
+and the bus is laid again until its tracks and the edge agree (two rounds on both conveyors). Each
+net's bus wire runs between the met1 tracks at or past its end landings, so that its ends lie on
+grid points too; a net whose landings lie off the met1 tracks (a met3 wire) is reached by the
+wire's reach past them. `tests/test_bus_on_grids.py` checks every met2 rectangle of the conveyor on
+its track and every via and via2 on a grid point, and fails on one moved by 5 nm.
+
+The wires inside a primitive are rectangles drawn by its generator, not routes of
+`RoutingGrid.route`, because they end at contact columns and ring sides, whose places follow the
+gate pitch of each row and the placement grid rather than the met2 tracks. These wires are:
 
 - the met1 straps of a row, which lie on met1 tracks but run from the first to the last contact
-  column of their net,
-- the met2 jumpers of a group and the met2 bus of the conveyor, which stand a met2 pitch apart
-  counted from the left end of the straps, and so miss the met2 tracks,
+  column of their net; the routed run from the bus ends on the first met2 track over the strap,
+- the met2 jumpers of a group, which stand a met2 pitch apart counted from the left end of the
+  straps, and so miss the met2 tracks,
+- the met3 wires from the bus to the plates of the conveyor's capacitors, and the via3 and met4
+  onto each top plate, which end on the plates, whose places follow the rows beside them,
 - the tap, li1 and met1 of a ring, a closed loop whose vertical sides run met1 across its direction,
 - the met1 strap from an inner ring to its outer ring, at the middle of the right side,
 - the poly bars and the li1 of the contacts, which belong to the devices,
