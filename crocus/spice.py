@@ -12,14 +12,15 @@ SUPPLIES = (1.35, 1.5, 1.95)
 POINTS = [(corner, temp, vdd) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
 TIMEOUT = 120
 QUOTES = "\"'"
-# Solver options of the project's own runs, with the reltol and itl2 that the sign-off configuration
-# sets too. With a looser reltol, or fewer iterations a gmin or source step (itl2), more operating
-# points of the conveyor converge only through the transient fallback, whose answer can lie 1 to 4 %
-# off or in the dead state. The sign-off goes on to source stepping without gmin stepping
-# (gminsteps=0), which costs half; the project's own runs keep gmin stepping, because the deck of
-# the Verilog-A comparison (tests/test_veriloga.py) ran past its 120 s under source stepping in the
-# .ci/run of 9eb3b99.
-OPTIONS = "reltol=1e-5 itl2=2000"
+# Solver options of the project's own runs, the same as the sign-off configuration sets. With a
+# looser reltol, or fewer iterations a gmin or source step (itl2), more operating points of the
+# conveyor converge only through the transient fallback, whose answer can lie 1 to 4 % off or in
+# the dead state. No operating point of the conveyor converges by plain Newton from ngspice's cold
+# start, and source stepping without gmin stepping (gminsteps=0) costs half of gmin stepping.
+OPTIONS = "reltol=1e-5 itl2=2000 gminsteps=0"
+# with gmin stepping, for the deck of the Verilog-A comparison (tests/test_veriloga.py), whose
+# source stepping ran past its 120 s in the two-core .ci/run of 9eb3b99
+GMIN_OPTIONS = "reltol=1e-5 itl2=2000"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 

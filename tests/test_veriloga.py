@@ -83,15 +83,17 @@ vzz{d} zz{d} 0 dc {{vdd/2}} ac 1
 SUBJECTS = {"cell": ("x", schematic.NAME), "model": ("n", "cccii_p_va")}
 
 
-def figure_names():
-    names = [f"rx_io{io}_{device}" for io in CURRENTS for device in DEVICES]
-    return names + [f"{name}_{device}" for name in ("alpha", "bw", "rz") for device in DEVICES]
+def figure_names(devices=DEVICES):
+    names = [f"rx_io{io}_{device}" for io in CURRENTS for device in devices]
+    return names + [f"{name}_{device}" for name in ("alpha", "bw", "rz") for device in devices]
 
 
-def deck(osdi, netlist):
-    """One deck with the transistor netlist and the model side by side at tt, 27 C, 1.5 V."""
+def deck(osdi, netlist, devices=DEVICES):
+    """One deck with the transistor netlist and the model side by side at tt, 27 C, 1.5 V, or one of them."""
     instances, rx, rz, bw, alpha = [], [], [], [], []
     for device, (prefix, subject) in SUBJECTS.items():
+        if device not in devices:
+            continue
         for io in CURRENTS:
             instances.append(INSTANCES.format(io=io, d=device, prefix=prefix, subject=subject))
             rx.append(f"let rx_io{io}_{device} = mag(v(xr{io}{device}))")
@@ -103,10 +105,10 @@ def deck(osdi, netlist):
                      f"let alpha_{device} = (i(vzd{device})[0] - i(vzd{device})[1])"
                      f"/(i(vxmd{device})[1] - i(vxmd{device})[0])\n"
                      f"print alpha_{device}")
-    rx.append("print " + " ".join(f"rx_io{io}_{device}" for io in CURRENTS for device in DEVICES))
-    rz.append("print rz_cell rz_model")
-    bw.append("print bw_cell bw_model")
-    lines = ["cccii_p verilog-a model against the schematic", *spice.header("tt", 27, 1.5),
+    rx.append("print " + " ".join(f"rx_io{io}_{device}" for io in CURRENTS for device in devices))
+    rz.append("print " + " ".join(f"rz_{device}" for device in devices))
+    bw.append("print " + " ".join(f"bw_{device}" for device in devices))
+    lines = ["cccii_p verilog-a model against the schematic", *spice.header("tt", 27, 1.5, options=spice.GMIN_OPTIONS),
              f".include {netlist}"]
     return "\n".join(lines) + DECK.format(instances="\n".join(instances), osdi=osdi, rx="\n".join(rx),
                                           rz="\n".join(rz), bw="\n".join(bw), alpha="\n".join(alpha))
@@ -123,14 +125,14 @@ def compile_model(source, folder):
     return target
 
 
-def simulate(source, folder):
+def simulate(source, folder, devices=DEVICES):
     folder = Path(folder)
     osdi = compile_model(source, folder)
     netlist = schematic.write(folder / "cccii_p.spice")
-    log = spice.run(deck(osdi, netlist), "veriloga")
-    found = spice.figures(log, figure_names())
+    log = spice.run(deck(osdi, netlist, devices), "veriloga")
+    found = spice.figures(log, figure_names(devices))
     return {device: {name[:-len(device) - 1]: value for name, value in found.items() if name.endswith("_" + device)}
-            for device in DEVICES}
+            for device in devices}
 
 
 def mismatches(model, cell):
@@ -187,10 +189,11 @@ def test_model_rx_at_20_ua_is_the_power_law(figures):
     ("veriloga_rx_doubled.patch", ["rx_io2", "rx_io20", "rx_io50"]),
     ("veriloga_iz_reversed.patch", ["alpha", "iz_sign"]),
 ])
-def test_planted_fault_fails_the_comparison(tmp_path, fault, caught):
+def test_planted_fault_fails_the_comparison(figures, tmp_path, fault, caught):
+    # the transistor netlist does not change, so only the patched model is simulated again
     assert FAULTS.joinpath(fault).read_text().startswith("Deliberate test bug")
-    figures = simulate(patched(fault, tmp_path / "tree"), tmp_path)
-    assert mismatches(figures["model"], figures["cell"]) == caught
+    model = simulate(patched(fault, tmp_path / "tree"), tmp_path, devices=("model",))["model"]
+    assert mismatches(model, figures["cell"]) == caught
 
 
 def test_parameters_are_those_the_fit_prints(tmp_path):
