@@ -789,3 +789,53 @@ is then over its budget, and `cccii_p:spec:convergence` stays open. Operating po
 directly under the default limit, by `.nodeset` or by a circuit with one dc state, are the way to
 bring both down.
 
+
+### Why no operating point converges directly, and source stepping
+
+In the `.ci/run` of 2d9b7ab every one of the 4,380 runs that searches an operating point (all
+benches but `startup`) failed the plain Newton search from ngspice's cold start and needed gmin
+stepping: dynamic gmin stepping failed and true gmin stepping finished, 32,211 Newton iterations
+for one `offset` run at ff, -40 C, 1.95 V (sample 10) against 9 to 13 from near the answer. A study
+of copies of those runs (2026-12-26) found:
+
+- The Jacobian at the answer is sound: dumped with `mdump` (387 equations), its condition number
+  is 1.4e7, and no node floats. Plain Newton converges in 9 to 11 iterations from a `.nodeset` of
+  every inner node within 50 mV of the answer, and fails from one 100 mV off in alternating
+  directions. KLU's note of a singular matrix at the first iteration comes from a pivot order kept
+  from an earlier matrix, which ngspice then factors again.
+- The trouble lies on the way from the cold start. Of 68 cuts of one gate onto a fixed source at its
+  answer, only the cut of A1A's input from `d1` let plain Newton converge at Ix = -10, 0 and +10 uA.
+  So the A1 loop (`g1`, M101, `d1`), coupled to the AR loop (`pb`, MB3 and MB4, `pbd` and `d1`),
+  keeps the search from the answer. Neither `itl1` up to 5000, reltol 1e-3, gmin 1e-9 to 1e-7,
+  `rshunt`, pivrel from 1e-3 to 1, SPARSE in place of KLU, nor the models with `rbodymod = 0` made
+  plain Newton converge.
+- A `.nodeset` written from the answer at one point helps at others only by chance. Fitting every
+  inner node over vdd, ln Io, temperature and the corner of each device type, over the 135
+  operating points of `supply` and of `offset` at 2 and 50 uA, still left residuals of 130 to
+  370 mV, because the drains of the z side (`d3`, `inn`, `xn`, `vcn`) move to a rail at some points.
+
+Source stepping (`gminsteps = 0` in `[spice]`, so that ngspice goes from the failed Newton search
+straight to it) found the same answers as gmin stepping, within 2e-5 of every figure, on 50 runs
+drawn from every bench, in half the processor time. Seconds of processor time a run, five runs a
+bench, two at a time on this machine:
+
+| Bench | gmin stepping, KLU | source stepping, KLU | gmin stepping, SPARSE | source stepping, SPARSE |
+|---|---|---|---|---|
+| `iz_dc` | 3.23 | 1.32 | 1.93 | 1.30 |
+| `offset` | 1.19 | 0.64 | 1.25 | 0.65 |
+| `rx` | 17.99 | 3.72 | 25.10 | 4.40 |
+| `step` | 2.96 | 2.43 | 2.93 | 2.65 |
+| `supply` | 1.55 | 0.61 | 1.16 | 0.63 |
+| `vx_vy` | 2.31 | 2.20 | 3.63 | 2.02 |
+| `zout` | 1.30 | 0.99 | 1.52 | 0.76 |
+
+The spec check of commit 9eb3b99 under source stepping took 646 s and 73 core-minutes on eight
+cores shared with a test run, against 1,970 s before. Its transient fallback served 22 of the 1,935
+runs of `iz_dc` and 1 of the 1,890 of `offset`, against 4 and 1 under gmin stepping. On the 23 runs
+that took the fallback, their `alpha` from the fallback lay up to 0.8 % from the answer that gmin
+stepping gives; more iterations a source step (itl2 = 5000) cut the fallbacks on those 23 to 6 but
+doubled the cost of every other run, and SPARSE cut them to 6 at the same cost. About 0.35 s of every
+run is ngspice reading the kit's model library and the deck, which no setting of the project
+changes, so the 4,400 runs cost at least 26 core-minutes before any search. A slow ramp of Ix in
+place of the dc sweep of `iz_dc` (one search in place of two) cost the same, 1.36 s a run.
+`cccii_p:spec:convergence` stays open with these counts.
