@@ -54,6 +54,7 @@ TITLES = {
     "bias_iq": "I(M102) / Io",
     "current_gain_mismatch": "Iz/Ix, 3 sigma",
     "stability": "Settling of small steps",
+    "startup": "Iz/Ix after power-up",
 }
 
 PINS = [
@@ -467,9 +468,12 @@ def page(run, commit, extraction, rx_plot="datasheet_rx.png", iz_plot="datasheet
         "| Parameter | Row | Limit | Worst | Where | Status |",
         "|---|---|---|---|---|---|",
     ]
+    untitled = [row.name for row in run.rows if row.name not in TITLES]
+    if untitled:
+        raise DatasheetError(f"rows without a title on the page: {', '.join(untitled)}")
     for row in run.rows:
         status = f"**{row.status}**" if row.status.startswith("missed") else row.status
-        lines.append(f"| {TITLES.get(row.name, '')} | `{row.name}` | {row.limit} | {row.worst} | {row.where} "
+        lines.append(f"| {TITLES[row.name]} | `{row.name}` | {row.limit} | {row.worst} | {row.where} "
                      f"| {status} |")
     lines += [
         "",

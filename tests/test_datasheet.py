@@ -284,3 +284,17 @@ def test_extraction_of_a_missing_or_garbled_netlist_fails(tmp_path, text):
         netlist.write_text(text)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.extraction_of(netlist)
+
+
+def test_row_without_a_title_fails(tmp_path, monkeypatch):
+    run = datasheet.read_run(make_run(tmp_path), CASES / "limits.toml")
+    monkeypatch.delitem(datasheet.TITLES, "rz")
+    with pytest.raises(datasheet.DatasheetError, match="without a title on the page: rz"):
+        datasheet.page(run, "abc1234", "the extraction with capacitance only")
+
+
+def test_every_row_of_the_locked_limits_has_a_title():
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "cccii_p.limits.toml").read_text())
+    names = [row["name"] for row in limits["spec"]]
+    assert [name for name in names if name not in datasheet.TITLES and name != "area"] == []

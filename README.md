@@ -27,6 +27,15 @@ make test       # the tests
 `make` makes its own virtual environment in `.venv/` on first use, with the pinned versions of
 `pyproject.toml`. It needs `python3` with `venv`, and the PDK under `$PDK_ROOT` (sky130A).
 
+### How long
+
+The `.ci/run` of commit 7afd3ce on a fresh clone, held to two cores with `taskset -c 0,1`, took
+54 minutes: `make test` 11 minutes and the sign-off of `cccii_p` 43 minutes, 2,375 s of it the
+spec check (96.5 core-minutes in all). On eight cores the spec check of commit 9eb3b99 took 11
+minutes. `signoff` uses the cores that the process may run on, so `taskset -c 0,1 make signoff`
+(or `signoff run signoff/cccii_p.toml -j 2`) runs on fewer; the tests run one simulation at a
+time for the most part, and `.ci/run` starts them beside the sign-off.
+
 ## Tools
 
 The project needs these tools on `PATH`:
@@ -42,7 +51,7 @@ The project needs these tools on `PATH`:
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the list of open items in `signoff/pending`.
 
-The sign-off of `cccii_p` ended in `SIGNOFF PASS` in the `.ci/run` of commit 68b2fba, on the
+The sign-off of `cccii_p` ended in `SIGNOFF PASS` in the `.ci/run` of commit 7afd3ce, on the
 extraction with capacitance only and with the row `startup` of the specification as now locked.
 That verdict covers the checks that `signoff` makes; the open items of the specification, the
 extraction with resistance among them, stand in `signoff/pending`. The later blocks of the specification (`cccii_n`, `dxcccii`, `buffer` and the inductor bench) are not built.

@@ -1,6 +1,6 @@
 # cccii_p datasheet
 
-Written by `scripts/datasheet.py` from the sign-off run of a1dc8b4 on 2026-12-25, whose verdict was PASS. The script rewrites the whole page on each run.
+Written by `scripts/datasheet.py` from the sign-off run of 7afd3ce on 2026-12-26, whose verdict was PASS. The script rewrites the whole page on each run.
 
 `cccii_p` is a CCCII+ current-controlled conveyor on SKY130 for a single supply of 1.35 to 1.95 V and -40 to 125 C. Pin x follows pin y through a resistance Rx set by the bias current Io, and pin z delivers a copy of the current into x.
 
@@ -21,22 +21,23 @@ Each figure is the worst of its row over the five process corners, 1.35, 1.5 and
 
 | Parameter | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Rx(2 uA) / Rx(50 uA) | `rx_ratio` | at least 3 | 17.38 | fs, 125 C, 1.35 V | met |
-| Current gain Iz/Ix | `current_gain` | 0.95 to 1.05 | 1.006 | ff, -40 C, 1.35 V | met |
-| Output resistance Rz | `rz` | at least 5 MOhm | 98.14 MOhm | sf, -40 C, 1.35 V | met |
-| -3 dB bandwidth of Iz/Ix | `bandwidth` | at least 20 MHz | 26.45 MHz | fs, 125 C, 1.35 V | met |
-| Offset Vx - Vy, 3 sigma | `offset` | -10 to 10 mV | -6.211 mV | fs, 125 C, 1.35 V, 3 sigma of 40 samples | met |
-| Supply current | `supply_current` | at most 200 uA | 153.3 uA | sf, 125 C, 1.95 V | met |
+| Rx(2 uA) / Rx(50 uA) | `rx_ratio` | at least 3 | 17.37 | fs, 125 C, 1.35 V | met |
+| Current gain Iz/Ix | `current_gain` | 0.95 to 1.05 | 1.003 | ss, -40 C, 1.35 V | met |
+| Output resistance Rz | `rz` | at least 5 MOhm | 189.3 MOhm | sf, -40 C, 1.35 V | met |
+| -3 dB bandwidth of Iz/Ix | `bandwidth` | at least 20 MHz | 28.94 MHz | fs, 125 C, 1.35 V | met |
+| Offset Vx - Vy, 3 sigma | `offset` | -10 to 10 mV | -5.074 mV | fs, 125 C, 1.95 V, 3 sigma of 40 samples | met |
+| Supply current | `supply_current` | at most 200 uA | 153.5 uA | sf, 125 C, 1.95 V | met |
 | Voltage gain dVx/dVy | `voltage_gain` | at least 0.97 | 0.9951 | sf, -40 C, 1.35 V | met (stretch) |
-| Linear range of Vy | `linear_range` | at least 60 % | 10.93 % | sf, -40 C, 1.35 V | **missed (stretch)** |
-| Rx at Io = 20 uA | `rx_io20` |  | 0.9323 to 1.294 kOhm | every point | measured |
-| Iz/Ix at Io = 2 and 50 uA | `current_gain_io_ends` | 0.95 to 1.05 | 1.002 | ss, -40 C, 1.35 V, 50 uA | met |
-| Vx - Vy at Io = 2 and 50 uA | `offset_io_ends` | -10 to 10 mV | -2.48 mV | fs, 125 C, 1.95 V, 2 uA | met |
+| Linear range of Vy | `linear_range` | at least 60 % | 11.75 % | sf, -40 C, 1.35 V | **missed (stretch)** |
+| Rx at Io = 20 uA | `rx_io20` |  | 0.9336 to 1.3 kOhm | every point | measured |
+| Iz/Ix at Io = 2 and 50 uA | `current_gain_io_ends` | 0.95 to 1.05 | 0.993 | ff, -40 C, 1.35 V, 2 uA | met |
+| Vx - Vy at Io = 2 and 50 uA | `offset_io_ends` | -10 to 10 mV | -2.457 mV | fs, 125 C, 1.95 V, 2 uA | met |
 | I(M101) / Io | `bias_i101` | 0.75 to 1.33 | 0.8661 | ss, -40 C, 1.35 V, 2 uA | met |
 | I(M103) / Io | `bias_i103` | 0.75 to 1.33 | 0.8924 | ff, -40 C, 1.35 V, 2 uA | met |
-| I(M102) / Io | `bias_iq` | 0.75 to 1.33 | 0.872 | ss, -40 C, 1.35 V, 2 uA | met |
-| Iz/Ix, 3 sigma | `current_gain_mismatch` | 0.95 to 1.05 | 0.9528 | ss, -40 C, 1.35 V, 3 sigma of 40 samples | met |
-| Settling of small steps | `stability` | at most 5 % | 0.297 % | sf, 125 C, 1.35 V, 2 uA | met |
+| I(M102) / Io | `bias_iq` | 0.75 to 1.33 | 0.871 | ss, -40 C, 1.35 V, 2 uA | met |
+| Iz/Ix, 3 sigma | `current_gain_mismatch` | 0.95 to 1.05 | 1.032 | ss, -40 C, 1.35 V, 3 sigma of 40 samples | met |
+| Settling of small steps | `stability` | at most 5 % | 0.2063 % | sf, 125 C, 1.95 V, 2 uA | met |
+|  | `startup` | 0.95 to 1.05 | 1.003 | ss, -40 C, 1.35 V, 20 uA | met |
 
 ## Rx and current gain
 
@@ -46,4 +47,4 @@ Both plots are simulations of the extraction with capacitance only at tt, 27 C a
 
 ## Area
 
-The bounding box of the layout is 24295 um2 (0.0243 mm2).
+The bounding box of the layout is 23861 um2 (0.0239 mm2).

@@ -579,6 +579,44 @@ So the sign-off judges the netlist with capacitance only, fingers merged, and th
 
 ## Measured after extraction
 
+### Sign-off of the bus on the routing grids, on two cores
+
+`.ci/run` on a fresh clone of commit 7afd3ce (2026-12-26, all on two cores, `taskset -c 0,1`) took
+3,253 s of wall time and 96.5 core-minutes (5,556 s user, 232 s system), within the 60 minutes and
+110 core-minutes of the budget. `make test` took 662 s (1,531 passed, 4 listed misses), the spec
+check 2,375 s and the faults 158 s. The spec check alone is over its 45 core-minutes, about 77 by
+the profile of section Cost of a run. Every row was met on the netlist with capacitance only,
+fingers merged, drc, lvs and pex passed on all 23 cells, and the four faults were caught.
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| `rx_ratio` | at least 3 | 17.37 | fs, 125 C, 1.35 V |
+| `current_gain` | 0.95 to 1.05 | 1.0028 | ss, -40 C, 1.35 V |
+| `rz` | at least 5 MOhm | 189.3 MOhm | sf, -40 C, 1.35 V |
+| `bandwidth` | at least 20 MHz | 28.94 MHz | fs, 125 C, 1.35 V |
+| `offset` | -10 to +10 mV, 3 sigma | -5.07 mV | fs, 125 C, 1.95 V |
+| `supply_current` | at most 200 uA | 153.5 uA | sf, 125 C, 1.95 V |
+| `current_gain_io_ends` | 0.95 to 1.05 | 0.9930 (a fallback answer; gmin stepping gives 1.0005) | ff, -40 C, 1.35 V, 2 uA |
+| `offset_io_ends` | -10 to +10 mV | -2.46 mV | fs, 125 C, 1.95 V, 2 uA |
+| `bias_i101` | 0.75 to 1.33 | 0.866 | ss, -40 C, 1.35 V, 2 uA |
+| `bias_i103` | 0.75 to 1.33 | 0.892 | ff, -40 C, 1.35 V, 2 uA |
+| `bias_iq` | 0.75 to 1.33 | 0.871 | ss, -40 C, 1.35 V, 2 uA |
+| `current_gain_mismatch` | 0.95 to 1.05, 3 sigma | 0.9695 to 1.0316 | sf, -40 C, 1.35 V and ss, -40 C, 1.35 V |
+| `stability` | at most 5 % | 0.21 % | sf, 125 C, 1.95 V, 2 uA |
+| `startup` | 0.95 to 1.05 | 1.0029 | ss, -40 C, 1.35 V, 20 uA |
+| `voltage_gain` (stretch) | at least 0.97 | 0.9951 | sf, -40 C, 1.35 V |
+| `linear_range` (stretch) | at least 60 % | 11.7 %, missed | sf, -40 C, 1.35 V |
+| `rx_io20` (datasheet) | | 0.934 to 1.300 kOhm | |
+| `area` (datasheet) | | 23,861 um2 | |
+
+The transient fallback answered 31 of the 1,935 runs of `iz_dc` and 5 of the 1,890 of `offset`.
+Run again under gmin stepping, 34 of those 36 converged without the fallback, and their `alpha`
+lay up to 1.1 % from the fallback's. None of them lies at the worst points of
+`current_gain_mismatch` (sf and ss, -40 C), whose figures are unchanged with the gmin answers in
+place. The worst of `current_gain_io_ends` is one of them. The spread of `current_gain_mismatch`
+moved from 0.9737 to 1.0279 (the run of 2d9b7ab) to 0.9695 to 1.0316: the bus moved, the extracted
+devices came out in another order, and so drew other samples.
+
 ### Sign-off with the start-up on pb and the wider z mirror amplifiers
 
 `.ci/run` on a fresh clone of commit 40df6ca (2026-12-25, 3,164 s of wall time on eight cores
