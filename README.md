@@ -30,7 +30,7 @@ make test       # the tests
 ### How long
 
 The `.ci/run` of commit 7afd3ce on a fresh clone, held to two cores with `taskset -c 0,1`, took
-54 minutes: `make test` 11 minutes and the sign-off of `cccii_p` 43 minutes, 2,375 s of it the
+54 minutes: `make test` 11 minutes, and the build and the sign-off of `cccii_p` 43 minutes, 2,375 s of it the
 spec check (96.5 core-minutes in all). On eight cores the spec check of commit 9eb3b99 took 11
 minutes. `signoff` uses the cores that the process may run on, so `taskset -c 0,1 make signoff`
 (or `signoff run signoff/cccii_p.toml -j 2`) runs on fewer; the tests run one simulation at a
