@@ -64,7 +64,7 @@ conveyor: `crocus/cccii/layout.py` draws its met2 bus, the met1 runs from each r
 and the met3 pins with `RoutingGrid.route`, `via` and `pin` on the grids `met2_met1` and
 `met2_met3` of `crocus/tech`, counted from the lower left corner of the cell. The bus is laid on
 the met2 tracks of that frame: the rings are widened past the bus, which sets the cell's left edge,
-and the bus is laid again until its tracks and the edge agree (two rounds on both conveyors). Each
+and the bus is laid again until its tracks and the edge agree (three lays in all on both conveyors). Each
 net's bus wire runs between the met1 tracks at or past its end landings, so that its ends lie on
 grid points too; a net whose landings lie off the met1 tracks (a met3 wire) is reached by the
 wire's reach past them. `tests/test_bus_on_grids.py` checks every met2 rectangle of the conveyor on
