@@ -34,8 +34,6 @@ def write_together(outputs):
                 path.parent.mkdir(parents=True, exist_ok=True)
             except OSError as error:
                 raise OutputError(f"cannot make the folder {path.parent}: {_reason(error)}") from None
-            if not path.parent.is_dir():
-                raise OutputError(f"cannot make the folder {path.parent}: it is not a folder")
             part = _temporary(path)
             try:
                 if callable(content):

@@ -19,8 +19,12 @@ BENCHES = Path(__file__).resolve().parent.parent.parent / "benches"
 PRINTED = re.compile(r"^\s*print\s+([\w ]+)$", re.I | re.M)
 
 
-def deck(name, corner, temp, vdd, netlist, io=None, seed=None, options=spice.OPTIONS):
-    """The bench with the models, temperature, supply, cell and, for a mismatch sample, its seed."""
+def deck(name, corner, temp, vdd, netlist, io=None, seed=None, options=spice.OPTIONS, cell=schematic.NAME):
+    """The bench with the models, temperature, supply, cell and, for a mismatch sample, its seed.
+
+    The benches instantiate cccii_p; a conveyor of another name (cell) is run inside a subcircuit
+    cccii_p that holds it.
+    """
     path = BENCHES / f"{name}.sp"
     if not path.is_file():
         raise FileNotFoundError(f"no bench {path}")
@@ -30,6 +34,9 @@ def deck(name, corner, temp, vdd, netlist, io=None, seed=None, options=spice.OPT
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines.append(f".include {netlist}")
+    if cell != schematic.NAME:
+        ports = " ".join(schematic.PORTS)
+        lines += [f".subckt {schematic.NAME} {ports}", f"xconveyor {ports} {cell}", ".ends"]
     for line in body:
         if io is not None and line.lower().startswith(".param io"):
             line = f".param io={io}"
@@ -41,14 +48,8 @@ def extracted_deck(name, corner, temp, vdd, netlist, io=None, seed=None):
     """The bench on an extracted netlist, solved with KLU, because SPARSE takes minutes on thousands of resistors."""
     if not Path(netlist).is_file():
         raise FileNotFoundError(f"no netlist {netlist}")
-    text = deck(name, corner, temp, vdd, Path(netlist).resolve(), io, seed, options=f"{spice.OPTIONS} klu")
-    cell = conveyor(netlist)
-    if cell == schematic.NAME:
-        return text
-    # the benches instantiate cccii_p: a subcircuit of that name holds the netlist's own conveyor
-    ports = " ".join(schematic.PORTS)
-    wrapper = f".subckt {schematic.NAME} {ports}\nxconveyor {ports} {cell}\n.ends\n"
-    return text.replace(f".include {Path(netlist).resolve()}\n", f".include {Path(netlist).resolve()}\n{wrapper}", 1)
+    return deck(name, corner, temp, vdd, Path(netlist).resolve(), io, seed, options=f"{spice.OPTIONS} klu",
+                cell=conveyor(netlist))
 
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)

@@ -31,16 +31,6 @@ def ring_lines(inner):
     return inner[1] - ring.MID, inner[3] + ring.MID
 
 
-def spans(blocks):
-    """Straps of every net across the blocks, as [x0, y, x1] in the blocks' placed frame."""
-    result = {}
-    for block in blocks:
-        for net, straps in block.row.tracks.items():
-            for x0, y, x1 in straps:
-                result.setdefault(net, []).append([x0, y + block.offset, x1])
-    return result
-
-
 @dataclass
 class Outer:
     """A ring of the rows' own type around neighbouring rows that form one matched stack."""

@@ -585,7 +585,7 @@ So the sign-off judges the netlist with capacitance only, fingers merged, and th
 3,253 s of wall time and 96.5 core-minutes (5,556 s user, 232 s system), within the 60 minutes and
 110 core-minutes of the budget. `make test` took 662 s (1,531 passed, 4 listed misses), the spec
 check 2,375 s and the faults 158 s. The spec check alone is over its 45 core-minutes, about 77 by
-the profile of section Cost of a run. Every row was met on the netlist with capacitance only,
+the profile of section Convergence. Every row was met on the netlist with capacitance only,
 fingers merged, drc, lvs and pex passed on all 23 cells, and the four faults were caught.
 
 | Row | Limit | Worst | At |
