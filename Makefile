@@ -5,9 +5,9 @@ BUILD := build
 CONFIG := signoff/cccii_p.toml
 SOURCES := $(shell find crocus -name '*.py')
 
-.PHONY: all cells gds netlist lef veriloga extracted test ringcheck signoff datasheet clean
+.PHONY: all cells gds netlist lef veriloga extracted seeds test ringcheck signoff datasheet clean
 
-all: cells lef veriloga extracted
+all: cells lef veriloga extracted seeds
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -63,6 +63,13 @@ $(BUILD)/pex/cccii_p.c.spice: $(BUILD)/pex/cccii_p.rc.spice
 	cp $(BUILD)/extracted/cccii_p.spice $(@D)/cccii_p.magic_c.spice
 	$(PY) -m crocus.extraction --capacitance-only $(@D)/cccii_p.magic_c.spice $@
 
+# operating points of the nominal schematic at every point of the specification, from which
+# benches/seeded.py starts each bench's search
+seeds: $(BUILD)/seeds/cccii_p.seeds
+
+$(BUILD)/seeds/cccii_p.seeds: $(VENV)/installed $(SOURCES)
+	$(PY) -m crocus.cccii.seeds $@
+
 veriloga: $(BUILD)/veriloga/cccii_p.osdi
 
 $(BUILD)/veriloga/cccii_p.osdi: veriloga/cccii_p.va
@@ -70,7 +77,7 @@ $(BUILD)/veriloga/cccii_p.osdi: veriloga/cccii_p.va
 	openvaf $< -o $@
 
 # the ring check is the project's own, so it runs ahead of every sign-off
-signoff: cells lef veriloga extracted ringcheck
+signoff: cells lef veriloga extracted seeds ringcheck
 	signoff run $(CONFIG)
 
 # written from the last whole sign-off run

@@ -9,7 +9,7 @@ ix 0 x pwl(0 0 4.3u 0 4.301u 1u)
 xdut vdd 0 y x z ib cccii_p
 
 .control
-tran 1n 6.3u 0 1n
+tran 2n 6.3u 0 2n
 let iz = -i(vz)
 
 * dead-state guard: a block drawing under half of its designed 7.65 Io sits in its second dc

@@ -19,7 +19,7 @@ CURRENTS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6)
 REFERENCE = 1e-6
 HIGH = 1e9
 
-# the rx, zout and supply recipes of the benches, with the admittances of y and x added. Below
+# the rx, zout and dc recipes of the benches, with the admittances of y and x added. Below
 # about 10 MHz the loop makes the y admittance a negative capacitance, so cy and cx are taken at
 # 1 GHz, where only the devices' own capacitance is left.
 DECK = """
@@ -80,9 +80,9 @@ def deck(io, netlist):
 
 
 def measure(io, netlist):
-    """Figures of the schematic at one bias current, from the deck above and the iz_dc and iz_ac benches."""
+    """Figures of the schematic at one bias current, from the deck above and the dc and iz_ac benches."""
     found = spice.figures(spice.run(deck(io, netlist), "model_figures"), FIGURES)
-    found["alpha"] = bench.run("iz_dc", CORNER, TEMP, VDD, io=io)["alpha"]
+    found["alpha"] = bench.run("dc", CORNER, TEMP, VDD, io=io)["alpha"]
     found["bw"] = bench.run("iz_ac", CORNER, TEMP, VDD, io=io)["bw_mhz"] * 1e6
     return found
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from crocus.cccii import bench  # noqa: E402
 
-BENCHES = ("rx", "iz_dc", "iz_ac", "zout", "offset", "supply", "vx_vy", "bias", "step")
+BENCHES = ("rx", "dc", "iz_ac", "zout", "vx_vy", "bias", "step")
 
 
 def counts(path):

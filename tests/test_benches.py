@@ -10,7 +10,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL = "cccii_p"
 LIMITS = tomllib.loads((ROOT / "signoff" / f"{CELL}.limits.toml").read_text())
 CONFIG = tomllib.loads((ROOT / "signoff" / f"{CELL}.toml").read_text())
-DECKS = {entry["name"]: entry["deck"] for entry in CONFIG.get("bench", []) if "deck" in entry}
+
+
+def deck_of(entry):
+    """The deck of a bench entry: its own, or the one that benches/seeded.py runs."""
+    if "deck" in entry:
+        return entry["deck"]
+    words = entry.get("command", "").split()
+    if "benches/seeded.py" in words[:-1]:
+        return f"benches/{words[words.index('benches/seeded.py') + 1]}.sp"
+    return None
+
+
+DECKS = {entry["name"]: deck_of(entry) for entry in CONFIG.get("bench", []) if deck_of(entry)}
 FIGURES = sorted({row["figure"] for row in LIMITS["spec"] if row["figure"].split(".")[0] != CELL})
 
 

@@ -37,15 +37,15 @@ def test_equation_5_against_the_zout_bench(point):
 
 
 def test_dc_gain_against_the_ac_gain():
-    dc = bench.run("iz_dc")["alpha"]
+    dc = bench.run("dc")["alpha"]
     ac = bench.run("iz_ac")["alpha_ac"]
     assert ac == pytest.approx(dc, rel=0.01)
     assert 0.9 < dc < 1.1
 
 
-def test_systematic_offset_against_the_mean_of_the_offset_bench(point):
+def test_systematic_offset_against_the_mean_of_the_dc_bench(point):
     with concurrent.futures.ThreadPoolExecutor() as pool:
-        samples = list(pool.map(lambda seed: bench.run("offset", seed=seed)["vos_mv"], range(1, SAMPLES + 1)))
+        samples = list(pool.map(lambda seed: bench.run("dc", seed=seed)["vos_mv"], range(1, SAMPLES + 1)))
     mean = statistics.fmean(samples)
     assert abs(mean - point["vos_mv"]) < 1.0, f"systematic {point['vos_mv']:.2f} mV, mean {mean:.2f} mV"
     assert statistics.stdev(samples) > 0.1

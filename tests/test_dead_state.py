@@ -111,17 +111,17 @@ def test_rx_fails_on_any_dead_instance(dead):
     assert refused("rx", ran, log)
 
 
-# iz_dc reads the supply at Ix = -10 and +10 uA; a slope of 5 A/A starves one end or the other
+# dc reads the supply at Ix = -10, 0 and +10 uA; a slope of 5 A/A starves one end or the other
 @pytest.mark.parametrize("slope", [5, -5])
-def test_iz_dc_fails_on_either_end_of_the_sweep(slope):
+def test_dc_fails_on_either_end_of_the_sweep(slope):
     with tempfile.TemporaryDirectory() as folder:
-        ran, log = outcome(standin_deck("iz_dc", folder, **{"*": {"share": 0.55, "slope": slope}}), "iz_dc")
-    assert refused("iz_dc", ran, log)
+        ran, log = outcome(standin_deck("dc", folder, **{"*": {"share": 0.55, "slope": slope}}), "dc")
+    assert refused("dc", ran, log)
 
 
 def test_garbled_share_fails():
     with tempfile.TemporaryDirectory() as folder:
-        ran, log = outcome(standin_deck("supply", folder, **{"*": {"share": "half"}}), "supply")
+        ran, log = outcome(standin_deck("dc", folder, **{"*": {"share": "half"}}), "dc")
     assert not ran
 
 

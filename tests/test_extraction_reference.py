@@ -63,4 +63,4 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_a_run_through_the_transient_fallback_fails(monkeypatch, netlists):
     monkeypatch.setattr(compare.spice, "run", lambda *arguments: "Note: Transient op started\nalpha = 1.0\n")
     with pytest.raises(compare.spice.SimulationError, match="fallback"):
-        compare.run("iz_dc", netlists[1], compare.DC_POINT)
+        compare.run("dc", netlists[1], compare.DC_POINT)

@@ -32,7 +32,7 @@ def test_one_command_draws_a_conveyor_of_ratio_3(k3):
 
 
 def test_a_bench_runs_on_it_without_editing(k3, capsys):
-    assert bench.main(["iz_dc", "--netlist", str(k3 / "netlist" / "cccii_p_k3.spice")]) == 0
+    assert bench.main(["dc", "--netlist", str(k3 / "netlist" / "cccii_p_k3.spice")]) == 0
     alpha = float(capsys.readouterr().out.split("alpha = ")[1].split()[0])
 
     assert alpha == pytest.approx(3, abs=0.05)

@@ -9,6 +9,7 @@ from laygo2.object.physical import Pin
 
 from crocus import cells, group_cells
 from crocus.cccii import layout as conveyor
+from crocus.cccii import seeds
 from crocus.export import gds
 from crocus.tech import GRID, LAYERS, LIBNAME, routing_grids
 
@@ -62,8 +63,11 @@ def track_problem(layer, box):
     return None
 
 
-def pin_problems(path):
-    """Every pin of the one top cell of a GDS that is off its track, unlabelled or unreadable."""
+def pin_problems(path, net_labels=()):
+    """Every pin of the one top cell of a GDS that is off its track, unlabelled or unreadable.
+
+    net_labels names the inner nets whose labels mark a net for the extraction and carry no pin.
+    """
     layout = kdb.Layout()
     try:
         layout.read(str(path))
@@ -102,7 +106,7 @@ def pin_problems(path):
                 if reason:
                     problems.append(f"{where}: {reason}")
         for label in labels:
-            if id(label) not in claimed:
+            if id(label) not in claimed and label.string.lower() not in net_labels:
                 problems.append(f"{top.name} {label.string} {layer}: the label lies on no pin")
     if not count:
         problems.append(f"{top.name} holds no pins")
@@ -168,10 +172,14 @@ def test_every_cell_is_walked(built):
     assert names == CELL_NAMES
 
 
+def net_labels(cell):
+    return set(seeds.inner_nets()) if cell in conveyor.CELLS else set()
+
+
 @pytest.mark.parametrize("cell", CELL_NAMES)
 def test_pins_on_tracks(built, cell):
     root, _ = built
-    problems = pin_problems(root / "gds" / f"{cell}.gds")
+    problems = pin_problems(root / "gds" / f"{cell}.gds", net_labels(cell))
 
     assert not problems, "\n".join(problems)
 
@@ -190,9 +198,9 @@ def test_pins_on_tracks_at_own_sizes(tmp_path, kind, params):
 def test_pin_of_built_cell_moved_one_step_fails(built, tmp_path, cell, layer, net):
     root, _ = built
     source = root / "gds" / f"{cell}.gds"
-    problems = pin_problems(moved_pin(source, tmp_path / "moved.gds", layer, net, 0, GRID))
+    problems = pin_problems(moved_pin(source, tmp_path / "moved.gds", layer, net, 0, GRID), net_labels(cell))
 
-    assert not pin_problems(source)
+    assert not pin_problems(source, net_labels(cell))
     assert len(problems) == 1 and f" {net} {layer} " in problems[0] and "+5 nm" in problems[0]
 
 
@@ -267,6 +275,17 @@ def test_label_without_pin_fails(tmp_path):
     layout.write(str(path))
 
     assert pin_problems(path) == ["probe stray met1: the label lies on no pin"]
+
+
+@pytest.mark.parametrize("name, problem", [("d1", False), ("x", True), ("stray", True)])
+def test_only_an_inner_net_label_goes_without_a_pin(tmp_path, name, problem):
+    path = write_probe(tmp_path / "probe.gds", [("a", "met1", ON_TRACK["met1"])])
+    layout = kdb.Layout()
+    layout.read(str(path))
+    layout.top_cell().shapes(layout.find_layer(*LAYERS["met1"]["label"])).insert(kdb.Text(name, kdb.Trans(5000, 5000)))
+    layout.write(str(path))
+
+    assert bool(pin_problems(path, net_labels("cccii_p"))) == problem
 
 
 # inputs that cannot be checked

@@ -50,7 +50,7 @@ ac dec 50 1k 10g
 .end
 """
 
-# the recipes of the rx, iz_dc, iz_ac and zout benches, one instance each for cell and model
+# the recipes of the rx, dc, iz_ac and zout benches, one instance each for cell and model
 INSTANCES = """
 iibr{io}{d} vdd ibr{io}{d} {io}u
 vyr{io}{d} yr{io}{d} 0 {{vdd/2}}

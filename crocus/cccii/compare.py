@@ -22,7 +22,7 @@ from crocus.cccii import bench, schematic
 ROOT = Path(__file__).resolve().parent.parent.parent
 MAGIC = ROOT / "build" / "pex" / "cccii_p.magic.spice"
 OWN = ROOT / "build" / "pex" / "cccii_p.rc.spice"
-DC_BENCHES = ("iz_dc", "offset", "supply", "bias", "vx_vy")
+DC_BENCHES = ("dc", "bias", "vx_vy")
 DC_POINT = ("tt", 125, 1.95, "50u")
 STEP_POINT = ("tt", 125, 1.95, "2u")
 TIMEOUT = 3600
@@ -40,12 +40,12 @@ def inner_nets(netlist):
 
 
 def voltages(netlist, point):
-    """Operating point of every inner net, from the supply bench at the point."""
+    """Operating point of every inner net, from the bias bench at the point."""
     corner, temp, vdd, io = point
     nets = inner_nets(netlist)
-    text = bench.extracted_deck("supply", corner, temp, vdd, netlist, io)
+    text = bench.extracted_deck("bias", corner, temp, vdd, netlist, io)
     text = text.replace(".endc", "\n".join(f"print v(xdut.{net})" for net in nets) + "\n.endc", 1)
-    found = dict(re.findall(r"^v\(xdut\.(\S+)\)\s*=\s*(\S+)\s*$", spice.run(text, "supply", TIMEOUT), re.M))
+    found = dict(re.findall(r"^v\(xdut\.(\S+)\)\s*=\s*(\S+)\s*$", spice.run(text, "bias", TIMEOUT), re.M))
     missing = [net for net in nets if net.lower() not in found]
     if missing:
         raise ValueError(f"no voltage printed for {', '.join(missing)}")

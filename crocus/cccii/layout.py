@@ -16,9 +16,40 @@ from crocus.primitives.shapes import Shapes, template, template_cell
 from crocus.record import SUFFIX, Group, Record
 from crocus.tech import MET1_PITCH, MET1_WIDTH, MET2_PITCH, MET3_PITCH, PLACE_X, PLACE_Y, LayoutError, routing_grids, \
     snap_up
+from crocus.tech.rules import snap_down
 
 # rounds of laying the bus and widening the rings until the bus keeps to the met2 tracks of the final frame
 MAX_ROUNDS = 4
+
+LABEL_LAYER = "met1"
+
+
+def inner_nets(parts=None):
+    """The nets of the devices and capacitors that are no ports, in the schematic's spelling."""
+    nets = {net for device in (parts or schematic.devices())
+            for net in (device.drain, device.gate, device.source, device.body)}
+    nets |= {net for _, top, bottom in schematic.CAPACITORS for net in (top, bottom)}
+    return nets - set(schematic.PORTS)
+
+
+def label_places(blocks, parts=None):
+    """{inner net: (x, y)} in the middle of the first met1 strap of each inner net.
+
+    The labels are texts on the label purpose only, so they make no pins and leave the LEF alone. The
+    sign-off names a net after its label in the top cell when LVS fails, and the benches probe inner
+    nets by those names.
+    """
+    places = {}
+    wanted = inner_nets(parts)
+    for block in blocks:
+        for net, straps in block.row.tracks.items():
+            if net in wanted and net not in places and straps:
+                x0, y, x1 = straps[0]
+                places[net] = (snap_down((x0 + x1) // 2), y + block.offset)
+    missing = sorted(wanted - set(places))
+    if missing:
+        raise LayoutError(f"the inner nets {', '.join(missing)} have no met1 strap to carry their labels")
+    return places
 
 
 def draw(sizes=None, parts=None):
@@ -104,6 +135,10 @@ def draw(sizes=None, parts=None):
                             [[x0, y0 + block.offset, x1, y1 + block.offset] for x0, y0, x1, y1 in block.row.diffusion]))
     for outer in outers:
         shapes.rects += outer.shapes.rects
+
+    # labels of the inner nets
+    for net, (x, y) in label_places(blocks, parts).items():
+        shapes.label(net, LABEL_LAYER, x, y)
 
     # pins on met3 at the left edge, one met2 pitch long from the first met2 track inside the rings
     edge = -(-(shapes.bbox()[0] - origin) // MET2_PITCH)

@@ -2,7 +2,7 @@
 
 import numpy as np
 import klayout.db as kdb
-from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 from laygo2.util import transform as tf
 
 from crocus.tech import LAYERS
@@ -41,6 +41,14 @@ def _pin(layout, cell, pin, origin=(0, 0), transform="R0"):
     cell.shapes(_layer(layout, layer, "label")).insert(text)
 
 
+def _text(layout, cell, item, origin=(0, 0), transform="R0"):
+    layer, purpose = item.layer
+    x, y = np.asarray(origin) + np.dot(np.asarray(item.xy).reshape(-1, 2)[0], tf.Mt(transform).T)
+    text = kdb.Text(item.text, kdb.Trans(int(x), int(y)))
+    text.size = LABEL_SIZE
+    cell.shapes(_layer(layout, layer, purpose)).insert(text)
+
+
 def _elements(layout, cell, objects, origin=(0, 0), transform="R0", pins=True):
     for item in objects:
         if isinstance(item, VirtualInstance):
@@ -50,6 +58,8 @@ def _elements(layout, cell, objects, origin=(0, 0), transform="R0", pins=True):
         elif isinstance(item, Pin):
             if pins:
                 _pin(layout, cell, item, origin, transform)
+        elif isinstance(item, Text):
+            _text(layout, cell, item, origin, transform)
         elif isinstance(item, Rect):
             layer, purpose = item.layer
             cell.shapes(_layer(layout, layer, purpose)).insert(_box(_extended(item), origin, transform))
@@ -58,7 +68,11 @@ def _elements(layout, cell, objects, origin=(0, 0), transform="R0", pins=True):
 
 
 def write(design, path, cellname=None):
-    """Write one laygo2 Design as a flat top cell; only the design's own pins are labelled."""
+    """Write one laygo2 Design as a flat top cell.
+
+    Only the design's own pins are labelled, while the texts of its instances, which name inner nets,
+    are all written into the top cell.
+    """
     layout = kdb.Layout()
     layout.dbu = DBU
     cell = layout.create_cell(cellname or design.cellname)

@@ -5,7 +5,7 @@ import numbers
 
 import laygo2.object.database as database
 import numpy as np
-from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
 from crocus.tech import GRID, LIBNAME, PLACE_X, PLACE_Y, LayoutError, placement_grid, snap_up
@@ -42,6 +42,7 @@ class Shapes:
     def __init__(self):
         self.rects = []
         self.pins = []
+        self.labels = []
 
     def add(self, layer, x0, y0, x1, y1):
         box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -52,6 +53,10 @@ class Shapes:
 
     def pin(self, net, layer, x0, y0, x1, y1):
         self.pins.append((net, layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+
+    def label(self, net, layer, x, y):
+        """A text that names the net on the label purpose of the layer, with no pin under it."""
+        self.labels.append((net, layer, (x, y)))
 
     def add_routed(self, objects, dx=0, dy=0):
         """The wires, vias and pins that laygo2's RoutingGrid.route, via and pin give, drawn with the grid's origin at dx, dy.
@@ -80,6 +85,7 @@ class Shapes:
         moved = Shapes()
         moved.rects = [(layer, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for layer, b in self.rects]
         moved.pins = [(net, layer, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for net, layer, b in self.pins]
+        moved.labels = [(net, layer, (x + dx, y + dy)) for net, layer, (x, y) in self.labels]
         return moved
 
     def bbox(self, layers=None):
@@ -106,6 +112,8 @@ class Shapes:
                     for index, (layer, b) in enumerate(local.rects)}
         elements["boundary"] = Rect(xy=[[0, 0], [boundary[2] - boundary[0], boundary[3] - boundary[1]]],
                                     layer=["prBoundary", "drawing"])
+        for index, (net, layer, point) in enumerate(local.labels):
+            elements[f"t{index}"] = Text(xy=list(point), layer=[layer, "label"], text=net)
         pins = {net: Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[layer, "pin"], netname=net)
                 for net, layer, b in local.pins}
         return VirtualInstance(name=name or cellname, libname=LIBNAME, cellname=cellname,

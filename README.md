@@ -153,7 +153,8 @@ route of the tail, and requires LVS to fail on the net `tail`.
 | `crocus/record.py`, `crocus/files.py` | the placement record that the layout writes and the ring check reads, and the writing of a cell's files together |
 | `crocus/spice.py` | ngspice runs on the kit's combined library, one section loaded as plain includes |
 | `crocus/extraction.py` | the reduction of Magic's netlists that the sign-off simulates (`make extracted`) |
-| `benches/` | the ten testbenches of the conveyor, run by `signoff`, each of which voids its run when the block draws under half of its designed supply current |
+| `crocus/searches.py` | the count of operating-point searches that stepped or fell back, from a sign-off's logs |
+| `benches/` | the eight testbenches of the conveyor, each of which voids its run when the block draws under half of its designed supply current, and `seeded.py`, through which `signoff` runs every bench but `startup` from a seed |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `scripts/` | device probes, the gm/Id tables (`scripts/device_tables.py`), the layout picture (`scripts/layout_picture.py`), the fit of the Verilog-A model (`scripts/fit_veriloga.py`) and the datasheet (`scripts/datasheet.py`) |
 | `lef/` | the LEF abstract of `cccii_p`, written by `crocus/export/lef.py` (`make lef`) and held equal to the build by the sign-off |
@@ -182,6 +183,8 @@ capacitance only into `build/pex/`, each beside its reduction (`cccii_p.rc.spice
 | `.venv/bin/python scripts/fit_veriloga.py` | measures the schematic at tt, 27 C, 1.5 V and prints the parameters of the Verilog-A model |
 | `.venv/bin/python -m crocus.cccii.compare` | the dc benches and the `step` bench on Magic's netlist with resistance, on its reduction and on two reductions that lump `x` or `vss` |
 | `.venv/bin/python scripts/profile_benches.py LABEL=NETLIST ...` | processor time of one run of each bench on each netlist |
+| `make seeds` | the operating points of the schematic at every point of the specification, from which the sign-off's benches start their searches (`build/seeds/cccii_p.seeds`) |
+| `.venv/bin/python -m crocus.searches build/signoff/cccii_p` | the runs of each bench that stepped gmin or the sources, or took the transient fallback, from a sign-off's logs |
 | `make datasheet` | the one-page datasheet `docs/datasheet.md` and its plots, from the whole sign-off run in `build/signoff/cccii_p` |
 
 `.venv/bin/python -m crocus.cccii.schematic FILE` writes the netlist alone, and
@@ -190,7 +193,7 @@ capacitance only into `build/pex/`, each beside its reduction (`cccii_p.rc.spice
 
 ```
 .venv/bin/python -m crocus.cccii.layout --k 3 build/k3
-.venv/bin/python -m crocus.cccii.bench iz_dc --netlist build/k3/netlist/cccii_p_k3.spice --corner ss --temp -40 --vdd 1.35
+.venv/bin/python -m crocus.cccii.bench dc --netlist build/k3/netlist/cccii_p_k3.spice --corner ss --temp -40 --vdd 1.35
 ```
 
 The first writes `cccii_p_k3.gds`, its placement record and its two netlists; the second prints

@@ -200,8 +200,8 @@ unity gain all the same, and the transient of the `step` bench is what the sign-
 
 ### Mismatch of the current gain
 
-The row `current_gain_mismatch` takes the mean -/+ 3 sigma of 40 mismatch samples of `iz_dc` at
-each point, and its worst point is ss, -40 C, 1.35 V. With the sizes of the `.ci/run` of 68b2fba the
+The row `current_gain_mismatch` takes the mean -/+ 3 sigma of 40 mismatch samples of the current
+gain at each point (`iz_dc` then, `dc` now), and its worst point is ss, -40 C, 1.35 V. With the sizes of the `.ci/run` of 68b2fba the
 sign-off read 0.9542 there, and the `.ci/run` of commit 989a486, whose extraction orders the devices
 differently and so draws other samples, read 0.9484 and missed the row. The spread of 40 samples
 is itself uncertain by about 11 % (1 sigma), so a margin of a few tenths of a percent is no
@@ -293,17 +293,17 @@ stuck at 18 of the 60 points, those runs were voided, and the fault was not coun
 
 | Bench | Where the supply current is read |
 |---|---|
-| `offset`, `supply`, `bias`, `vx_vy` | the operating point (Vy = vdd/2 for `vx_vy`) |
+| `bias`, `vx_vy` | the operating point (Vy = vdd/2 for `vx_vy`) |
 | `rx`, `zout`, `iz_ac` | an operating point ahead of the ac analysis, each `rx` instance through an ammeter of its own, the least of the three |
-| `iz_dc` | the smaller of the two ends of the sweep, Ix = -10 and +10 uA |
+| `dc` | the least of its three points, Ix = -10, 0 and +10 uA |
 | `step` | the transient's operating point at t = 0 |
 | `startup` | the mean over 50 to 60 us after the start of the ramp; a dead block prints `alpha` = 0 |
 
 On the schematic at tt, 27 C, 1.5 V and Io = 20 uA the share is 0.96 at the operating point and 0.90
-at the ends of the `iz_dc` sweep. The stuck block draws about a quarter. `tests/test_dead_state.py`
+at the ends of the `dc` sweep. The stuck block draws about a quarter. `tests/test_dead_state.py`
 runs every bench on a stand-in cell (`tests/cases/standin_cccii_p.spice`) drawing 0.49, 0.51 and 0.6
 of the designed current and requires the first to fail and the others to pass, and it checks that
-a dead instance of `rx` in any of its three places, and a starved end of the `iz_dc` sweep at either
+a dead instance of `rx` in any of its three places, and a starved end of the `dc` sweep at either
 end, fail too. It also holds the conveyor in its second dc state and requires every bench to fail
 there. A `.nodeset` of `pb` at `vdd` with MSW removed does not hold that state at dc: at tt, 27 C,
 1.5 V the leakage of MRN2 keeps `rna` at 0.19 V, MB2C conducts and takes `pbd` under `d1`, so the
@@ -448,6 +448,14 @@ eight MIM capacitors (layout primitives manual, section cap_mim) stand right of 
 them, their bottom plates joined to the bus by met3 wires and their top plates by met4 and a via3
 onto a met3 wire. Nets whose spans on the bus do not meet share a met2 track, and each net takes the
 track where it runs beside other signals least, with the rails and bias nets as neighbours of any.
+
+Every inner net of the schematic carries a text label in the top cell, on the label purpose of met1
+(68/5) in the middle of the net's first met1 strap, with no pin under it, so the LEF does not change.
+Magic names a net after such a label, so the benches' probes and seeds find `d1`, `vgp` and the rest
+in the extraction even where a planted layout fault keeps LVS from matching the nets to the
+schematic. A copy of the layout with the strap of `d1` in the p bias row left out, extracted through
+`signoff run --only pex`, kept the names of all 37 inner nets with the labels and of none without.
+`tests/test_inner_labels.py` holds one label for every inner net, each on a drawn shape of its metal.
 
 The cell `cccii_p_k2` is the same generator with the z output devices (MZP2, MZP3, MZN2 and MZN3)
 twice as wide, which gives Iz = 2 Ix. Its schematic is written from the same sizes, and it is judged
@@ -779,6 +787,84 @@ low supply and the cold slow corners. The same run caught the faults `half_z_mir
 points gave Iz/Ix of 0.76 to 0.78 and Rz of 0.74 to 2.1 MOhm.
 
 ## Convergence
+
+### Seeded operating points
+
+Every bench but `startup` starts its operating-point search from a `.nodeset` of the nominal
+schematic's operating point at the same corner, temperature, supply and Io. `make seeds` solves the
+schematic once at the 45 points and Io = 2, 20 and 50 uA (135 operating points, about 65 s of
+processor time) and writes the voltage of every inner net and of the ports `x` and `ib` into
+`build/seeds/cccii_p.seeds` (`python -m crocus.cccii.seeds`). The sign-off runs each such bench as
+the command `.venv/bin/python -S benches/seeded.py BENCH`, which writes the bench with the header and
+netlist that `signoff` gives it and with the `.nodeset` of the run's point into the run's folder,
+runs ngspice there and passes its output on. `rx` names its three instances with their own Io
+(`--instance xdut2=2u` and so on), and each is seeded from its own row. The port nets of an
+instance are seeded by position on its instance line, so `x` of `dc` and `x2` of `rx` are both
+found. The script uses the standard library only and is started without the site packages (`-S`),
+because through the pyenv shim that `python3` resolves to on this machine every start cost about
+0.12 s of processor time, some 5 core-minutes over a spec check.
+
+A seed only starts the search. The answer is the extracted netlist's own, and a search that does
+not converge from the seed steps its sources as before. The schematic's nets are those that the
+extraction names, because every inner net is labelled in the top cell (see Layout), and a net that
+a planted fault removes is left unseeded by ngspice with a warning.
+
+In the HSPICE compatibility mode of the kit every point of a dc sweep, and every `op`, is a new
+search from the same seed. The fourth review expected the ends of the `dc` sweep at Io = 2 uA
+(Ix = -10 and +10 uA) to lie out of reach of a seed at Ix = 0, because `vgp` and `vgn` move by 60
+to 80 mV there. At four points of the schematic (tt, 27 C, 1.5 V, ss and ff, -40 C, 1.35 V and fs,
+125 C, 1.95 V) the inner net that moves most moves by 117 to 338 mV (`vcp` at fs), and yet the
+seeded search on the reduction with resistance converged directly at both ends at all 45
+points, in 19 to 22 Newton iterations for the two ends together, with the current gain of the
+stepped search to 2e-7. So the sweep takes no seed of its own, and `tests/test_seeds.py` holds the
+point of the review's worst figure (ff, -40 C, 1.35 V, 2 uA) free of stepping. The count of
+stepped searches below is what would show a point out of reach.
+
+| Run (one thread) | Cold start | Seeded |
+|---|---|---|
+| `op`, reduction with resistance, ss, -40 C, 1.35 V, 20 uA | 6,719 Newton iterations, 5.1 s | 8 iterations, 0.45 s |
+| `dc` ends, reduction with resistance, ff, -40 C, 1.35 V, 2 uA | 24,681 iterations, 21.9 s | 19 iterations, 0.42 s |
+| `op` with every net of the seed 0.3 V off, alternately up and down, tt, 27 C, 1.5 V, 2 uA | 5,225 iterations (source stepping), 3.9 s, Vx - Vy -0.345777 mV | 7 iterations, 0.47 s, Vx - Vy -0.345777 mV |
+
+`python -m crocus.searches build/signoff/cccii_p` counts, from the sign-off's own logs, the runs of
+each bench that stepped gmin or the sources and those that ended in the transient fallback. In the
+spec check of the working tree of 2026-12-26 on the netlist with capacitance only, seeded, none of
+the 2,445 runs stepped or fell back:
+
+| Bench | Runs | Stepped | Transient fallback |
+|---|---|---|---|
+| `bias` | 135 | 0 | 0 |
+| `dc` | 1,935 | 0 | 0 |
+| `iz_ac` | 45 | 0 | 0 |
+| `rx` | 45 | 0 | 0 |
+| `startup` | 60 | 0 | 0 |
+| `step` | 135 | 0 | 0 |
+| `vx_vy` | 45 | 0 | 0 |
+| `zout` | 45 | 0 | 0 |
+
+`startup` searches no operating point (its transient starts from zero with `uic`), and it takes no
+seed, because it has to find the dead state where the block has one. That spec check, with `step` still at
+2.5 ns and the script started through `python3`, took 161 s of wall time and 17.2 core-minutes on
+eight cores shared with other work, against 677 s for the stepped spec check of 01bdb73 and about 77
+core-minutes for that of 7afd3ce. The worst figure of every row but `stability` (whose time step
+changed) equals that of the stepped `.ci/run` of 7afd3ce to the digits given in section Sign-off of
+the bus on the routing grids, on two cores, except `current_gain_io_ends`, whose worst there came
+from the transient fallback (0.9930 at ff, -40 C, 1.35 V, 2 uA). Seeded, that row reads 0.99992 to
+1.0046.
+
+### Time step of the step bench
+
+`step` runs its transient at 2 ns, the largest step whose six `ring_pct` values lie within 0.5 points
+of a run at 1 ns. At 2.5 ns the response of Iz to the step of Vz at tt, 27 C, 1.95 V, 50 uA read
+0.99 % against 0.03 % at 1 ns on the netlist with capacitance only, and on the reduction with
+resistance 4 ns read 2.2 points off at sf, 125 C, 1.95 V, 2 uA. Over the 135 points of the bench on
+capacitance only, 2 ns reads at most 0.29 points from 1 ns (ss, -40 C, 1.35 V, 2 uA), and on the
+reduction with resistance at most 0.11 at sf, 125 C, 1.95 V, 2 uA, fs, -40 C, 1.35 V, 50 uA and tt,
+27 C, 1.5 V, 20 uA. A run takes about half the processor time of one at 1 ns.
+`tests/test_step_time.py` holds the bench as committed within 0.5 points of 1 ns at four points on
+capacitance only and one with resistance.
+
+### Before the seeds
 
 The circuit holds seven amplifier loops, and ngspice does not always find its operating point
 directly. `signoff` runs ngspice in its HSPICE compatibility mode, where every point of a dc sweep is

@@ -1,9 +1,9 @@
 # Review table
 
 The design review of the first release found ten faults in the plan (R1 to R10). A second review of
-the plan and the specification added four cases (S1 to S4), and a third five more (T1 to T5), with a
-draw of random faults in the schematic whose six survivors are recorded in the last section. Each row
-below names the test or run that covers a finding, or says "not yet" with the part of the issue that
+the plan and the specification added four cases (S1 to S4), a third five more (T1 to T5), with a
+draw of random faults in the schematic whose six survivors are recorded in the last section, and a
+fourth five (U1 to U5). Each row below names the test or run that covers a finding, or says "not yet" with the part of the issue that
 will cover it.
 
 ## Design review
@@ -61,6 +61,16 @@ mirror device of 150 mV no room at fs, 125 C, and the long one needs 0.88 V at s
 | T3 | the CCCII- exceeds the supply limit | not yet: `cccii_n` is not built |
 | T4 | the CCCII- misses the mismatch row, and larger mirrors miss the bandwidth | not yet: `cccii_n` is not built |
 | T5 | no extraction meets the budget as first planned | the profile of a run on each netlist and the attempts in the design notes (section Extraction). The sign-off with resistance does not fit two cores, so the rows are judged on the netlist with capacitance only, fingers merged, and `cccii_p:pex:parasitics` stays open |
+
+## Fourth review
+
+| No. | Case | Covered by |
+|---|---|---|
+| U1 | a merged bench that probes inner nets cannot run under a planted layout fault | `bias` stays a bench of its own, and the current gain, offset and supply current read the one bench `dc`, which probes no inner net. Every inner net is labelled in the top cell (`tests/test_inner_labels.py`), so a layout copy whose LVS fails still names all 37 (design notes, section Layout). The faults of the configuration run the seeded benches on their patched copies in every `.ci/run` |
+| U2 | the budget did not close on its own figures | the seeded spec check and `step` at 2 ns (design notes, section Convergence); the core-minutes of each part are in the closing note of each run |
+| U3 | the inductor bench has no dc operating point, and its band counted negative resistance | not yet: the inductor bench is not built |
+| U4 | one seed at Ix = 0 does not reach the ends of the Ix sweep at Io = 2 uA | measured out: the seed at Ix = 0 reaches both ends directly at all 45 points on the reduction with resistance (design notes, section Seeded operating points), `tests/test_seeds.py` holds the worst point of the review free of stepping, and `python -m crocus.searches` counts the stepped searches of every sign-off by bench and point |
+| U5 | the DXCCCII would exceed its supply limit | not yet: `dxcccii` is not built |
 
 ## Fault draw of the third review
 

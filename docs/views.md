@@ -167,7 +167,7 @@ operating point search moves `ib` far below its solution.
 
 `scripts/fit_veriloga.py` measures the schematic at Io = 2, 5, 10, 20 and 50 uA and prints the
 parameters. Rx, Rz, the supply current and V(ib) are taken with the recipes of the benches `rx`,
-`zout` and `supply`, alpha and the bandwidth by the benches `iz_dc` and `iz_ac` themselves. The
+`zout` and `dc`, alpha and the bandwidth by the benches `dc` and `iz_ac` themselves. The
 capacitances are read from the admittance of each port with the other ports held, at 1 GHz for `y`
 and `x` and at 1 kHz for `z`. The power laws are least-squares fits in log-log, and alpha and the
 capacitances are the means over the five currents. The values in the model are those of its output, and
@@ -222,7 +222,7 @@ in the right half-plane behind any source resistance.
 
 `tests/test_veriloga.py` compiles the model into a temporary folder and runs one deck that holds
 the model and the transistor netlist side by side at tt, 27 C and 1.5 V, each measured by the
-recipes of the benches `rx`, `iz_dc`, `iz_ac` and `zout`. A run of that deck on the model fitted
+recipes of the benches `rx`, `dc`, `iz_ac` and `zout`. A run of that deck on the model fitted
 to the compensation of the conveyor as now sized gave
 
 | Figure | Schematic | Model | Limit |
