@@ -29,8 +29,9 @@ $(BUILD)/cells.txt: $(VENV)/installed $(SOURCES)
 
 cells gds netlist: $(BUILD)/cells.txt
 
-# the comparison of the two extractions needs both netlists with resistance
-test: $(VENV)/installed $(BUILD)/pex/cccii_p.rc.spice
+# the comparison of the two extractions needs both netlists with resistance, and the seeded
+# benches the seeds and the netlist with capacitance only
+test: $(VENV)/installed $(BUILD)/pex/cccii_p.rc.spice $(BUILD)/pex/cccii_p.c.spice $(BUILD)/seeds/cccii_p.seeds
 	$(PY) -m pytest tests
 
 ringcheck: $(BUILD)/cells.txt

@@ -6,7 +6,10 @@ from planted import PlantError, committed, netlist, patched
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWS = ROOT / "tests" / "faults" / "draw"
-NAMES = ["XA3T_gate_drain", "XAMT_w_half", "XAQB_gate_drain", "XAQB_w_half", "XARB_gate_drain", "XMSW_w_half"]
+# survivors and catches of the draws of seeds 20261225 and 20261226
+NAMES = ["XA3T_gate_drain", "XAMB_gate_drain", "XAMT_w_half", "XAQB_gate_drain", "XAQB_w_half", "XARB_gate_drain",
+         "XMRP4_w_half", "XMSW_w_half", "XMZP3_w_half"]
+SEEDS = {"XAMB_gate_drain": 20261226, "XMRP4_w_half": 20261226, "XMZP3_w_half": 20261226}
 
 
 class DrawError(Exception):
@@ -70,7 +73,8 @@ def test_draws_are_planted():
 @pytest.mark.parametrize("name", NAMES)
 def test_patch_says_it_is_a_test_bug(name):
     first = (DRAWS / f"{name}.patch").read_text().splitlines()[0]
-    assert first.startswith("Deliberate test bug of the review's fault draw (seed 20261225)")
+    seed = SEEDS.get(name, 20261225)
+    assert first.startswith(f"Deliberate test bug of the review's fault draw (seed {seed})")
 
 
 @pytest.mark.parametrize("name", NAMES)

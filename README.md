@@ -8,10 +8,10 @@ the common-centroid pair, the MIM capacitor and the guard-ring check, and the co
 sized schematic and a layout drawn from the primitives, with its testbenches, hand model,
 operating-point table, LEF, Verilog-A model, xschem symbol and datasheet (`docs/datasheet.md`).
 The sign-off judges every row at the 45 points on Magic's extraction of the layout with capacitance
-only, fingers merged. The specification asks for the extraction with resistance and capacitance,
-on which the layout before the z mirror units were drawn apart missed two rows
-(`current_gain_mismatch` and `stability`), and whose sign-off does not fit a two-core run, so that
-item stays open in `signoff/pending`. The stretch row `linear_range` is missed. The design is described in
+only, fingers merged, and every bench but `startup` starts its operating-point search from the
+nominal schematic's operating point at the same point (`make seeds`). The specification asks for the
+extraction with resistance and capacitance, on which a review run of commit 01bdb73 missed
+`stability` (16.2 % at fs, -40 C, 1.35 V, Io = 50 uA), so that item stays open in `signoff/pending`. The stretch row `linear_range` is missed. The design is described in
 `docs/design.md` (the extractions in its section Extraction), and the views handed over in
 `docs/views.md`.
 

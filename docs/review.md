@@ -113,3 +113,20 @@ while `sd` sits at `vss`, which the half-width device still does with its gate f
 tolerates the loss, and the fault `no_startup`, which removes the switch's action altogether, is
 caught by `startup`.
 
+## Fault draw of the fourth review
+
+A draw of seed 20261226 (three points, nominal rows, schematic of commit 01bdb73) left three
+survivors, each now a patch in `tests/faults/draw/`. The generator draws the layout of two of them,
+so they are faults of the sign-off configuration, run on their patched copies in every `.ci/run`.
+The third has no layout, because MRP4's one 10 um finger does not pair into a unit of the p bias
+row.
+
+| Fault | Row of its `[[fault]]` | Figure on the extraction | Point |
+|---|---|---|---|
+| MZP3, output cascode of the p z mirror, at half width | `rz` | 187.7 MOhm at least, against 189.3 unfaulted | sf, -40 C, 1.35 V |
+| AMB, minus input of AM, with its gate on its drain | `current_gain` | 0.99964 to 1.0251, against 0.95 to 1.05 | ss, -40 C, 1.35 V |
+| MRP4, source of the `vrp` drain level, at half width | none | not run on the extraction | |
+
+Neither of the first two is caught, so both stay open in `signoff/pending` with these figures. The
+figures were read from `signoff run` with these two faults alone on the working tree of 2026-12-26.
+
