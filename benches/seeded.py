@@ -1,14 +1,12 @@
 """One run of a bench, its search started from the nominal schematic's operating point at the run's point.
 
-    python3 benches/seeded.py BENCH [--instance NAME=IO ...] [--seeds FILE] [--cold]
+    .venv/bin/python -S benches/seeded.py BENCH [--instance NAME=IO ...] [--seeds FILE] [--cold]
 
-signoff runs this as the command of a bench, once for each corner, point and mismatch sample, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_PROCESS, SIGNOFF_TEMP, SIGNOFF_VDD and, where
-a row sets it, SIGNOFF_IO in the environment. It writes benches/BENCH.sp with the header, the
-netlist and a .nodeset of every conveyor instance into SIGNOFF_DIR/run.sp, runs ngspice there and
-passes its output on. Each instance is seeded from the row of its own Io: by default xdut at the
-run's Io, and for a bench with instances at fixed currents, each one named with --instance.
---cold writes the same deck without the .nodeset, as the reference of a seeded run.
+signoff runs this as the command of a bench, once for each corner, point and mismatch sample. It
+writes benches/BENCH.sp with signoff's header and netlist and a .nodeset of each conveyor instance
+into SIGNOFF_DIR/run.sp, runs ngspice there and passes its output on. Each instance is seeded from
+the row of its own Io, xdut at the run's Io unless --instance names the instances at fixed currents.
+--cold leaves the .nodeset out, as the reference of a seeded run.
 """
 
 import argparse

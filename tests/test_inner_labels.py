@@ -5,6 +5,7 @@ import pytest
 
 from crocus.cccii import layout as conveyor
 from crocus.tech import LAYERS
+from layout_reading import one_top
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -37,15 +38,9 @@ def texts(layout, cell, pair):
 
 def label_problems(gds, netlist):
     """What keeps the top cell of a GDS from naming every inner net of its schematic exactly once."""
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        return [f"{Path(gds).name} cannot be read: {error}"]
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return [f"{Path(gds).name} holds {len(tops)} top cells, not one"]
-    top = tops[0]
+    layout, top, problem = one_top(Path(gds))
+    if problem:
+        return [problem]
     ports, inner = schematic_nets(netlist)
 
     # labels on met1 and met2

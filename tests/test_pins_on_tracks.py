@@ -1,5 +1,6 @@
 import math
 import random
+from pathlib import Path
 
 import klayout.db as kdb
 import laygo2.object.database as database
@@ -12,6 +13,7 @@ from crocus.cccii import layout as conveyor
 from crocus.cccii import seeds
 from crocus.export import gds
 from crocus.tech import GRID, LAYERS, LIBNAME, routing_grids
+from layout_reading import one_top
 
 GRIDS = routing_grids()
 
@@ -68,15 +70,9 @@ def pin_problems(path, net_labels=()):
 
     net_labels names the inner nets whose labels mark a net for the extraction and carry no pin.
     """
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return [f"{path.name} cannot be read: {error}"]
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return [f"{path.name} holds {len(tops)} top cells, not one"]
-    top = tops[0]
+    layout, top, problem = one_top(Path(path))
+    if problem:
+        return [problem]
 
     problems, count = [], 0
     for layer, purposes in LAYERS.items():
