@@ -24,14 +24,6 @@ MAX_ROUNDS = 4
 LABEL_LAYER = "met1"
 
 
-def inner_nets(parts=None):
-    """The nets of the devices and capacitors that are no ports, in the schematic's spelling."""
-    nets = {net for device in (parts or schematic.devices())
-            for net in (device.drain, device.gate, device.source, device.body)}
-    nets |= {net for _, top, bottom in schematic.CAPACITORS for net in (top, bottom)}
-    return nets - set(schematic.PORTS)
-
-
 def label_places(blocks, parts=None):
     """{inner net: (x, y)} in the middle of the first met1 strap of each inner net.
 
@@ -40,7 +32,7 @@ def label_places(blocks, parts=None):
     nets by those names.
     """
     places = {}
-    wanted = inner_nets(parts)
+    wanted = set(schematic.inner_nets(parts))
     for block in blocks:
         for net, straps in block.row.tracks.items():
             if net in wanted and net not in places and straps:

@@ -123,6 +123,20 @@ CAPACITORS = [("C1", "g1", "d1"), ("C3", "g3", "d3"), ("CP", "vgp", "inp"), ("CN
               ("CQ", "oq", "vcp"), ("CM", "om", "vcn"), ("CR", "pb", "vdd"), ("CB", "pbd", "pb")]
 
 
+def inner_nets(parts=None):
+    """Nets of the devices and capacitors that are not ports, in the order of the netlist."""
+    nets = []
+    for device in parts or devices():
+        for net in (device.drain, device.gate, device.source, device.body):
+            if net not in PORTS and net not in nets:
+                nets.append(net)
+    for _, top, bottom in CAPACITORS:
+        for net in (top, bottom):
+            if net not in PORTS and net not in nets:
+                nets.append(net)
+    return nets
+
+
 def lines(sizes=None):
     """One line a device: one finger as the unit primitive writes it, with m and mult set to the fingers.
 

@@ -29,17 +29,8 @@ class SeedError(RuntimeError):
 
 
 def inner_nets():
-    """Nets of the schematic that are not ports, in the order of the netlist and in lower case, as ngspice names them."""
-    nets = []
-    for device in schematic.devices():
-        for net in (device.drain, device.gate, device.source, device.body):
-            if net not in schematic.PORTS and net not in nets:
-                nets.append(net)
-    for _, top, bottom in schematic.CAPACITORS:
-        for net in (top, bottom):
-            if net not in schematic.PORTS and net not in nets:
-                nets.append(net)
-    return [net.lower() for net in nets]
+    """Inner nets of the schematic in lower case, as ngspice names them."""
+    return [net.lower() for net in schematic.inner_nets()]
 
 
 def columns():
