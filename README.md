@@ -29,12 +29,15 @@ make test       # the tests
 
 ### How long
 
-The `.ci/run` of commit 7afd3ce on a fresh clone, held to two cores with `taskset -c 0,1`, took
-54 minutes: `make test` 11 minutes, and the build and the sign-off of `cccii_p` 43 minutes, 2,375 s of it the
-spec check (96.5 core-minutes in all). On eight cores the spec check of commit 9eb3b99 took 11
-minutes. `signoff` uses the cores that the process may run on, so `taskset -c 0,1 make signoff`
-(or `signoff run signoff/cccii_p.toml -j 2`) runs on fewer; the tests run one simulation at a
-time for the most part, and `.ci/run` starts them beside the sign-off.
+The `.ci/run` of commit 6b15dd2 on a fresh clone, held to two cores with `taskset -c 2,3` and an
+empty `HOME`, took 20 minutes of wall time and 38.7 core-minutes (2,158 s user, 165 s system). The
+build of every cell, the extractions and the seeds came first, then the sign-off of `cccii_p` (drc,
+lvs and pex 113 s, the spec check 875 s, the faults 242 s) and `make test` (1,090 s) ran side by
+side. The same run of commit 5ebafdf, two faults fewer, took 21.5 minutes and 40.8 core-minutes
+on cores 0 and 1. Before the seeds, the two-core `.ci/run` of commit e4039f5 took 48 minutes and
+93.6 core-minutes, its spec check 2,687 s. `signoff` uses the cores that the process may run on,
+so `taskset -c 0,1 make signoff` (or `signoff run signoff/cccii_p.toml -j 2`) runs on fewer; the
+tests run one simulation at a time for the most part, and `.ci/run` starts them beside the sign-off.
 
 ## Tools
 

@@ -828,8 +828,8 @@ stepped searches below is what would show a point out of reach.
 
 `python -m crocus.searches build/signoff/cccii_p` counts, from the sign-off's own logs, the runs of
 each bench that stepped gmin or the sources and those that ended in the transient fallback. In the
-spec check of the working tree of 2026-12-26 on the netlist with capacitance only, seeded, none of
-the 2,445 runs stepped or fell back:
+two-core `.ci/run` of commit 5ebafdf (netlist with capacitance only, seeded), none of the 2,445 runs
+stepped or fell back, and the same held in that of 6b15dd2:
 
 | Bench | Runs | Stepped | Transient fallback |
 |---|---|---|---|
@@ -843,14 +843,15 @@ the 2,445 runs stepped or fell back:
 | `zout` | 45 | 0 | 0 |
 
 `startup` searches no operating point (its transient starts from zero with `uic`), and it takes no
-seed, because it has to find the dead state where the block has one. That spec check, with `step` still at
-2.5 ns and the script started through `python3`, took 161 s of wall time and 17.2 core-minutes on
-eight cores shared with other work, against 677 s for the stepped spec check of 01bdb73 and about 77
-core-minutes for that of 7afd3ce. The worst figure of every row but `stability` (whose time step
-changed) equals that of the stepped `.ci/run` of 7afd3ce to the digits given in section Sign-off of
-the bus on the routing grids, on two cores, except `current_gain_io_ends`, whose worst there came
-from the transient fallback (0.9930 at ff, -40 C, 1.35 V, 2 uA). Seeded, that row reads 0.99992 to
-1.0046.
+seed, because it has to find the dead state where the block has one. The spec check of that run
+took 939 s on two cores and that of 6b15dd2 875 s, against 2,687 s stepped in the two-core
+`.ci/run` of e4039f5. The whole `.ci/run` of 6b15dd2 took 38.7 core-minutes, against 93.6. The
+worst figure of every row but `stability` (whose time step changed) equals that of the stepped
+`.ci/run` of 7afd3ce to the digits given in section Sign-off of the bus on the routing grids, on two
+cores, except `current_gain_io_ends`, whose worst there came from the transient fallback (0.9930 at
+ff, -40 C, 1.35 V, 2 uA). Seeded, that row reads 0.99992 to 1.0046. `stability` reads 0.33 % at
+worst (tt, 125 C, 1.35 V, 2 uA), against 0.21 % at 1 ns. With no search stepped or fallen back,
+`cccii_p:spec:convergence` has left `signoff/pending`.
 
 ### Time step of the step bench
 
@@ -909,7 +910,7 @@ voided, so five rows could not be judged. The sign-off therefore keeps itl2 = 20
 project's own runs (`crocus/spice.py`), under which the comparison of the extractions and the fit
 of the Verilog-A model find their operating points directly (under the default the fit took the
 fallback in 3 of its 15 runs and read 4.1 uA for `idd0` against 1.2 uA). The cost of the sign-off
-is then over its budget, and `cccii_p:spec:convergence` stays open. Operating points that converge
+was then over its budget, and `cccii_p:spec:convergence` stayed open. Operating points that converge
 directly under the default limit, by `.nodeset` or by a circuit with one dc state, are the way to
 bring both down.
 
@@ -962,4 +963,4 @@ doubled the cost of every other run, and SPARSE cut them to 6 at the same cost. 
 run is ngspice reading the kit's model library and the deck, which no setting of the project
 changes, so the 4,400 runs cost at least 26 core-minutes before any search. A slow ramp of Ix in
 place of the dc sweep of `iz_dc` (one search in place of two) cost the same, 1.36 s a run.
-`cccii_p:spec:convergence` stays open with these counts.
+`cccii_p:spec:convergence` stayed open with these counts until the seeds.
