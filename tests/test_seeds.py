@@ -108,6 +108,29 @@ def test_a_missing_or_garbled_table_fails(tmp_path, text, message):
         seeded.read_seeds(path)
 
 
+def printed_voltages(skip=None, garbled=None):
+    lines = []
+    for index, name in enumerate(seeds.columns()):
+        if name == skip:
+            continue
+        probe = name if name in seeds.PORTS else f"xdut.{name}"
+        lines.append(f"v({probe}) = {'1.2.3' if name == garbled else f'{0.1 + index / 100:.10e}'}")
+    return "Circuit: seed\n" + "\n".join(lines) + "\n"
+
+
+def test_the_schematic_voltages_are_read_in_column_order():
+    volts = seeds.parse(printed_voltages())
+    assert volts == pytest.approx([0.1 + index / 100 for index in range(len(seeds.columns()))])
+
+
+@pytest.mark.parametrize("skip, garbled, message", [("d1", None, "no voltage printed for d1"),
+                                                     ("ib", None, "no voltage printed for ib"),
+                                                     (None, "vgp", "garbled")])
+def test_a_missing_or_garbled_schematic_voltage_fails(skip, garbled, message):
+    with pytest.raises(seeds.SeedError, match=message):
+        seeds.parse(printed_voltages(skip, garbled))
+
+
 def test_the_table_holds_every_point_of_the_specification(table):
     assert len(table) == 45 * 3
     nets = set(seeds.columns())

@@ -46,7 +46,7 @@ def deck(corner, temp, vdd, io, netlist):
 
 
 def parse(log):
-    """{column: volts} from the printed voltages; a missing or garbled one raises SeedError."""
+    """The voltages of columns(), in order, from the printed lines; a missing or garbled one raises SeedError."""
     found = {}
     for line in log.splitlines():
         match = VOLTAGE.match(line.strip())
