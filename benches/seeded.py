@@ -17,11 +17,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# started with -S, so the project's own modules come from the checkout; crocus.spice needs only the
+# standard library
+sys.path.insert(0, str(ROOT))
+from crocus import spice  # noqa: E402
+
 SEEDS = ROOT / "build" / "seeds" / "cccii_p.seeds"
 PORTS = ("vdd", "vss", "y", "x", "z", "ib")
 KEYS = ("corner", "temp", "vdd", "io")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.I)
 DEFAULT_IO = re.compile(r"(?im)^\.param\s+io\s*=\s*(\S+)\s*$")
 TIMEOUT = 1800
 
@@ -32,10 +35,10 @@ class SeedError(RuntimeError):
 
 def value(text):
     """A SPICE number such as 2u, 1.35 or 50e-6 as a float; anything else raises SeedError."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise SeedError(f"{text!r} is not a number")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1)
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise SeedError(str(error)) from None
 
 
 def read_seeds(path):
@@ -110,14 +113,6 @@ def write_deck(bench, instances, table, environment, cold=False):
     return "\n".join([*header, before.strip("\n"), *seeds, ".control" + after]) + "\n"
 
 
-def failed(returncode, log):
-    """Why a run failed, or None: a non-zero exit or an error line of ngspice."""
-    if returncode:
-        return f"ngspice exited with {returncode}"
-    errors = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    return f"ngspice: {errors[0]}" if errors else None
-
-
 def run(bench, instances, seeds, environment, cold=False):
     """(exit status, ngspice's output) of one run in SIGNOFF_DIR; a bench or seed that cannot be read raises SeedError."""
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS",
@@ -134,7 +129,7 @@ def run(bench, instances, seeds, environment, cold=False):
     except subprocess.TimeoutExpired:
         return 1, f"error: ngspice ran past {TIMEOUT} s\n"
     log = result.stdout + result.stderr
-    reason = failed(result.returncode, log)
+    reason = spice.failure(result.returncode, log)
     return (1, log + f"error: {reason}\n") if reason else (0, log)
 
 

@@ -10,13 +10,14 @@ capacitor on an eliminated node moves to the nearest kept node of its net.
 """
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
+
+from crocus import spice
 
 PRUNE = 1e-4
 FETS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8",
@@ -52,11 +53,10 @@ def net(node):
 
 
 def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not found:
-        raise ExtractionError(f"cannot read the number '{text}'")
-    return float(found.group(1)) * scale.get(found.group(2) or "", 1)
+    try:
+        return spice.number(text)
+    except ValueError:
+        raise ExtractionError(f"cannot read the number '{text}'") from None
 
 
 def read(path, resistance=True):

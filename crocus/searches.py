@@ -14,10 +14,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from crocus import spice
+
 LOGS = ("run.log", "command.log")
 CIRCUIT = re.compile(r"(?m)^Circuit: ")
-STEPPED = re.compile(r"(?i)Starting (source|dynamic gmin|true gmin|gmin) stepping")
-FALLBACK = re.compile(r"(?i)Transient op started")
 
 
 class LogError(RuntimeError):
@@ -35,9 +35,9 @@ def classify(text):
     """'fallback', 'stepped' or 'direct' for one ngspice log; a log without ngspice's circuit line raises."""
     if not CIRCUIT.search(text):
         raise LogError("no 'Circuit:' line, so ngspice did not write it")
-    if FALLBACK.search(text):
+    if spice.FALLBACK.search(text):
         return "fallback"
-    if STEPPED.search(text):
+    if spice.STEPPED.search(text):
         return "stepped"
     return "direct"
 

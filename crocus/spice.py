@@ -22,6 +22,11 @@ OPTIONS = "reltol=1e-5 itl2=2000 gminsteps=0"
 # source stepping ran past its 120 s in the two-core .ci/run of 9eb3b99
 GMIN_OPTIONS = "reltol=1e-5 itl2=2000"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
+# notes of ngspice where a search left plain Newton, and where it ended in the transient fallback
+STEPPED = re.compile(r"(?i)Starting (source|dynamic gmin|true gmin|gmin) stepping")
+FALLBACK = re.compile(r"(?i)Transient op started")
 
 
 class SimulationError(RuntimeError):
@@ -72,6 +77,22 @@ def header(corner, temp, vdd=None, library=None, options=OPTIONS):
     return lines
 
 
+def number(text):
+    """A SPICE number such as 2u, 1.35, 1meg or 50e-6 as a float; anything else raises ValueError."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1)
+
+
+def failure(returncode, log):
+    """Why an ngspice run failed, or None: a non-zero exit or a line that begins with 'error'."""
+    if returncode:
+        return f"ngspice exited with {returncode}"
+    errors = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    return f"ngspice: {errors[0]}" if errors else None
+
+
 def run(text, name="deck", timeout=TIMEOUT):
     """Output of one batch run; a non-zero exit, an error line or a time-out raises SimulationError."""
     with tempfile.TemporaryDirectory(prefix="crocus_spice_") as folder:
@@ -83,8 +104,7 @@ def run(text, name="deck", timeout=TIMEOUT):
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
     log = result.stdout + result.stderr
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode or errors:
+    if failure(result.returncode, log):
         raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})\n{log[-3000:]}")
     return log
 

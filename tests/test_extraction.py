@@ -117,3 +117,14 @@ def test_a_garbled_netlist_fails(tmp_path, change, message):
 def test_a_missing_netlist_fails(tmp_path):
     assert extraction.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("text, expected", [("0.28", 0.28), ("2.5u", 2.5e-6), ("1MEG", 1e6), (".5f", 0.5e-15)])
+def test_numbers_of_the_netlist(text, expected):
+    assert extraction.number(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["1.3.5", "2x", "", "u"])
+def test_a_garbled_number_is_an_extraction_error(text):
+    with pytest.raises(extraction.ExtractionError, match="cannot read the number"):
+        extraction.number(text)

@@ -13,13 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "build" / "seeds" / "cccii_p.seeds"
 REDUCTION = ROOT / "build" / "pex" / "cccii_p.c.spice"
 CONFIG = tomllib.loads((ROOT / "signoff" / "cccii_p.toml").read_text())
-STEPPED = re.compile(r"(?i)starting (source|gmin|dynamic gmin|true gmin) stepping|transient op started")
 # the simulator set-up of the sign-off's runs: the kit needs the HSPICE compatibility mode
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 specification = importlib.util.spec_from_file_location("seeded", ROOT / "benches" / "seeded.py")
 seeded = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(seeded)
+
+
+def stepped(log):
+    return spice.STEPPED.search(log) or spice.FALLBACK.search(log)
 
 
 def table_text(rows, columns=("d1", "g1", "x", "ib")):
@@ -213,7 +216,7 @@ def test_a_missing_bench_fails(tmp_path, table):
     (0, "Warning: Nodeset on non-existent node\n", False),
 ])
 def test_a_failed_simulation_is_an_error(returncode, log, failing):
-    assert (seeded.failed(returncode, log) is not None) == failing
+    assert (spice.failure(returncode, log) is not None) == failing
 
 
 # seeded against stepped, on the sign-off's netlist
@@ -224,8 +227,8 @@ def test_seeded_and_stepped_runs_agree(tmp_path, point):
     (tmp_path / "cold").mkdir()
     seeded_log = dc_run(tmp_path / "seeded", point)
     cold_log = dc_run(tmp_path / "cold", point, cold=True)
-    assert not STEPPED.search(seeded_log)
-    assert STEPPED.search(cold_log)
+    assert not stepped(seeded_log)
+    assert stepped(cold_log)
     warm, cold = figures(seeded_log), figures(cold_log)
     assert warm["alpha"] == pytest.approx(cold["alpha"], abs=2e-5)
     assert warm["vos_mv"] == pytest.approx(cold["vos_mv"], abs=2e-3)
@@ -244,7 +247,7 @@ def test_a_seed_far_off_still_ends_at_the_same_answer(tmp_path, table):
     (tmp_path / "far").mkdir()
     near_log = dc_run(tmp_path / "near", point)
     far_log = dc_run(tmp_path / "far", point, seeds_path=far)
-    assert STEPPED.search(far_log)
+    assert stepped(far_log)
     near, off = figures(near_log), figures(far_log)
     assert off["alpha"] == pytest.approx(near["alpha"], abs=2e-5)
     assert off["vos_mv"] == pytest.approx(near["vos_mv"], abs=2e-3)
@@ -253,7 +256,7 @@ def test_a_seed_far_off_still_ends_at_the_same_answer(tmp_path, table):
 
 def test_the_ends_of_the_sweep_at_2_ua_need_no_seed_of_their_own(tmp_path):
     log = dc_run(tmp_path, ("ff", -40, 1.35, "2u"))
-    assert not STEPPED.search(log)
+    assert not stepped(log)
     assert figures(log)["alpha"] == pytest.approx(1.0, abs=0.01)
 
 

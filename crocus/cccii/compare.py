@@ -26,7 +26,6 @@ DC_BENCHES = ("dc", "bias", "vx_vy")
 DC_POINT = ("tt", 125, 1.95, "50u")
 STEP_POINT = ("tt", 125, 1.95, "2u")
 TIMEOUT = 3600
-FALLBACK = "Transient op started"
 
 # absolute bounds, except idd_ua, whose bound is relative
 BOUNDS = {"alpha": 0.0005, "vos_mv": 0.05, "idd_ua": 0.005, "idd_share": 0.005, "i101_ratio": 0.01,
@@ -63,7 +62,7 @@ def run(name, netlist, point, guide=None):
         nodeset = ".nodeset " + " ".join(f"v(xdut.{net})={volts:.6g}" for net, volts in sorted(guide.items()))
         text = text.replace("\n.control", f"\n{nodeset}\n.control", 1)
     log = spice.run(text, name, TIMEOUT)
-    if FALLBACK in log:
+    if spice.FALLBACK.search(log):
         raise spice.SimulationError(f"{name} on {netlist}: the operating point needed the transient fallback")
     return log
 

@@ -67,7 +67,7 @@ def solve(point):
     with tempfile.TemporaryDirectory(prefix="crocus_seed_") as folder:
         netlist = schematic.write(Path(folder, "cccii_p.spice"))
         log = spice.run(deck(corner, temp, vdd, AMPERES[io], netlist), "seed")
-    if "Transient op started" in log:
+    if spice.FALLBACK.search(log):
         raise SeedError(f"the schematic at {point} needed the transient fallback")
     return parse(log)
 
