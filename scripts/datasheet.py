@@ -60,7 +60,7 @@ TITLES = {
 PINS = [
     ("vdd", "supply", "positive supply, 1.35 to 1.95 V"),
     ("vss", "supply", "ground and substrate"),
-    ("y", "input", "voltage input of high impedance (Iy = 0)"),
+    ("y", "input", "voltage input, driven from a low-impedance source"),
     ("x", "input and output", "follows y through Rx (Vx = Vy + Rx Ix) and takes the input current Ix"),
     ("z", "output", "current output, Iz = +Ix"),
     ("ib", "input", "bias current Io, 2 to 50 uA, drawn into the pin"),
@@ -458,6 +458,12 @@ def page(run, commit, extraction, rx_plot="datasheet_rx.png", iz_plot="datasheet
         "| Pin | Direction | Function |",
         "|---|---|---|",
         *[f"| `{pin}` | {direction} | {function} |" for pin, direction, function in PINS],
+        "",
+        "y must be driven from a low-impedance source, such as a voltage source or a buffer. Below about "
+        "10 MHz its admittance has a negative capacitance (views manual, Limits of the model), and a high "
+        "source resistance with little capacitance at y makes the block oscillate. Iy is the difference of "
+        "the M101 and M103 currents and is not zero. At Io = 50 uA near -40 C and 1.35 V the loop "
+        "amplifiers reach their rails, and y then draws a dc current and loads its source.",
         "",
         "## Specification",
         "",

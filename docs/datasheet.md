@@ -10,10 +10,12 @@ Written by `scripts/datasheet.py` from the sign-off run of 7afd3ce on 2026-12-26
 |---|---|---|
 | `vdd` | supply | positive supply, 1.35 to 1.95 V |
 | `vss` | supply | ground and substrate |
-| `y` | input | voltage input of high impedance (Iy = 0) |
+| `y` | input | voltage input, driven from a low-impedance source |
 | `x` | input and output | follows y through Rx (Vx = Vy + Rx Ix) and takes the input current Ix |
 | `z` | output | current output, Iz = +Ix |
 | `ib` | input | bias current Io, 2 to 50 uA, drawn into the pin |
+
+y must be driven from a low-impedance source, such as a voltage source or a buffer. Below about 10 MHz its admittance has a negative capacitance (views manual, Limits of the model), and a high source resistance with little capacitance at y makes the block oscillate. Iy is the difference of the M101 and M103 currents and is not zero. At Io = 50 uA near -40 C and 1.35 V the loop amplifiers reach their rails, and y then draws a dc current and loads its source.
 
 ## Specification
 

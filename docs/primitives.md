@@ -344,6 +344,12 @@ body pin `bw`. `vg` is a net of its own, not a port. The mirror takes `lc` and `
 cascode mirror does. The load lies in common centroid as the simple mirror, and the pair is ordered
 MPB MPA MPA MPB.
 
+The amplifier's output cannot pass its tail, which sits one gate-source voltage of the pair from `x1`,
+so the loop holds `x2` at `x1` only where the output cascode needs less gate-source voltage than the
+pair, as with a short cascode (`lc`). The library's cell `mirror_afc_p_w2_l1_u1x2`, whose cascode has
+the mirror's length, fails this: its amplifier's output rests on the tail, its ratio follows `vb` and
+its output resistance is that of a plain cascode.
+
 The amplifier's inputs `x1` and `x2` are kept away from its output `vg`. In the cascode row `vg` takes
 the poly bar above the row and `vc` the bar below, so that the track of `vg` lies across the row from
 the source tracks `x1` and `x2`. In the pair row the drain track of `vg` lies next to the diffusion and

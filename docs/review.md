@@ -3,7 +3,7 @@
 The design review of the first release found ten faults in the plan (R1 to R10). A second review of
 the plan and the specification added four cases (S1 to S4), a third five more (T1 to T5), with a
 draw of random faults in the schematic whose six survivors are recorded in the last section, and a
-fourth five (U1 to U5). Each row below names the test or run that covers a finding, or says "not yet" with the part of the issue that
+fourth five (U1 to U5) and a fifth one (V1). Each row below names the test or run that covers a finding, or says "not yet" with the part of the issue that
 will cover it.
 
 ## Design review
@@ -71,6 +71,12 @@ mirror device of 150 mV no room at fs, 125 C, and the long one needs 0.88 V at s
 | U3 | the inductor bench has no dc operating point, and its band counted negative resistance | not yet: the inductor bench is not built |
 | U4 | one seed at Ix = 0 does not reach the ends of the Ix sweep at Io = 2 uA | measured out: the seed at Ix = 0 reaches both ends directly at all 45 points on the reduction with resistance (design notes, section Seeded operating points), `tests/test_seeds.py` holds the worst point of the review free of stepping, and `python -m crocus.searches` counts the stepped searches of every sign-off by bench and point |
 | U5 | the DXCCCII would exceed its supply limit | not yet: `dxcccii` is not built |
+
+## Fifth review
+
+| No. | Case | Covered by |
+|---|---|---|
+| V1 | the documents let any source drive y, called Iy zero, and gave mirror_afc no condition to regulate | the datasheet (Pins), the views manual (Limits of the model) and the primitives manual (mirror_afc) now say so; no row is missed |
 
 ## Fault draw of the third review
 

@@ -216,7 +216,9 @@ Into a short, the schematic's current gain rose to 1.2 at 10 MHz with the compen
 Below about 10 MHz the translinear loop makes the admittance of `y` a conductance of 0.29 uS and a
 negative capacitance of about -0.3 pF at Io = 20 uA. The model leaves both out and puts the
 capacitance seen at 1 GHz at `y` and `x`, because a negative capacitance would give the model a pole
-in the right half-plane behind any source resistance.
+in the right half-plane behind any source resistance. The block itself has that pole too: a high
+source resistance with little capacitance at `y` makes it oscillate, so `y` must be driven from a
+low-impedance source (datasheet, Pins). A system simulated with the model does not show this.
 
 ### Check against the schematic
 
