@@ -2,9 +2,9 @@
 
 The design review of the first release found ten faults in the plan (R1 to R10). A second review of
 the plan and the specification added four cases (S1 to S4), a third five more (T1 to T5), with a
-draw of random faults in the schematic whose six survivors are recorded in the last section, and a
-fourth five (U1 to U5) and a fifth one (V1). Each row below names the test or run that covers a finding, or says "not yet" with the part of the issue that
-will cover it.
+draw of random faults in the schematic whose six survivors are recorded in a section of their own, a
+fourth five (U1 to U5) and a fifth one (V1). Each row below names the test or run that covers a
+finding, or says "not yet" with the part of the issue that will cover it.
 
 ## Design review
 
